@@ -1,0 +1,152 @@
+"""Known-answer tests of the Tian loop-gain and phase-margin measurement."""
+import cmath
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import loop_margin  # noqa: E402
+
+DECK = os.path.join(HERE, "cases", "two_pole_loop.sp")
+
+
+def expected_margin(c2):
+    """Margin of 100 * 10k/10.1k / ((1 + s/p1)(1 + s/p2)) by bisection on |T| = 1."""
+    p1 = 1 / (100e3 * 15.9155e-12)
+    p2 = 1 / (1e3 * c2)
+
+    def gain(freq):
+        s = 2j * math.pi * freq
+        return 100 * 10e3 / 10.1e3 / ((1 + s / p1) * (1 + s / p2))
+
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + math.degrees(cmath.phase(gain(low)))
+
+
+class TwoPoleLoop(unittest.TestCase):
+    def run_deck(self, c2):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        deck = os.path.join(folder, "loop.sp")
+        with open(DECK) as source, open(deck, "w") as target:
+            target.write(source.read().replace("{c2}", repr(c2)))
+        subprocess.run(["ngspice", "-b", deck], cwd=folder, check=True, capture_output=True)
+        gains = loop_margin.tian_loop_gain(
+            loop_margin.read_run(os.path.join(folder, "voltage_run.txt")),
+            loop_margin.read_run(os.path.join(folder, "current_run.txt")))
+        return gains, folder
+
+    def test_low_frequency_gain_includes_loading(self):
+        gains, _ = self.run_deck(1.59155e-9)
+        self.assertAlmostEqual(abs(gains[0][1]), 100 * 10e3 / 10.1e3, delta=0.5)
+        self.assertGreater(gains[0][1].real, 0)
+
+    def test_margins_of_two_second_poles(self):
+        # second pole at 100 kHz gives about 12 deg, at 10 MHz about 53 deg
+        for c2 in (1.59155e-9, 15.9155e-12):
+            gains, _ = self.run_deck(c2)
+            margin, _ = loop_margin.phase_margin(gains)
+            self.assertAlmostEqual(margin, expected_margin(c2), delta=1.0)
+
+    def test_swapped_probe_runs_are_not_accepted(self):
+        gains, folder = self.run_deck(15.9155e-12)
+        swapped = loop_margin.tian_loop_gain(
+            loop_margin.read_run(os.path.join(folder, "current_run.txt")),
+            loop_margin.read_run(os.path.join(folder, "voltage_run.txt")))
+        with self.assertRaises(loop_margin.MarginError):
+            loop_margin.phase_margin(swapped)
+
+    def test_garbled_and_missing_input_fail(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        short = os.path.join(folder, "short.txt")
+        with open(short, "w") as handle:
+            handle.write("1e3 1 0 1e3 1 0 1e3 1\n" * 3)
+        text = os.path.join(folder, "text.txt")
+        with open(text, "w") as handle:
+            handle.write("1e3 1 0 1e3 nan 0 1e3 1 0\n" * 3)
+        empty = os.path.join(folder, "empty.txt")
+        open(empty, "w").close()
+        for path in (short, text, empty, os.path.join(folder, "absent.txt")):
+            with self.assertRaises(loop_margin.MarginError):
+                loop_margin.read_run(path)
+        script = os.path.join(HERE, "..", "benches", "loop_margin.py")
+        shutil.copy(empty, os.path.join(folder, "loop_a_voltage.txt"))
+        for arguments in ([folder], [os.path.join(folder, "absent")]):
+            code = subprocess.run([sys.executable, script] + arguments, capture_output=True).returncode
+            self.assertNotEqual(code, 0)
+
+
+class ToneLoopGain(unittest.TestCase):
+    """Synthetic tone windows whose probe responses follow known Tv and Ti."""
+
+    @staticmethod
+    def tv(freq):
+        return 40 / ((1 + 1j * freq / 1e6) * (1 + 1j * freq / 60e6))
+
+    @staticmethod
+    def ti(freq):
+        return 300 / (1 + 1j * freq / 5e6)
+
+    def record(self):
+        time = numpy.arange(0, 400e-9, 5e-12)
+        vb = numpy.zeros_like(time)
+        va = numpy.zeros_like(time)
+        ia = numpy.zeros_like(time)
+        injected = numpy.zeros_like(time)
+        voltage = (time > 50e-9) & (time < 200e-9)
+        current = (time > 200e-9) & (time < 350e-9)
+        for tone in loop_margin.TONES_HZ:
+            wave = numpy.exp(2j * numpy.pi * tone * time)
+            vb += numpy.where(voltage, 1e-3 * wave.imag, 0)
+            va += numpy.where(voltage, (-self.tv(tone) * 1e-3 * wave).imag, 0)
+            share = self.ti(tone) / (1 + self.ti(tone))
+            injected += numpy.where(current, 0.2e-6 * wave.imag, 0)
+            ia += numpy.where(current, (share * 0.2e-6 * wave).imag, 0)
+        return time, va, vb, ia, injected
+
+    def test_known_gain_at_each_tone(self):
+        time, va, vb, ia, injected = self.record()
+        gains = loop_margin.tone_loop_gain(time, va, vb, ia, injected, 200e-9, 350e-9)
+        for tone, gain in gains:
+            tv, ti = self.tv(tone), self.ti(tone)
+            expected = (tv * ti - 1) / (tv + ti + 2)
+            self.assertLess(abs(gain - expected) / abs(expected), 0.01, f"{tone:g} Hz")
+        exact = [(tone, (self.tv(tone) * self.ti(tone) - 1) / (self.tv(tone) + self.ti(tone) + 2))
+                 for tone in loop_margin.TONES_HZ]
+        self.assertAlmostEqual(loop_margin.phase_margin(gains)[0], loop_margin.phase_margin(exact)[0],
+                               delta=0.5)
+
+    def test_swapped_windows_give_another_answer(self):
+        time, va, vb, ia, injected = self.record()
+        right = loop_margin.tone_loop_gain(time, va, vb, ia, injected, 200e-9, 350e-9)
+        with self.assertRaises(loop_margin.MarginError):
+            loop_margin.tone_loop_gain(time, va, vb, ia, injected, 350e-9, 200e-9)
+        wrong = loop_margin.tone_loop_gain(time, vb, va, ia, injected, 200e-9, 350e-9)
+        self.assertGreater(abs(wrong[0][1] - right[0][1]), 0.5 * abs(right[0][1]))
+
+    def test_settling_of_a_known_exponential(self):
+        time = numpy.arange(0, 300e-9, 5e-12)
+        sensed = numpy.where(time < 50e-9, 0.15, 0.15 + 0.02 * numpy.exp(-(time - 50e-9) / 20e-9))
+        settle = loop_margin.settling_time(time, sensed, 50e-9, 250e-9, 300e-9)
+        self.assertAlmostEqual(settle * 1e9, 20 * math.log(0.02 / 0.0015), delta=1.5)
+        slow = 0.15 + 0.02 * numpy.exp(-(time - 50e-9) / 150e-9)
+        with self.assertRaises(loop_margin.MarginError):
+            loop_margin.settling_time(time, numpy.where(time < 50e-9, 0.15, slow), 50e-9, 250e-9, 300e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
