@@ -1,7 +1,8 @@
-// Start-up amplitude search for the VCO tail DAC. After reset it tries CODE bits 5 down to 0,
-// giving the analog loop SETTLE clocks per trial before a one-clock STROBE, and keeps a bit
-// when CMP reads 0 at the edge that ends STROBE. The kept bits are the largest code below the
-// target, so we finish on that plus one and saturate at 63 with MISS when nothing reaches it.
+// Start-up amplitude search for the VCO tail DAC. After reset we try CODE bits 5 down to 0,
+// give the analog loop SETTLE clocks per trial, raise STROBE for one clock and read CMP at the
+// edge that ends STROBE, keeping the bit when CMP is 0. The kept bits are the largest code below
+// the target, so one clock later we finish on that plus one, or on 63 with MISS when nothing
+// reaches it. DONE then rises and the code holds until the next reset.
 
 `timescale 1ns / 1ps
 
@@ -17,54 +18,50 @@ module sar_cal #(
     output logic       MISS
 );
 
-    localparam int COUNT_WIDTH = $clog2(SETTLE + 1);
+    localparam int COUNT_WIDTH = (SETTLE > 1) ? $clog2(SETTLE) : 1;
 
     logic                   reset_meta;
-    logic                   reset_n;
+    logic                   reset_sync_n;
     logic [5:0]             trial;
     logic [COUNT_WIDTH-1:0] count;
-    logic [5:0]             kept;
 
-    // reset synchronizer
+    // reset synchroniser
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            reset_meta <= 1'b0;
-            reset_n    <= 1'b0;
+            reset_meta   <= 1'b0;
+            reset_sync_n <= 1'b0;
         end else begin
-            reset_meta <= 1'b1;
-            reset_n    <= reset_meta;
+            reset_meta   <= 1'b1;
+            reset_sync_n <= reset_meta;
         end
     end
 
-    // The trial bit is dropped from CODE when the comparator says the target is reached.
-    assign kept = CMP ? (CODE & ~trial) : CODE;
-
-    always_ff @(posedge CLK or negedge reset_n) begin
-        if (!reset_n) begin
+    // search
+    always_ff @(posedge CLK or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
             CODE   <= 6'b100000;
             trial  <= 6'b100000;
             count  <= '0;
             STROBE <= 1'b0;
             DONE   <= 1'b0;
             MISS   <= 1'b0;
-        end else if (DONE) begin
-            STROBE <= 1'b0;
-        end else if (STROBE) begin
-            STROBE <= 1'b0;
-            count  <= '0;
-            trial  <= trial >> 1;
-
-            if (trial[0]) begin
-                CODE <= (kept == 6'd63) ? 6'd63 : kept + 6'd1;
-                MISS <= (kept == 6'd63);
+        end else if (!DONE) begin
+            if (trial == 6'd0) begin
+                // The +1 is taken from registered bits, one clock after the last decision, so
+                // CMP only ever reaches the trial bit and a late comparator cannot tear the code.
+                CODE <= (CODE == 6'd63) ? 6'd63 : CODE + 6'd1;
+                MISS <= (CODE == 6'd63);
                 DONE <= 1'b1;
+            end else if (STROBE) begin
+                STROBE <= 1'b0;
+                count  <= '0;
+                trial  <= trial >> 1;
+                CODE   <= (CMP ? (CODE & ~trial) : CODE) | (trial >> 1);
+            end else if (count == COUNT_WIDTH'(SETTLE - 1)) begin
+                STROBE <= 1'b1;
             end else begin
-                CODE <= kept | (trial >> 1);
+                count <= count + 1'b1;
             end
-        end else if (count == COUNT_WIDTH'(SETTLE - 1)) begin
-            STROBE <= 1'b1;
-        end else begin
-            count <= count + 1'b1;
         end
     end
 
