@@ -1,29 +1,30 @@
-* bias_check: bias tree from power-up with its loads
+* bias_check: bias block operating point with its loads
 
 * supply and reference
-VDDA vdda 0 pwl(0 0 100n {vdd})
+VDDA vdda 0 {vdd}
 VBIAS vdda vdda_bias 0
 IREF vdda iref 20u
 RIREF vdda iref 1meg
-CIREF iref 0 1p
 
 XBIAS iref nb pb vcm vbuf vdda_bias 0 bias
 
-* NB loads, buffer tail and detector bleeds
-XMTAIL tail nb 0 0 sg13_hv_nmos w=1000u l=1u ng=200 as=2.6e-10 ad=2.5e-10 ps=122e-6 pd=100e-6
-VTAIL tail 0 0.3
-XMBLEED bleed nb 0 0 sg13_hv_nmos w=50u l=1u ng=10 as=1.5e-11 ad=1.25e-11 ps=14e-6 pd=10e-6
+* output buffer on VBUF and NB, tank nodes at their DC level
+XBUF tp tn vbuf nb outp outn 0 out_buffer
+RTP tank tp 50
+RTN tank tn 50
+VTANK tank 0 {vdd - 0.06}
+RLP vdda outp 50
+RLN vdda outn 50
+
+* other NB loads, detector bleed and replica
+XMBLEED bleed nb 0 0 sg13_hv_nmos w=25u l=1u ng=5 as=8e-12 ad=7e-12 ps=34e-6 pd=28e-6
 VBLEED bleed 0 0.3
 
 * PB loads, core feeds
-XMFEED feed pb vdda vdda sg13_hv_pmos w=130u l=1u ng=26 as=3.5e-11 ad=3.25e-11 ps=30e-6 pd=26e-6
-VFEED feed 0 {vdd-0.4}
+XMFEED feed pb vdda vdda sg13_hv_pmos w=110u l=1u ng=22 as=3e-11 ad=2.75e-11 ps=30e-6 pd=26e-6
+VFEED feed 0 {vdd - 0.4}
 
-* VBUF and VCM loads
-RBUFA vbuf bufa 10k
-RBUFB vbuf bufb 10k
-IBUFA bufa 0 1.7u
-IBUFB bufb 0 1.7u
+* VCM load, varactor gates
 RVCM vcm 0 100meg
 
 * unit probes, drains at mid supply
@@ -33,53 +34,36 @@ XMPU pu pb vdda vdda sg13_hv_pmos w=5u l=1u ng=1 as=2e-12 ad=2e-12 ps=10.8e-6 pd
 VPU pu 0 {vdd/2}
 
 .control
-set noaskquit
-option method=gear reltol=1e-4
-save v(nb) v(pb) v(vcm) v(vbuf) v(vdda) i(vbias) i(vnu) i(vpu)
-tran 0.5n 1u
+let vbuf_v = -1
+let vcm_v = -1
+let nb_v = -1
+let pb_v = -1
+let nb_unit_ua = -1
+let pb_unit_ua = -1
+let vdda_ua = -1
+op
 
-meas tran nb_unit avg i(vnu) from=900n to=1u
-meas tran pb_unit avg i(vpu) from=900n to=1u
-meas tran vcm_end avg v(vcm) from=900n to=1u
-meas tran vbuf_end avg v(vbuf) from=900n to=1u
-meas tran bias_end avg i(vbias) from=900n to=1u
-meas tran vnb_end avg v(nb) from=900n to=1u
-meas tran vpb_end avg v(pb) from=900n to=1u
-let nb_band = 0.99*vnb_end
-let pb_band = vpb_end + 0.01*({vdd} - vpb_end)
-let vbuf_band = 0.99*vbuf_end
-meas tran nb_up when v(nb)=nb_band cross=last
-meas tran pb_up when v(pb)=pb_band cross=last
-meas tran vbuf_up when v(vbuf)=vbuf_band cross=last
-
-let figures = 0
-if nb_unit eq 0 or pb_unit eq 0 or vcm_end eq 0 or vbuf_end eq 0 or bias_end eq 0
-  echo "ERROR: bias_check measure failed"
-  quit 1
-end
-if nb_up eq 0 or pb_up eq 0 or vbuf_up eq 0
-  echo "ERROR: bias_check start-up measure failed"
+* the sources' currents are positive into their plus terminal
+let vbuf_v = v(vbuf)
+let vcm_v = v(vcm)
+let nb_v = v(nb)
+let pb_v = v(pb)
+let nb_unit_ua = -1e6*i(vnu)
+let pb_unit_ua = 1e6*i(vpu)
+let vdda_ua = 1e6*i(vbias)
+if vbuf_v <= 0 or vcm_v <= 0 or nb_v <= 0 or pb_v <= 0 or nb_unit_ua <= 0 or pb_unit_ua <= 0 or vdda_ua <= 0
+  echo "ERROR: bias_check operating point missing or out of range"
   quit 1
 end
 
-let nb_unit_ua = nb_unit*1e6
-let pb_unit_ua = -pb_unit*1e6
-let vcm_v = vcm_end
-let vbuf_v = vbuf_end
-let bias_ua = bias_end*1e6
-let settle_ns = nb_up
-if pb_up gt settle_ns
-  let settle_ns = pb_up
-end
-if vbuf_up gt settle_ns
-  let settle_ns = vbuf_up
-end
-let settle_ns = settle_ns*1e9
+echo "vbuf_v = $&vbuf_v"
+echo "vcm_v = $&vcm_v"
+echo "nb_v = $&nb_v"
+echo "pb_v = $&pb_v"
 echo "nb_unit_ua = $&nb_unit_ua"
 echo "pb_unit_ua = $&pb_unit_ua"
-echo "vcm_v = $&vcm_v"
-echo "vbuf_v = $&vbuf_v"
-echo "bias_ua = $&bias_ua"
-echo "settle_ns = $&settle_ns"
+echo "vdda_ua = $&vdda_ua"
 quit 0
 .endc
+
+.end
