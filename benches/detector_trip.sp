@@ -1,24 +1,22 @@
 * detector_trip: peak detector and StrongARM, tank swing ramped through the trip point
 
 .param fosc=5.5g
-.param amp_start=0.282 amp_stop=0.318
-.param ramp_start=170n ramp_time=3.6u
-.param strobe_first=180n strobe_period=180n strobe_count=20
-.param filter_lag=21n
-.param tstop={strobe_first + strobe_count*strobe_period}
-.csparam amp_start={amp_start}
-.csparam amp_slope={(amp_stop - amp_start)/ramp_time}
-.csparam ramp_start={ramp_start}
+.param amp_start=0.285 amp_stop=0.315
+.param strobe_first=180n strobe_period=180n strobe_count=8
+.param ramp_start={strobe_first} ramp_time={(strobe_count - 1)*strobe_period}
+.param tstop={strobe_first + (strobe_count - 1)*strobe_period + 25n}
+.csparam fosc={fosc}
 .csparam strobe_first={strobe_first}
 .csparam strobe_period={strobe_period}
 .csparam strobe_count={strobe_count}
-.csparam filter_lag={filter_lag}
 .csparam vddd_level={vddd}
 .csparam tstop={tstop}
 
-* supplies
+* supplies, the logic cells on their own
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
+VLOG vlog 0 {vddd}
+VBIAS vbias 0 {vdd}
 
 * references through 1 k
 VREFS vref_src 0 0.85
@@ -27,7 +25,7 @@ VTGTS vtgt_src 0 1.15
 RTGT vtgt_src vtgt 1k
 
 * NB from a 10 uA unit diode
-IBN vdda nb 10u
+IBN vbias nb 10u
 XMNB nb nb 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
 * tank swing through the tank's 200 ohm
@@ -35,85 +33,170 @@ BTP tp_src 0 V = {vdd - 0.06} + ({amp_start} + {(amp_stop - amp_start)/ramp_time
 BTN tn_src 0 V = {vdd - 0.06} - ({amp_start} + {(amp_stop - amp_start)/ramp_time}*min(max(time - {ramp_start}, 0), {ramp_time}))*sin(6.283185307*{fosc}*time)
 RTP tp_src tp 200
 RTN tn_src tn 200
+VSENSE tp tp_det 0
 
-* strobe as the search drives it
+* strobe from a kit buffer, as the search logic drives it
 VSTB strobe_src 0 PULSE(0 {vddd} {strobe_first} 150p 150p 20n {strobe_period})
-RSTB strobe_src strobe 500
+RSTB strobe_src strobe_in 1k
+XSTB strobe strobe_in vlog 0 sg13g2_buf_2
 
 * blocks under test
-XDET tp tn vref vtgt detp detm nb vdda 0 peak_detector
+XDET tp_det tn vref vtgt detp detm nb vdda 0 peak_detector
 XCMP detp detm strobe cmp vdda vddd 0 strongarm
 
 * wire loads
-XWTP tp 0 cparasitic c=5f
+XWTP tp_det 0 cparasitic c=5f
 XWTN tn 0 cparasitic c=5f
 XWDP detp 0 cparasitic c=10f
 XWDM detm 0 cparasitic c=10f
+XWSTB strobe 0 cparasitic c=5f
 XWCMP cmp 0 cparasitic c=5f
 
-* CMP load, one logic cell input
-XMLN load_out cmp 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XMLP load_out cmp vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
+* CMP receiver
+XRX cmp_rx cmp vlog 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
-save v(cmp) v(strobe) v(detp) v(detm) i(VDDA) i(VDDD)
-tran 5p $&tstop 0 5p
+save v(tp) v(tn) v(detp) v(detm) v(cmp) v(strobe) i(VDDA) i(VDDD) i(VSENSE)
+tran 10p $&tstop 0 10p
 
-* first strobe that reads 1
-let index = 0
+let omega = 2*pi*fosc
+let period = 1/fosc
+let vtp = v(tp)
+let vtn = v(tn)
+let cosine = cos(omega*time)
+let sine = sin(omega*time)
+let dside = (vtp - vtn)/2
+let dcos = dside*cosine
+let dsin = dside*sine
+let half = vddd_level/2
+
+* A failed meas keeps the old value, so each result starts from a sentinel and is checked.
+let missing = 1e30
+
+* read CMP at the end of every strobe
 let found = -1
-let zeros = 0
+let index = 0
 while index < strobe_count
-  let tread = strobe_first + index*strobe_period + 10n
+  let tread = strobe_first + index*strobe_period + 19.5n
+  let cmp_read = missing
   meas tran cmp_read find v(cmp) at=$&tread
-  if cmp_read > vddd_level/2
+  if cmp_read >= missing
+    echo "error: CMP not read"
+    quit 1
+  end
+  if cmp_read > half
     if found < 0
       let found = index
     end
   else
-    if found < 0
-      let zeros = zeros + 1
+    if found >= 0
+      echo "error: CMP fell back to 0 after the trip"
+      quit 1
     end
   end
   let index = index + 1
 end
-
 if found < 1
-  echo "error: CMP never read 0 then 1 over the ramp"
+  echo "error: CMP did not go from 0 to 1 over the ramp"
   quit 1
 end
 
-* swing at the decision, less the filter lag
-let tdecide = strobe_first + found*strobe_period - filter_lag
-let tramp = tdecide - ramp_start
-if tramp < 0
-  let tramp = 0
+* detector difference and swing at the strobes around the trip
+* The swing is the fundamental over 20 periods ending one filter constant (17 ns) before the strobe.
+let difference = vector(2)
+let swing = vector(2)
+let slot = 0
+while slot < 2
+  let tstrobe = strobe_first + (found - 1 + slot)*strobe_period
+  let tbefore = tstrobe - 0.2n
+  let tend = tstrobe - 17n
+  let tbegin = tend - 20*period
+  let dp_read = missing
+  let dm_read = missing
+  let sin_sum = missing
+  let cos_sum = missing
+  meas tran dp_read find v(detp) at=$&tbefore
+  meas tran dm_read find v(detm) at=$&tbefore
+  meas tran sin_sum integ dsin from=$&tbegin to=$&tend
+  meas tran cos_sum integ dcos from=$&tbegin to=$&tend
+  if dp_read >= missing or dm_read >= missing or sin_sum >= missing or cos_sum >= missing
+    echo "error: detector outputs or swing not measured"
+    quit 1
+  end
+  let difference[slot] = dp_read - dm_read
+  let swing[slot] = 2*sqrt(sin_sum^2 + cos_sum^2)/(20*period)
+  let slot = slot + 1
 end
-let trip_mv = 1000*(amp_start + amp_slope*tramp)
+if difference[0] >= 0 or difference[1] <= 0
+  echo "error: detector difference does not change sign between the strobes that bracket the trip"
+  quit 1
+end
+
+let trip = swing[0] + (swing[1] - swing[0])*(-difference[0])/(difference[1] - difference[0])
+let trip_mv = 1000*trip
 let trip_error_pct = (trip_mv - 300)/300*100
 echo "trip_mv = $&trip_mv"
 echo "trip_error_pct = $&trip_error_pct"
 
-* CMP delay at the trip strobe
-let tedge = strobe_first + found*strobe_period
-meas tran cmp_delay trig v(strobe) val=$&vddd_level/2 rise=1 td=$&tedge targ v(cmp) val=$&vddd_level/2 rise=1 td=$&tedge
-if cmp_delay > 0
-  let cmp_delay_ns = cmp_delay*1e9
-  echo "cmp_delay_ns = $&cmp_delay_ns"
-else
+* decision time at the trip strobe, where the overdrive is smallest
+let tedge = strobe_first + found*strobe_period - 1n
+let cmp_delay = missing
+meas tran cmp_delay trig v(strobe) val=$&half rise=1 td=$&tedge targ v(cmp) val=$&half rise=1 td=$&tedge
+if cmp_delay <= 0 or cmp_delay >= strobe_period
   echo "error: CMP delay not measured"
   quit 1
 end
+let cmp_delay_ns = cmp_delay*1e9
+let cmp_overdrive_mv = 1000*difference[1]
+let input_cm_v = dm_read
+echo "cmp_delay_ns = $&cmp_delay_ns"
+echo "cmp_overdrive_mv = $&cmp_overdrive_mv"
+echo "input_cm_v = $&input_cm_v"
 
-* supply currents
-meas tran idda avg i(VDDA) from=$&strobe_first to=$&tstop
-meas tran iddd avg i(VDDD) from=$&strobe_first to=$&tstop
-let vdda_ua = -1e6*idda
-let vddd_ua = -1e6*iddd
-echo "vdda_current_ua = $&vdda_ua"
-echo "vddd_current_ua = $&vddd_ua"
+* supply currents over whole strobe periods
+let tfrom = strobe_first
+let tto = strobe_first + (strobe_count - 1)*strobe_period
+let idda = missing
+let iddd = missing
+meas tran idda avg i(VDDA) from=$&tfrom to=$&tto
+meas tran iddd avg i(VDDD) from=$&tfrom to=$&tto
+if idda >= missing or iddd >= missing
+  echo "error: supply current not measured"
+  quit 1
+end
+let vdda_current_ua = -1e6*idda
+let vddd_current_ua = -1e6*iddd
+echo "vdda_current_ua = $&vdda_current_ua"
+echo "vddd_current_ua = $&vddd_current_ua"
+
+* load on TP, from the fundamental of the detector's input current
+let isense = i(VSENSE)
+let tpac = vtp - mean(vtp)
+let icos = isense*cosine
+let isin = isense*sine
+let vcos = tpac*cosine
+let vsin = tpac*sine
+let tend = strobe_first + found*strobe_period - 17n
+let tbegin = tend - 20*period
+let ic_sum = missing
+let is_sum = missing
+let vc_sum = missing
+let vs_sum = missing
+meas tran ic_sum integ icos from=$&tbegin to=$&tend
+meas tran is_sum integ isin from=$&tbegin to=$&tend
+meas tran vc_sum integ vcos from=$&tbegin to=$&tend
+meas tran vs_sum integ vsin from=$&tbegin to=$&tend
+if ic_sum >= missing or is_sum >= missing or vc_sum >= missing or vs_sum >= missing
+  echo "error: tank load not measured"
+  quit 1
+end
+
+* with v = vs*sin + vc*cos, a capacitor draws i = omega*C*(vs*cos - vc*sin)
+let tank_load_ff = 1e15*(ic_sum*vs_sum - is_sum*vc_sum)/(omega*(vs_sum^2 + vc_sum^2))
+echo "tank_load_ff = $&tank_load_ff"
+quit 0
 .endc
 
 .end
