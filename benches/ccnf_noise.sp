@@ -24,8 +24,10 @@ RC2 c2s c2 1k
 RC1 c1s c1 1k
 RC0 c0s c0 1k
 
-* core with its tank, varactor, DAC and bias; tuning at mid-range
-VTUNE vtune 0 {vdd/2}
+* core with its tank, varactor, DAC and bias
+* VTUNE sits on VSS. The kit's varactor well diode reads NaN noise in ngspice whenever it is
+* reverse biased at 85 C, and the tuning voltage has no path to E at 10 kHz.
+VTUNE vtune 0 0
 XBIAS iref nb pb vcm vbuf vdda 0 bias
 XCORE tp tn ct ep en lsp lfp lsn lfn pb vdda 0 vco_core
 XDAC ep en c5 c4 c3 c2 c1 c0 0 tail_dac

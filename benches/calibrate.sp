@@ -1,0 +1,163 @@
+* calibrate: the whole macro with its search logic, from the operating point through the search and the tuning range
+
+.include circuit/ccnf_vco.sp
+.include sar_io.sp
+
+* timing: the oscillation builds up from noise while reset is held, the search is done 57 clocks
+* after release, and the final code settles. The swing and the supply current are read before
+* VTUNE moves, and each end of VTUNE is counted 50 ns after its step.
+.param t_release=250n t_read=1550n t_low=1550n t_high=1650n t_stop=1740n
+.csparam t_read={t_read}
+.csparam t_low={t_low}
+.csparam t_high={t_high}
+.csparam t_stop={t_stop}
+.csparam vdda_level={vdd}
+.csparam vddd_level={vddd}
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* references: IREF from a high-impedance source, VREF and VTGT through 1 k with decoupling
+IREF vdda iref 20u
+VREFS vref_src 0 0.85
+RREF vref_src vref 1k
+CREF vref 0 2p
+VTGTS vtgt_src 0 1.15
+RTGT vtgt_src vtgt 1k
+CTGT vtgt 0 2p
+
+* VTUNE from the loop filter: mid-range, then the low and the high end
+VTUNES vtune_src 0 pwl(0 {vdd/2} {t_low} {vdd/2} {t_low+10n} 0.15 {t_high} 0.15 {t_high+10n} {vdd-0.15})
+RTUNE vtune_src vtune 1k
+
+* 50 MHz clock through 50 ohm, reset released through 1 k
+VCLK clk_src 0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
+RCLK clk_src clk 50
+VRST rst_src 0 pwl(0 0 {t_release} 0 {t_release+1n} {vddd})
+RRST rst_src rst_n 1k
+
+* search logic and the macro
+XSAR clk rst_n cmp code5 code4 code3 code2 code1 code0 stb done miss vddd 0 sar_io
+XVCO vdda vddd 0 vtune iref vref vtgt code5 code4 code3 code2 code1 code0 stb cmp outp outn ccnf_vco
+
+* 50 ohm pull-ups with pad capacitance, logic output loads
+ROP vdda outp 50
+RON vdda outn 50
+COP outp 0 300f
+CON outn 0 300f
+CDONE done 0 10f
+CMISS miss 0 10f
+
+* Tank thermal noise, a white current across TP and TN in 50 ps samples. The co-simulated logic
+* runs in one analysis only, so the level is not sized here: 0.71 uA is the sigma that the startup
+* bench sizes from .noise at tt. It only seeds the oscillation, which the search does not time.
+INOISE xvco.tp xvco.tn dc 0 trrandom(2 50p 0 0.71u)
+
+* differential tank voltage for the frequency count
+EDIFF diff 0 xvco.tp xvco.tn 1
+
+.control
+set noaskquit
+
+save v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en) v(diff) v(outp) v(outn) v(vdda)
++ v(xvco.xbuf.tail) v(xvco.xdet.hold) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(done) v(miss) v(stb) v(cmp) i(vdda) i(vddd) i(l.xvco.xl.l1) i(l.xvco.xl.l2)
+tran 5p $&t_stop 0 5p
+
+* emitter set point at the operating point, before the oscillation builds up
+let ve_op = 0.5*(v(xvco.ep)[0] + v(xvco.en)[0])
+
+* search result at the read time
+let tr = t_read - 1n
+meas tran done_level find v(done) at=$&tr
+meas tran miss_level find v(miss) at=$&tr
+if done_level < vddd_level/2
+  echo "error: DONE is low at the read time, the search did not finish"
+  quit 1
+end
+let code = 0
+let weight = 32
+foreach bit 5 4 3 2 1 0
+  meas tran bit_level find v(code$bit) at=$&tr
+  if bit_level > vddd_level/2
+    let code = code + weight
+  end
+  let weight = weight/2
+end
+let miss = 0
+if miss_level > vddd_level/2
+  let miss = 1
+end
+echo "code = $&code"
+echo "miss = $&miss"
+
+* swing and emitter set point over the 50 ns before VTUNE moves
+let tw = t_low - 50n
+meas tran tp_high max v(xvco.tp) from=$&tw to=$&t_low
+meas tran tp_low min v(xvco.tp) from=$&tw to=$&t_low
+meas tran tn_high max v(xvco.tn) from=$&tw to=$&t_low
+meas tran tn_low min v(xvco.tn) from=$&tw to=$&t_low
+let swing_p = 500*(tp_high - tp_low)
+let swing_n = 500*(tn_high - tn_low)
+let error_p = (swing_p - 300)/3
+let error_n = (swing_n - 300)/3
+echo "swing_mv = $&swing_p"
+echo "swing_mv = $&swing_n"
+echo "swing_error_pct = $&error_p"
+echo "swing_error_pct = $&error_n"
+
+meas tran ep_avg avg v(xvco.ep) from=$&tw to=$&t_low
+meas tran en_avg avg v(xvco.en) from=$&tw to=$&t_low
+meas tran icp_avg avg i(l.xvco.xl.l1) from=$&tw to=$&t_low
+meas tran icn_avg avg i(l.xvco.xl.l2) from=$&tw to=$&t_low
+let ve_avg = 0.5*(ep_avg + en_avg)
+let ve_shift = 1000*(ve_avg - ve_op)
+let collector_p = -1000*icp_avg
+let collector_n = 1000*icn_avg
+echo "ve_op_v = $&ve_op"
+echo "ve_avg_v = $&ve_avg"
+echo "ve_shift_mv = $&ve_shift"
+echo "collector_ma = $&collector_p"
+echo "collector_ma = $&collector_n"
+
+* supply current after calibration, output stage included
+meas tran idda avg i(vdda) from=$&tw to=$&t_low
+meas tran iddd avg i(vddd) from=$&tw to=$&t_low
+let supply = -1000*(idda + iddd)
+echo "supply_ma = $&supply"
+
+* peak collector-emitter voltage of every npn with RF on it, over the calibrated window
+let vce_q1p_wave = v(xvco.tp) - v(xvco.ep)
+let vce_q1n_wave = v(xvco.tn) - v(xvco.en)
+let vce_bufp_wave = v(outp) - v(xvco.xbuf.tail)
+let vce_bufn_wave = v(outn) - v(xvco.xbuf.tail)
+let vce_det_wave = v(vdda) - v(xvco.xdet.hold)
+meas tran vce_q1p max vce_q1p_wave from=$&tw to=$&t_low
+meas tran vce_q1n max vce_q1n_wave from=$&tw to=$&t_low
+meas tran vce_bufp max vce_bufp_wave from=$&tw to=$&t_low
+meas tran vce_bufn max vce_bufn_wave from=$&tw to=$&t_low
+meas tran vce_det max vce_det_wave from=$&tw to=$&t_low
+echo "vce_peak_v = $&vce_q1p"
+echo "vce_peak_v = $&vce_q1n"
+echo "vce_peak_v = $&vce_bufp"
+echo "vce_peak_v = $&vce_bufn"
+echo "vce_peak_v = $&vce_det"
+
+* frequency at each end of VTUNE, 200 periods counted after 50 ns of settling
+let ts = t_low + 50n
+meas tran tf0 when v(diff)=0 rise=1 td=$&ts
+meas tran tf1 when v(diff)=0 rise=201 td=$&ts
+let f_low = 200/(tf1 - tf0)/1e9
+let ts = t_high + 50n
+meas tran th0 when v(diff)=0 rise=1 td=$&ts
+meas tran th1 when v(diff)=0 rise=201 td=$&ts
+let f_high = 200/(th1 - th0)/1e9
+let span = 1000*(f_high - f_low)
+echo "f_low_ghz = $&f_low"
+echo "f_high_ghz = $&f_high"
+echo "span_mhz = $&span"
+quit 0
+.endc
+
+.end

@@ -1,0 +1,86 @@
+* startup: the whole macro from a supply ramp at code 48, tank noise from a seeded source
+
+.include circuit/ccnf_vco.sp
+
+* supplies and references ramp together over 100 ns
+.param ramp=100n
+VDDA vdda 0 pwl(0 0 {ramp} {vdd})
+VDDD vddd 0 pwl(0 0 {ramp} {vddd})
+IREF vdda iref pwl(0 0 {ramp} 20u)
+VREFS vref_src 0 pwl(0 0 {ramp} 0.85)
+RREF vref_src vref 1k
+VTGTS vtgt_src 0 pwl(0 0 {ramp} 1.15)
+RTGT vtgt_src vtgt 1k
+VTUNES vtune_src 0 pwl(0 0 {ramp} {vdd/2})
+RTUNE vtune_src vtune 1k
+
+* code 48 from the logic's rails, strobe held low
+RC5 vddd c5 1k
+RC4 vddd c4 1k
+RC3 0 c3 1k
+RC2 0 c2 1k
+RC1 0 c1 1k
+RC0 0 c0 1k
+RSTB 0 stb 1k
+
+XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb cmp outp outn ccnf_vco
+
+* comparator output load, and the 50 ohm pull-ups with pad capacitance
+CCMP cmp 0 10f
+ROP vdda outp 50
+RON vdda outn 50
+COP outp 0 300f
+CON outn 0 300f
+
+* tank thermal noise: white current across TP and TN, 50 ps samples (flat to 10 GHz), sigma set below from .noise
+.param noise_sigma=1n
+VNOISE nref 0 dc 0 ac 1
+RNOISE nref 0 1k
+INOISE xvco.tp xvco.tn dc 0 trrandom(2 50p 0 {noise_sigma})
+IZ xvco.tp xvco.tn dc 0 ac 0
+
+.control
+set noaskquit
+
+* Noise density across the tank at the operating point before the ramp, with every supply at 0,
+* as a current through the tank impedance. This is the thermal noise of the passive tank and its
+* loads.
+op
+noise v(xvco.tp, xvco.tn) vnoise lin 3 5.4e9 5.6e9
+setplot previous
+let vnoise = onoise_spectrum[1]
+if vnoise > 0
+  set vnoise_text = "$&vnoise"
+else
+  echo "error: .noise gave no number across the tank"
+  quit 1
+end
+alter iz acmag = 1
+ac lin 3 5.4e9 5.6e9
+let zmid = abs(v(xvco.tp)[1] - v(xvco.tn)[1])
+let inoise_density = $vnoise_text / zmid
+echo "tank noise: $vnoise_text V/rtHz across $&zmid ohm"
+let sigma = inoise_density / sqrt(2*50e-12)
+echo "tank noise: $&inoise_density A/rtHz, sigma $&sigma A"
+alterparam noise_sigma = $&sigma
+alter iz acmag = 0
+reset
+
+save v(xvco.tp) v(xvco.tn)
+tran 5p 500n 0 5p
+meas tran tp_high max v(xvco.tp) from=480n to=500n
+meas tran tp_low min v(xvco.tp) from=480n to=500n
+meas tran tn_high max v(xvco.tn) from=480n to=500n
+meas tran tn_low min v(xvco.tn) from=480n to=500n
+if tp_high < 0.5 | tn_high < 0.5
+  echo "error: the tank nodes were not measured at 500 ns"
+  quit 1
+end
+let swing_p = 500*(tp_high - tp_low)
+let swing_n = 500*(tn_high - tn_low)
+echo "swing_mv = $&swing_p"
+echo "swing_mv = $&swing_n"
+quit 0
+.endc
+
+.end
