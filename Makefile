@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all build test unit signoff calibrate detector clean
+.PHONY: all build test unit signoff calibrate detector search-ramp clean
 
 all: build
 
@@ -35,6 +35,10 @@ detector: build
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/vco.toml detector_trip --corner $$corner || exit 1; \
 	done
+
+# fast process and supply at 45 C: no transient with the kit's varactor runs above about 50 C
+search-ramp: build
+	signoff sim signoff/vco.toml search_ramp --corner fast --at temp=45
 
 clean:
 	rm -rf build

@@ -4,9 +4,10 @@
 .include sar_io.sp
 
 * timing: the oscillation builds up from noise while reset is held, the search is done 57 clocks
-* after release, and the final code settles. The swing and the supply current are read before
-* VTUNE moves, and each end of VTUNE is counted 50 ns after its step.
-.param t_release=250n t_read=1550n t_low=1550n t_high=1650n t_stop=1740n
+* after release, and the final code settles for 70 ns. The swing and the supply current are read
+* over the 40 ns before VTUNE moves, and each end of VTUNE is counted over 100 periods from 40 ns
+* after its step.
+.param t_release=150n t_read=1420n t_low=1420n t_high=1490n t_stop=1555n
 .csparam t_read={t_read}
 .csparam t_low={t_low}
 .csparam t_high={t_high}
@@ -93,7 +94,7 @@ echo "code = $&code"
 echo "miss = $&miss"
 
 * swing and emitter set point over the 50 ns before VTUNE moves
-let tw = t_low - 50n
+let tw = t_low - 40n
 meas tran tp_high max v(xvco.tp) from=$&tw to=$&t_low
 meas tran tp_low min v(xvco.tp) from=$&tw to=$&t_low
 meas tran tn_high max v(xvco.tn) from=$&tw to=$&t_low
@@ -144,15 +145,19 @@ echo "vce_peak_v = $&vce_bufp"
 echo "vce_peak_v = $&vce_bufn"
 echo "vce_peak_v = $&vce_det"
 
-* frequency at each end of VTUNE, 200 periods counted after 50 ns of settling
-let ts = t_low + 50n
+* frequency at each end of VTUNE
+let ts = t_low + 40n
 meas tran tf0 when v(diff)=0 rise=1 td=$&ts
-meas tran tf1 when v(diff)=0 rise=201 td=$&ts
-let f_low = 200/(tf1 - tf0)/1e9
-let ts = t_high + 50n
+meas tran tf1 when v(diff)=0 rise=101 td=$&ts
+let f_low = 100/(tf1 - tf0)/1e9
+let ts = t_high + 40n
 meas tran th0 when v(diff)=0 rise=1 td=$&ts
-meas tran th1 when v(diff)=0 rise=201 td=$&ts
-let f_high = 200/(th1 - th0)/1e9
+meas tran th1 when v(diff)=0 rise=101 td=$&ts
+let f_high = 100/(th1 - th0)/1e9
+if tf1 > t_high | th1 > t_stop
+  echo "error: a frequency count ran past its window"
+  quit 1
+end
 let span = 1000*(f_high - f_low)
 echo "f_low_ghz = $&f_low"
 echo "f_high_ghz = $&f_high"

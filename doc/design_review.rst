@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit existed, by readers who had only the
+specification and the plan and worked concrete cases through it by hand. A second review of the
+plan added three cases later. The table below keeps every finding in our own terms, with what was
+done about it and the bench, test or run that covers it now. Runs named here are listed with their
+figures in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - An emitter-follower Colpitts with the tank on the base hands its power to the tank through
+       the small emitter swing into the DAC resistance, at most 75 µW a side against the 218 µW
+       that the Q-10 tank needs. No code reaches the target.
+     - blocker
+     - Common-base Colpitts pair with the tank on the collectors, n = C1/(C1 + C2) about 0.25.
+     - ``calibrate`` (calibration_tt, calibrated_swing, supply_current), ``startup``
+   * - A follower that holds a crest settles Vt·ln√(2πA/Vt) below it while the replica sits at
+       DC, so CMP trips 17 to 22% high.
+     - blocker
+     - Replica at ten times the followers' current density. Ten rather than 8.4 also covers the
+       coupling divider and the follower's RF drive.
+     - ``make detector`` (detector_trip at three corners, recorded in the detector document),
+       ``calibrate``
+   * - F charged only from Q3's small feed through CF, so the loop took microseconds to close at
+       power-up, far beyond a 160 ns search step.
+     - blocker
+     - Q3 fed with 20 µA, small CF, dominant pole at B, unity gain near 20 MHz.
+     - ``ccnf_loop`` (phase_margin_deg, loop_settling_ns, row ccnf_settling), ``startup``
+   * - Own lv MOS on VDDD would see 1.32 V at fast, above the 1.2 V oxide rule.
+     - serious
+     - Every own MOS is sg13_hv. The StrongARM runs on VDDA with a STROBE level shifter.
+     - ``tests/test_devices.py`` fails on any lv MOS in ``circuit/``; every bench at fast
+   * - Q3's emitter on E would rectify E's RF swing and move the loop's set point by tens of
+       millivolts, so the DAC would no longer set the current.
+     - serious
+     - An RC (Rq, Cq, corner near 80 MHz) between E and Q3.
+     - ``calibrate`` prints ve_op_v, ve_avg_v and ve_shift_mv next to the collector currents;
+       ``ccnf_noise`` prints V(E) at the operating point
+   * - The first calibrate run left 20 ns after the search for the final code and the tuning
+       steps, and the CI time left out the drawn core.
+     - serious
+     - ``calibrate`` starts from the operating point and leaves 120 ns after DONE before it reads
+       the swing, then 50 ns after each VTUNE step.
+     - ``calibrate``; run times in the README
+   * - A schematic band of 5.35 to 5.65 GHz shifted down 2% by extraction misses 5.54 GHz.
+     - serious
+     - Centre the schematic at 5.52 GHz with at least 320 MHz of span.
+     - ``calibrate`` (band_low, band_high, tuning_span) on the schematic; the extracted core is
+       not drawn yet and stands in the pending list
+   * - The search's +1 wraps to 0 when no code reaches the target, and 63 cannot be told from a
+       miss.
+     - minor
+     - Saturate at 63 and raise MISS. The +1 is taken one clock after the last decision.
+     - ``sar_bench`` (threshold 64 expects 63 with MISS)
+   * - With the tank on the base, the base feed had 0.06 V of headroom at slow.
+     - minor
+     - Gone with the common-base stage, whose base carries no RF.
+     - ``calibrate`` and ``startup`` at slow
+   * - With the collectors above VDDA the peak collector-emitter voltage reaches 1.58 V at fast.
+     - serious
+     - Centre-tap resistor of 20 Ω, which drops the collectors by about 60 mV and damps the
+       common mode.
+     - ``calibrate`` (vce_peak_v for Q1 on each side, the buffer pair and the detector followers)
+   * - An nMOS comparator input pair cannot take the detector's 0.2 to 0.4 V output with hv
+       thresholds at slow.
+     - serious
+     - hv pMOS input pair on VDDA, VREF at 0.85 V.
+     - ``make detector`` prints input_cm_v (0.31 V at tt with the present detector)
+   * - A model that takes the core's fundamental as 2·Idc overstates the drive by about 20% at
+       slow and cold, so the code row passes on the model while the transistors need about 12
+       codes more.
+     - serious
+     - The DAC range was set from transistor runs, not from the power balance (see the note on
+       the DAC range at tt): code 32 gives 299 mV at tt. The model is not built yet. Its rule
+       stands in the pending list: its swing-versus-code curve is fitted to short transistor
+       runs at each corner, and its bench fails when its nominal code differs from
+       ``calibrate``'s by more than two.
+     - ``calibrate`` prints the transistors' code at tt and slow; the model is pending
+   * - A search released before the oscillator is up reads CMP = 0 at code 32, keeps bit 5 and
+       ends at a code far too high, with DONE high and MISS low.
+     - serious
+     - RST_N of sar_cal must stay low until VDDA, VDDD, IREF, VREF and VTGT have been valid for
+       500 ns. The reset code is 32, so the core already oscillates at the first trial's code
+       while reset is held.
+     - ``search_ramp`` (row calibration_from_ramp at fast); ``calibrate`` releases reset 250 ns
+       after its operating point
+   * - The loop's phase margin was taken at the operating point without oscillation, where the
+       loop gain can be about half of that in oscillation.
+     - serious
+     - ``ccnf_loop`` also injects tones at F while the core oscillates, at codes 32 and 48, and
+       every margin is printed under phase_margin_deg, so the row takes the worst.
+     - ``ccnf_loop`` (ccnf_stability)
+   * - The detector's hold (0.5 pF, 10 µA bleed) fell by 20 mV/µs, so after a trial above the
+       target the next trial would read the old swing. Found while the top level was wired.
+     - serious
+     - 0.1 pF hold with a 160 µA bleed, 1.6 mV/ns, followers at Nx = 2 and the replica at 400 µA.
+     - ``calibrate``

@@ -1,0 +1,88 @@
+# anglequiet: self-calibrating 5.4 GHz CCNF LC VCO on IHP SG13G2
+
+This is a hard macro for the 5 GHz Wi-Fi radio of a wearable health monitor. It contains a
+differential common-base Colpitts pair on npn13G2 whose transistors each sit in a current-current
+negative feedback (CCNF) loop. The loop senses each transistor's emitter current at low frequency
+and returns it to the base, so the transistors' flicker noise is suppressed before it can modulate
+the bias and upconvert. A 6-bit tail DAC sets the core current, and at start-up a
+successive-approximation search in SystemVerilog picks the smallest code whose swing reaches
+300 mV peak on each side, judged by a peak detector and a StrongARM comparator. An open-collector
+pair drives the output. The inductor is a lumped model with a Q of 10 and stays outside the drawn
+core. Every circuit is hand-written SPICE on the kit's devices, and every figure below comes from
+ngspice on transistors unless it says otherwise.
+
+```
+                 VDDA ── Rct 20 Ω ── CT
+                                     │
+ VTUNE ─► varactor (AC-coupled) ═════╪═════ tank_inductor (1.2 nH, Q 10)
+                           TP ═══════╧═══════ TN
+                            │                  │
+          vco_core: Q1 common base, C1/C2, CB, CCNF loop (Q2, Q3, Rq/Cq) per side
+                            │ E              E │
+                      tail_dac (6-bit rppd legs, hv switches) ◄── CODE[5:0]
+                                                                      ▲
+ TP/TN ─► peak_detector ─► strongarm ─► CMP ─► sar_cal (50 MHz) ──────┘
+          VREF, VTGT          ▲ STROBE ◄───────────┘
+ TP/TN ─► out_buffer ─► OUTP/OUTN (open collector, 50 Ω to VDDA)
+ IREF  ─► bias ─► NB, PB mirrors, VCM, VBUF
+```
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| ccnf_vco | circuit/ccnf_vco.sp | top level with the wire loads, loops closed at F |
+| vco_core | circuit/vco_core.sp | Q1 (Nx 4), C1 0.7 pF, C2 2.1 pF, CB, hv pMOS base feed, Q2 with R2, Q3 with Rq/Cq, CF, Rct |
+| tail_dac | circuit/tail_dac.sp | base leg and six binary rppd legs a side, hv nMOS switches at their feet |
+| varactor | circuit/varactor.sp | six sg13_hv_svaricap, gates coupled through MIM and biased at VCM, well on VTUNE |
+| tank_inductor | circuit/tank_inductor.sp | two coupled 0.4 nH halves at k 0.5, 2.07 Ω each |
+| peak_detector | circuit/peak_detector.sp | full-wave followers on a 0.1 pF hold, replica at ten times their density, RC filters |
+| strongarm | circuit/strongarm.sp | hv pMOS input pair on VDDA, NAND SR latch, STROBE level shifter, output inverter on VDDD |
+| out_buffer | circuit/out_buffer.sp | npn pair AC-coupled to the tank, 2 mA hv nMOS tail, open collectors |
+| bias | circuit/bias.sp | IREF mirror tree, VCM and VBUF |
+| sar_cal | rtl/sar_cal.sv | the search: SETTLE 8 clocks a trial, STROBE one clock, bit kept on CMP = 0, +1 saturating at 63 with MISS |
+
+## Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDDA | supply | 1.3 to 1.5 V | every analog block |
+| VDDD | supply | 1.08 to 1.32 V | comparator output and level shifter, the logic |
+| VSS | ground | 0 V | |
+| VTUNE | in | 0.15 V to VDDA − 0.15 V | tuning voltage |
+| IREF | in | 20 µA into the pin | bias reference |
+| VREF | in | 0.85 V | detector bias |
+| VTGT | in | VREF + 0.30 V | amplitude target |
+| CODE[5:0] | in | VDDD logic | tail code from sar_cal |
+| STROBE | in | VDDD logic | comparator clock, evaluates while high |
+| CMP | out | VDDD logic | 1 when the swing reaches the target |
+| OUTP, OUTN | out | open collector | RF output into 50 Ω pull-ups to VDDA |
+
+RST_N of sar_cal must stay low until VDDA, VDDD, IREF, VREF and VTGT have been valid for at least
+500 ns. The reset code is 32, the first trial, so the core is already oscillating at that code when
+the search starts.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+    make calibrate    # the calibrate bench at typical, through signoff sim, printing its figures
+    make test         # what CI runs: build, the project's own tests, signoff run on each configuration, signoff/pending
+    make detector     # the detector trip bench at tt, slow and fast
+
+CI runs `.ci/run`, which installs what it needs (make, patch, git, python3-venv from Debian and
+NumPy from PyPI into a venv under build/) and calls `make test`. It needs ngspice, Icarus Verilog,
+OpenROAD-flow-scripts with the ihp-sg13g2 platform, the IHP SG13G2 kit under PDK_ROOT and the
+`signoff` command on the machine.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every row of the specification on the
+project's benches at the tt, slow and fast corners. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet, stand in
+`signoff/pending` with their reasons and best figures. CI prints that list at the end of every run.
+
+The documents are in doc/: the design review table (doc/design_review.rst), the detector and
+comparator (doc/detector_trip.md), and one short note per design failure met so far (doc/notes/).
