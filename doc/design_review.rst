@@ -46,8 +46,11 @@ figures in the README.
    * - The first calibrate run left 20 ns after the search for the final code and the tuning
        steps, and the CI time left out the drawn core.
      - serious
-     - ``calibrate`` starts from the operating point and leaves 120 ns after DONE before it reads
-       the swing, then 50 ns after each VTUNE step.
+     - ``calibrate`` starts from the operating point, releases reset at 150 ns and leaves 110 ns
+       after DONE before it reads the swing, then 40 ns after each VTUNE step (1.56 µs in all).
+       The run still takes far longer than the 25 min budgeted, because the co-simulated logic
+       doubles the number of time points and the detector and comparator double the cost of each.
+       The ramp search, which takes as long, runs by hand and not in CI.
      - ``calibrate``; run times in the README
    * - A schematic band of 5.35 to 5.65 GHz shifted down 2% by extraction misses 5.54 GHz.
      - serious

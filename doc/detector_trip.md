@@ -4,7 +4,7 @@ The amplitude search asks one question per step: has the swing on TP and TN reac
 
 ## Peak detector
 
-Two npn13G2 followers (Nx = 1) are AC-coupled to TP and TN through 300 fF MIM capacitors, with their bases biased at VREF (0.85 V) through 45 kΩ rhigh resistors. Their emitters share the hold node, a 0.5 pF capacitor with a 10 µA bleed, so each follower carries 5 µA on average and charges the hold at its own crest. The replica follower sits on VTGT through a resistor of a tenth of the value and carries 50 µA (five bleed units), ten times the followers' density. Both outputs pass equal RC filters (45 kΩ, 0.38 pF, 17 ns) to DETP (followers) and DETM (replica).
+Two npn13G2 followers (Nx = 2) are AC-coupled to TP and TN through 300 fF MIM capacitors, with their bases biased at VREF (0.85 V) through 45 kΩ rhigh resistors. Their emitters share the hold node, a 0.1 pF capacitor with a 160 µA bleed, so each follower carries 80 µA on average and charges the hold at its own crest. The hold is small and bled hard because the search steps the code down as well as up: it falls at 1.6 mV/ns, and its droop between crests is still only 0.15 mV. The replica follower (Nx = 1) sits on VTGT through a resistor of a fifth of the value and carries 400 µA, ten times the followers' density. Both outputs pass equal RC filters (45 kΩ, 0.38 pF, 17 ns) to DETP (followers) and DETM (replica).
 
 A follower that holds a peak settles Vt·ln√(2πA/Vt) below the crest, and the replica's extra Vt·ln 10 makes up for it. The ratio is 10 rather than the 8.4 that the crest loss alone asks for, because the coupling divider and the follower's own RF drive lose another 3% or so of the swing. With 8 the trip sat 2 to 3% high at tt and slow.
 
@@ -18,7 +18,7 @@ At slow the hv thresholds add up to more than VDDA, and a plain CMOS latch would
 |---|---|---|
 | TP, TN | peak_detector | tank nodes, through the coupling capacitors |
 | VREF, VTGT | peak_detector | follower bias and target |
-| NB | peak_detector | 10 µA bias unit, six units taken (hold bleed and replica) |
+| NB | peak_detector | 10 µA bias unit, 56 units taken (hold bleed and replica) |
 | DETP, DETM | both | filtered follower and replica levels |
 | STROBE | strongarm | VDDD logic, evaluates while high |
 | CMP | strongarm | VDDD logic, held until the next strobe |
@@ -43,25 +43,24 @@ The figures are printed as `name = value`. Any measurement that fails ends the r
 
 ## Results
 
-Run by hand with `runbench.sh` on 2026-12-25, bench `detector_trip`, one run per corner, schematic with the kit's models and no mismatch.
+Run by hand in plain ngspice with each corner's models on 2026-12-25 (runs det2_tt, det2_slow and det2_fast), bench `detector_trip`, one run per corner, schematic and no mismatch. `make detector` reruns the same bench through `signoff sim` at the three corners.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| trip_mv | 300.31 | 303.70 | 295.64 |
-| trip_error_pct | +0.10 | +1.23 | −1.45 |
-| cmp_delay_ns | 6.49 | 10.50 | 4.79 |
-| cmp_overdrive_mv | 2.89 | 3.79 | 2.91 |
-| input_cm_v | 0.381 | 0.326 | 0.451 |
-| vdda_current_ua | 58.6 | 56.9 | 60.5 |
-| vddd_current_ua | 0.10 | 0.08 | 0.11 |
-| tank_load_ff | 12.5 | 13.8 | 11.2 |
-| run time (wall, one thread) | 263 s | 383 s | 263 s |
+| trip_mv | 302.58 | 304.62 | 299.29 |
+| trip_error_pct | +0.86 | +1.54 | −0.24 |
+| cmp_delay_ns | 6.12 | 9.88 | 4.73 |
+| cmp_overdrive_mv | 2.63 | 0.92 | 1.36 |
+| input_cm_v | 0.312 | 0.261 | 0.376 |
+| vdda_current_ua | 518.8 | 504.9 | 533.6 |
+| vddd_current_ua | 0.09 | 0.08 | 0.11 |
+| tank_load_ff | 17.0 | 18.8 | 15.2 |
 
-The trip error stays within ±1.5% at every corner, inside the 4% that this run is held to. The spread between slow and fast comes from temperature, because the replica offset grows with Vt while the divider loss does not. Every decision came well inside the 20 ns strobe. The slow run shared the machine with a load average near 9, which explains most of its longer run time. An earlier slow run of a longer version of the bench (1.64 µs instead of 1.465 µs) used 252 s of CPU.
+The trip error stays within ±1.6% at every corner, inside the 4% that this run is held to. Every decision came well inside the 20 ns strobe. The first detector (0.5 pF hold, 10 µA bleed, followers at Nx = 1) tripped at +0.10%, +1.23% and −1.45% in the same bench, but could not follow a falling swing (see the note on the detector hold). The larger followers raised the tank load from about 13 fF to at most 18.8 fF a side, still inside 20 fF, and the bleed and replica raised the current to about 0.5 mA.
 
 ## Input common mode at slow
 
-At slow the replica output sits at 0.326 V. We checked the pMOS pair's range with the comparator alone at slow, its inputs through the same 45 kΩ and 0.38 pF, with 1 mV between them (hand runs cmp_od and cmp_cmsweep, 2026-12-25).
+At slow the replica output sits at 0.261 V with the present detector (0.326 V with the first one). We checked the pMOS pair's range with the comparator alone at slow, its inputs through the same 45 kΩ and 0.38 pF, with 1 mV between them (hand runs cmp_od and cmp_cmsweep, 2026-12-25).
 
 | input common mode (V) | decision time (ns) |
 |---|---|
