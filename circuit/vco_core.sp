@@ -5,10 +5,6 @@ XSN TN EN LSN LFN PB VDDA VSS vco_core_side
 
 * centre tap: 20 ohm damps the common mode and drops the collectors by about 60 mV
 XRCT VDDA CT VSS rppd w=20u l=1.3u b=0
-
-* fixed tank capacitance, plates swapped so that each side carries one bottom plate
-XCTP TP TN cap_cmim w=5.2u l=5.2u    ; 41 fF, with its twin moves the band from 5.69-6.09 to about 5.37-5.70 GHz at tt
-XCTN TN TP cap_cmim w=5.2u l=5.2u
 .ends vco_core
 
 * One side. Q1 hands its power to the tank at the collector C. The loop senses the average of E
