@@ -54,7 +54,9 @@ figures in the README.
      - ``calibrate``; run times in the README
    * - A schematic band of 5.35 to 5.65 GHz shifted down 2% by extraction misses 5.54 GHz.
      - serious
-     - Centre the schematic at 5.52 GHz with at least 320 MHz of span.
+     - Centre the schematic at 5.52 GHz with at least 320 MHz of span. Not done yet: the core
+       runs at 5.69 to 6.09 GHz at tt, and 83 fF of fixed tank capacitance, which centred it,
+       stopped the start-up at slow (see the note on it). band_low stands in the pending list.
      - ``calibrate`` (band_low, band_high, tuning_span) on the schematic; the extracted core is
        not drawn yet and stands in the pending list
    * - The search's +1 wraps to 0 when no code reaches the target, and 63 cannot be told from a
@@ -92,8 +94,10 @@ figures in the README.
      - RST_N of sar_cal must stay low until VDDA, VDDD, IREF, VREF and VTGT have been valid for
        500 ns. The reset code is 32, so the core already oscillates at the first trial's code
        while reset is held.
-     - ``search_ramp`` (row calibration_from_ramp at fast); ``calibrate`` releases reset 250 ns
-       after its operating point
+     - ``search_ramp`` by hand (``make search-ramp``): at fast process and supply, 45 C, the search
+       released 500 ns after the ramp ended on code 26 with 321 mV a side (+7%), 2026-12-25. It
+       runs as long as calibrate, so it is not in CI. ``calibrate`` releases reset 150 ns after its
+       operating point
    * - The loop's phase margin was taken at the operating point without oscillation, where the
        loop gain can be about half of that in oscillation.
      - serious
