@@ -107,9 +107,15 @@ def read_tran(path, columns):
     if not numpy.all(numpy.isfinite(data)):
         raise MarginError(f"{path}: not finite")
     time = data[:, 0]
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MarginError(f"{path}: time does not rise")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+    steps = numpy.diff(time)
+    if numpy.any(steps < 0):
+        raise MarginError(f"{path}: time goes back")
+
+    # ngspice writes a breakpoint twice at the same time; keep the later sample
+    keep = numpy.append(steps > 0, True)
+    if numpy.count_nonzero(keep) < 100:
+        raise MarginError(f"{path}: fewer than 100 distinct time points")
+    return time[keep], {name: data[keep, 2 * index + 1] for index, name in enumerate(columns)}
 
 
 def windows(time, signal, gap=20e-9):

@@ -138,6 +138,23 @@ class ToneLoopGain(unittest.TestCase):
         wrong = loop_margin.tone_loop_gain(time, vb, va, ia, injected, 200e-9, 350e-9)
         self.assertGreater(abs(wrong[0][1] - right[0][1]), 0.5 * abs(right[0][1]))
 
+    def test_repeated_breakpoint_is_read_and_backward_time_fails(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        time = numpy.arange(200) * 1e-9
+        time = numpy.insert(time, 100, time[100])
+        values = numpy.sin(time * 1e7)
+        table = numpy.column_stack([column for _ in range(8) for column in (time, values)])
+        path = os.path.join(folder, "tran.txt")
+        numpy.savetxt(path, table)
+        read, columns = loop_margin.read_tran(path, [str(index) for index in range(8)])
+        self.assertEqual(read.size, 200)
+        self.assertTrue(numpy.all(numpy.diff(read) > 0))
+        table[50, 0::2] = table[40, 0]
+        numpy.savetxt(path, table)
+        with self.assertRaises(loop_margin.MarginError):
+            loop_margin.read_tran(path, [str(index) for index in range(8)])
+
     def test_settling_of_a_known_exponential(self):
         time = numpy.arange(0, 300e-9, 5e-12)
         sensed = numpy.where(time < 50e-9, 0.15, 0.15 + 0.02 * numpy.exp(-(time - 50e-9) / 20e-9))

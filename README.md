@@ -64,28 +64,29 @@ the search starts.
 
 ## Results
 
-Every figure here is from the transistor schematics in ngspice with the kit's corner models and no mismatch, in hand runs of the project's own benches on 2026-12-25 (bench and corner named in each row). `make test` runs the same benches through `signoff run`, whose table is the sign-off record and which adds the 16 mismatch samples of the start-up row.
+Every figure here is from the transistor schematics in ngspice with the kit's corner models and no mismatch unless the row says so. The calibrate, startup, ccnf_noise, ccnf_loop, sar_bench and sar_flow figures come from the `signoff run` of CI on commit fc32e7b (2026-12-25), except the ccnf_loop figures at slow, which come from a hand run of the same deck (the CI run tripped over a repeated time point in the measurement script, since mended). The detector and ramp-search figures come from hand runs of their benches on the same day.
 
 | row (limit) | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|
 | flicker_suppression (≥ 10 dB, each side, codes 16, 32, 48) | 29.5 to 34.7 dB | 25.3 to 29.5 dB | 31.7 to 37.1 dB | ccnf_noise | met |
 | ccnf_stability (≥ 45°, at the operating point and oscillating) | 68.8° | 70.3° | 75.3° (operating point only) | ccnf_loop | pending at fast |
 | ccnf_settling (≤ 140 ns after a code step, own row) | 5.4 ns | 8.2 ns | not run | ccnf_loop | pending at fast |
-| startup_corners (≥ 150 mV at 500 ns, code 48) | 377 mV | 244 mV | not run | startup | pending at fast |
+| startup_corners (≥ 150 mV at 500 ns, code 48) | 374 mV | 244 mV | not run | startup | pending at fast |
 | startup_mismatch (≥ 150 mV, 16 samples at slow) | | 169 to 272 mV, worst in sample 12 | | startup | met |
-| band_low, band_high, tuning_span (≤ 5.41 GHz, ≥ 5.54 GHz, ≥ 130 MHz) | 5.694, 6.092 GHz, 398 MHz at code 32 | 5.585, 5.941 GHz, 356 MHz | not run | calibrate | band_low pending, span pending at fast |
-| supply_current (≤ 9 mA at tt) | 6.87 mA at code 32, logic not counted | 7.31 mA | | calibrate | in CI |
-| vce_peak (≤ 1.6 V) | 1.39 V at code 32 | 1.32 V | not run | calibrate | pending at fast |
-| calibration_tt, calibrated_swing (±20%) | in CI | code 55, +6.2% both sides | not run | calibrate | swing pending at fast |
+| band_low, band_high, tuning_span (≤ 5.41 GHz, ≥ 5.54 GHz, ≥ 130 MHz) | 5.709, 6.108 GHz, 399 MHz | 5.586, 5.940 GHz, 354 MHz | not run | calibrate | band_low pending, span pending at fast |
+| supply_current (≤ 9 mA at tt) | 7.17 mA | 7.31 mA | | calibrate | met |
+| vce_peak (≤ 1.6 V) | 1.42 V | 1.32 V | not run | calibrate | pending at fast |
+| calibration_tt, calibrated_swing (±20%) | code 37, +7.3% both sides | code 55, +6.3% both sides | not run | calibrate | calibration_tt met, swing pending at fast |
+| emitter set point, oscillating against the operating point (own figure) | −3.3 mV (0.140 against 0.143 V) | −5.1 mV | not run | calibrate | printed |
 | search from a supply ramp (own run, no row) | | | code 26, +7.0% at 45 C | search_ramp | met by hand |
 | detector trip error (own run, no row) | +0.86% | +1.54% | −0.24% | detector_trip | recorded in doc/detector_trip.md |
 | calibrated_code, phase_noise, model_frequency | | | | model | pending, not built |
 | logic_bench, logic_reset (0 failures, 0 unknowns) | 0, 0 | | | sar_bench | met |
 | logic_setup_slack, logic_hold_slack (≥ 0 ns), logic_route (0) | 8.512 ns, 0.152 ns, 0 | | | sar_flow | met |
 
-The fast corner runs at 85 C, where no transient with the kit's varactor can run: the junction potential of its well diode turns negative in ngspice above about 50 C, and every transient stops at its first steps. Those rows stand in `signoff/pending` with that reason. The tt calibrate figures come from the calibrate deck with the code held at 32 and the search left out. The slow figures come from the whole calibrate run with the search, in a version of the deck that released reset at 250 ns and read the swing 120 ns after DONE.
+The fast corner runs at 85 C, where no transient with the kit's varactor can run: the junction potential of its well diode turns negative in ngspice above about 50 C, and every transient stops at its first steps. Those rows stand in `signoff/pending` with that reason.
 
-Run times on one thread: ccnf_noise a few seconds, ccnf_loop about 5 min, startup about 12 min, detector_trip about 5 min, sar_flow 2.5 min on two threads, and calibrate well over an hour, far beyond the 25 min that the plan budgeted (see the design review).
+Run times on one thread: ccnf_noise a few seconds, ccnf_loop about 5 min, startup about 12 min, detector_trip about 5 min, sar_flow 2.5 min on two threads, and calibrate about 45 min, far beyond the 25 min that the plan budgeted (see the design review). The whole CI run took about 50 min on 8 cores.
 
 ## Commands
 
