@@ -48,8 +48,9 @@ figures in the README.
      - serious
      - ``calibrate`` starts from the operating point, releases reset at 150 ns and leaves 110 ns
        after DONE before it reads the swing, then 40 ns after each VTUNE step (1.56 µs in all).
-       The run still takes far longer than the 25 min budgeted, because the co-simulated logic
-       doubles the number of time points and the detector and comparator double the cost of each.
+       The run still takes about 45 min a corner in CI, far longer than the 25 min budgeted,
+       because the co-simulated logic doubles the number of time points and the detector and
+       comparator double the cost of each.
        The ramp search, which takes as long, runs by hand and not in CI.
      - ``calibrate``; run times in the README
    * - A schematic band of 5.35 to 5.65 GHz shifted down 2% by extraction misses 5.54 GHz.
@@ -102,7 +103,9 @@ figures in the README.
        loop gain can be about half of that in oscillation.
      - serious
      - ``ccnf_loop`` also injects tones at F while the core oscillates, at codes 32 and 48, and
-       every margin is printed under phase_margin_deg, so the row takes the worst.
+       every margin is printed under phase_margin_deg, so the row takes the worst. Oscillating,
+       the margin was 68.8° at tt and 70.3° at slow, a few degrees below the operating point's,
+       and the loop gain did not double. Fast cannot run its transient with the kit's varactor.
      - ``ccnf_loop`` (ccnf_stability)
    * - The detector's hold (0.5 pF, 10 µA bleed) fell by 20 mV/µs, so after a trial above the
        target the next trial would read the old swing. Found while the top level was wired.

@@ -64,7 +64,7 @@ the search starts.
 
 ## Results
 
-Every figure here is from the transistor schematics in ngspice with the kit's corner models and no mismatch unless the row says so. The calibrate, startup, ccnf_noise, ccnf_loop, sar_bench and sar_flow figures come from the `signoff run` of CI on commit fc32e7b (2026-12-25), except the ccnf_loop figures at slow, which come from a hand run of the same deck (the CI run tripped over a repeated time point in the measurement script, since mended). The detector and ramp-search figures come from hand runs of their benches on the same day.
+Every figure here is from the transistor schematics in ngspice with the kit's corner models and no mismatch unless the row says so. The calibrate, startup, ccnf_noise, ccnf_loop, sar_bench and sar_flow figures come from the `signoff run` of CI on commit a7bdb4e (2026-12-25). The detector and ramp-search figures come from hand runs of their benches on the same day.
 
 | row (limit) | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|
