@@ -8,7 +8,7 @@ XN EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VSS tail_dac_side
 * its on-resistance (about 15% of the leg at VDDD 1.2 V) is part of the leg's weight.
 .subckt tail_dac_side E C5 C4 C3 C2 C1 C0 VSS
 
-* base leg, always on: 0.8 mA at V(E) 0.14 V, so that code 32 reaches the target at tt
+* base leg, always on: 0.8 mA at V(E) 0.14 V, so that the calibrated code sits mid-range (37 at tt, 55 at slow)
 XR0 E VSS VSS rppd w=15u l=9u b=0
 
 * unit leg 3.75 kohm: bar 3.18 kohm, switch 0.57 kohm

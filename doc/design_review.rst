@@ -36,7 +36,8 @@ figures in the README.
    * - Own lv MOS on VDDD would see 1.32 V at fast, above the 1.2 V oxide rule.
      - serious
      - Every own MOS is sg13_hv. The StrongARM runs on VDDA with a STROBE level shifter.
-     - ``tests/test_devices.py`` fails on any lv MOS in ``circuit/``; every bench at fast
+     - ``tests/test_devices.py`` fails on any lv MOS in ``circuit/``; ``ccnf_noise`` and
+       ``detector_trip`` at fast (no transient of the whole core runs at 85 C, see the varactor note)
    * - Q3's emitter on E would rectify E's RF swing and move the loop's set point by tens of
        millivolts, so the DAC would no longer set the current.
      - serious
@@ -84,7 +85,8 @@ figures in the README.
        codes more.
      - serious
      - The DAC range was set from transistor runs, not from the power balance (see the note on
-       the DAC range at tt): code 32 gives 299 mV at tt. The model is not built yet. Its rule
+       the DAC range at tt): the whole macro now calibrates to code 37 at tt and 55 at slow in
+       ``calibrate`` (CI run of a7bdb4e, no mismatch). The model is not built yet. Its rule
        stands in the pending list: its swing-versus-code curve is fitted to short transistor
        runs at each corner, and its bench fails when its nominal code differs from
        ``calibrate``'s by more than two.
