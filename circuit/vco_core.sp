@@ -13,8 +13,8 @@ XRCT VDDA CT VSS rppd w=20u l=1.3u b=0
 .subckt vco_core_side C E LS LF PB VDDA VSS
 
 * oscillator
-XQ1 C B E VSS npn13G2 Nx=4
-XC1 C E cap_cmim w=21.6u l=21.6u
+XQ1 C B E VSS npn13G2 Nx=8                  ; Nx 8 for 2.2 mA: at Nx 4 the net conductance at slow was only -0.2 mS
+XC1 C E cap_cmim w=23u l=23u                 ; with C2: the feedback ratio, and with the varactor the band centre
 XC2 E VSS cap_cmim w=37.4u l=37.4u
 
 * base: RF ground and the loop's dominant pole
