@@ -1,5 +1,11 @@
 * ccnf_noise: emitter noise at 10 kHz with the CCNF loops closed and opened, codes 16, 32 and 48
 
+* the blocks around the core, for a configuration that lists the core alone
+.include circuit/bias.sp
+.include circuit/tail_dac.sp
+.include circuit/varactor.sp
+.include circuit/tank_inductor.sp
+
 * supplies and reference
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
