@@ -4,15 +4,19 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all build test unit signoff calibrate detector search-ramp clean
+.PHONY: all build test unit signoff calibrate detector search-ramp trial-settle layout-png clean
 
 all: build
 
-build: build/rtl/sar_cal_cosim.vvp
+build: build/rtl/sar_cal_cosim.vvp build/layout/vco_core.gds
 
 build/rtl/sar_cal_cosim.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+
+build/layout/vco_core.gds: layout/vco_core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
 
 unit: build
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -40,5 +44,20 @@ detector: build
 search-ramp: build
 	signoff sim signoff/vco.toml search_ramp --corner fast --at temp=45
 
+# one search step and back, at the corner where it settles slowest and at fast at 50 C
+trial-settle: build
+	signoff sim signoff/vco.toml trial_settle --corner slow --at code_b=48
+	signoff sim signoff/vco.toml trial_settle --corner fast --at temp=50
+
+layout-png: build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/plot_core.py build/layout/vco_core.gds doc/vco_core_layout.png
+
 clean:
 	rm -rf build
+
+# Corner crossings, run once outside CI. The page is rewritten even when a row fails, and the
+# target then fails with the run.
+.PHONY: crossings
+crossings:
+	signoff run crossings/crossings.toml --only spec -j 3; status=$$?; \
+	  $(PYTHON) crossings/report.py && exit $$status

@@ -3,11 +3,11 @@
 .include circuit/ccnf_vco.sp
 .include sar_io.sp
 
-* timing: the oscillation builds up from noise while reset is held, the search is done 57 clocks
+* timing: the oscillation builds up from noise while reset is held, the search is done 51 clocks
 * after release, and the final code settles for 70 ns. The swing and the supply current are read
 * over the 40 ns before VTUNE moves, and each end of VTUNE is counted over 100 periods from 40 ns
 * after its step.
-.param t_release=150n t_read=1420n t_low=1420n t_high=1490n t_stop=1555n
+.param t_release=150n t_read=1300n t_low=1300n t_high=1370n t_stop=1435n
 .csparam t_read={t_read}
 .csparam t_low={t_low}
 .csparam t_high={t_high}
@@ -128,17 +128,25 @@ meas tran iddd avg i(vddd) from=$&tw to=$&t_low
 let supply = -1000*(idda + iddd)
 echo "supply_ma = $&supply"
 
-* peak collector-emitter voltage of every npn with RF on it, over the calibrated window
+* peak collector-emitter voltage of every npn with RF on it, over the whole calibrated run: from
+* DONE through mid VTUNE and both of its ends
+let half = vddd_level/2
+let t_done = -1
+meas tran t_done when v(done)=$&half rise=1
+if t_done < 0
+  echo "error: DONE never rose"
+  quit 1
+end
 let vce_q1p_wave = v(xvco.tp) - v(xvco.ep)
 let vce_q1n_wave = v(xvco.tn) - v(xvco.en)
 let vce_bufp_wave = v(outp) - v(xvco.xbuf.tail)
 let vce_bufn_wave = v(outn) - v(xvco.xbuf.tail)
 let vce_det_wave = v(vdda) - v(xvco.xdet.hold)
-meas tran vce_q1p max vce_q1p_wave from=$&tw to=$&t_low
-meas tran vce_q1n max vce_q1n_wave from=$&tw to=$&t_low
-meas tran vce_bufp max vce_bufp_wave from=$&tw to=$&t_low
-meas tran vce_bufn max vce_bufn_wave from=$&tw to=$&t_low
-meas tran vce_det max vce_det_wave from=$&tw to=$&t_low
+meas tran vce_q1p max vce_q1p_wave from=$&t_done to=$&t_stop
+meas tran vce_q1n max vce_q1n_wave from=$&t_done to=$&t_stop
+meas tran vce_bufp max vce_bufp_wave from=$&t_done to=$&t_stop
+meas tran vce_bufn max vce_bufn_wave from=$&t_done to=$&t_stop
+meas tran vce_det max vce_det_wave from=$&t_done to=$&t_stop
 echo "vce_peak_v = $&vce_q1p"
 echo "vce_peak_v = $&vce_q1n"
 echo "vce_peak_v = $&vce_bufp"

@@ -4,8 +4,8 @@
 .include sar_io.sp
 
 * timing: supplies and references ramp over 100 ns, reset is held 500 ns beyond, the search is
-* done 57 clocks after release, and the final code settles for 150 ns.
-.param ramp=100n t_release=600n t_read=1890n t_stop=1940n
+* done 51 clocks after release, and the final code settles for 150 ns.
+.param ramp=100n t_release=600n t_read=1770n t_stop=1820n
 .csparam t_read={t_read}
 .csparam t_stop={t_stop}
 .csparam vddd_level={vddd}

@@ -114,3 +114,25 @@ figures in the README.
      - serious
      - 0.1 pF hold with a 160 µA bleed, 1.6 mV/ns, followers at Nx = 2 and the replica at 400 µA.
      - ``calibrate``
+   * - With Q1 at Nx = 4 the core's net conductance across the tank at slow was only −0.12 to
+       −0.44 mS over the code range, and under mismatch the weakest sample would have ended its
+       search at code 61 or 62, at the top of the window.
+     - serious
+     - Q1 at Nx = 8, the band brought back down with C1 and the varactor bank, every DAC leg at
+       1.3 times its current (see the note on the core's margin at slow).
+     - ``swing_code`` at slow with 16 fixed-seed mismatch samples (row swing_code59: every sample
+       above the target plus the detector's trip error at code 59), ``startup``
+   * - The kit's sg13_hv_svaricap cannot run a transient above 52.47 C in ngspice, so no
+       transient of the whole macro runs at the fast corner's 85 C.
+     - tool
+     - Neither the kit nor the design is changed. Each transient row at fast stays pending with
+       a reason that starts with 'tool:' and names the kit's issue; own rows at fast process and
+       supply at 50 C stand in (see the note on the varactor's well diode).
+     - calibrated_swing_50c, vce_peak_50c, tuning_span_50c (``calibrate``),
+       startup_corners_50c (``startup``), ccnf_stability_50c, ccnf_settling_50c (``ccnf_loop``)
+   * - vce_peak was read over 40 ns at mid VTUNE only, while the swing, and with it the peak
+       VCE, is largest at the high end of VTUNE.
+     - minor
+     - ``calibrate`` takes the peak from DONE to the end of the run, over mid VTUNE and both of
+       its ends.
+     - ``calibrate`` (vce_peak, vce_peak_50c)

@@ -7,7 +7,9 @@
 `timescale 1ns / 1ps
 
 module sar_cal #(
-    parameter int SETTLE = 8
+    // 140 ns at 50 MHz: after the largest step near the answer (code 32 to 48 and back at slow,
+    // trial_settle) DETP is within 3 mV of its final value by 104 ns, which leaves 36 ns.
+    parameter int SETTLE = 7
 ) (
     input  logic       CLK,
     input  logic       RST_N,

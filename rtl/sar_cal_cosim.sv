@@ -7,7 +7,7 @@ module sar_cal_cosim (
     output logic [8:0] outputs
 );
 
-    sar_cal #(.SETTLE(8)) search (
+    sar_cal #(.SETTLE(7)) search (
         .CLK   (inputs[2]),
         .RST_N (inputs[1]),
         .CMP   (inputs[0]),

@@ -4,7 +4,7 @@
 
 module sar_bench;
 
-    localparam int SETTLE = 8;
+    localparam int SETTLE = 7;
     localparam int PERIOD_NS = 20;
 
     // two synchroniser clocks, six trials of SETTLE + 1 clocks, one clock for the +1

@@ -40,7 +40,7 @@ ngspice on transistors unless it says otherwise.
 | strongarm | circuit/strongarm.sp | hv pMOS input pair on VDDA, NAND SR latch, STROBE level shifter, output inverter on VDDD |
 | out_buffer | circuit/out_buffer.sp | npn pair AC-coupled to the tank, 2 mA hv nMOS tail, open collectors |
 | bias | circuit/bias.sp | IREF mirror tree, VCM and VBUF |
-| sar_cal | rtl/sar_cal.sv | the search: SETTLE 8 clocks a trial, STROBE one clock, bit kept on CMP = 0, +1 saturating at 63 with MISS |
+| sar_cal | rtl/sar_cal.sv | the search: SETTLE 7 clocks a trial, STROBE one clock, bit kept on CMP = 0, +1 saturating at 63 with MISS |
 
 ## Pins
 
