@@ -32,15 +32,32 @@ ngspice on transistors unless it says otherwise.
 | block | file | contents |
 |---|---|---|
 | ccnf_vco | circuit/ccnf_vco.sp | top level with the wire loads, loops closed at F |
-| vco_core | circuit/vco_core.sp | Q1 (Nx 4), C1 0.7 pF, C2 2.1 pF, CB, hv pMOS base feed, Q2 with R2, Q3 with Rq/Cq, CF, Rct |
-| tail_dac | circuit/tail_dac.sp | base leg and six binary rppd legs a side, hv nMOS switches at their feet |
-| varactor | circuit/varactor.sp | six sg13_hv_svaricap, gates coupled through MIM and biased at VCM, well on VTUNE |
+| vco_core | circuit/vco_core.sp | Q1 (Nx 8), C1 0.8 pF, C2 2.1 pF, CB, hv pMOS base feed, Q2 with R2, Q3 with Rq/Cq, CF, Rct; drawn in layout/vco_core.py |
+| tail_dac | circuit/tail_dac.sp | base leg (about 1 mA) and six binary rppd legs a side (unit 2.9 kΩ), hv nMOS switches at their feet |
+| varactor | circuit/varactor.sp | seven sg13_hv_svaricap, gates coupled through 55 µm MIM and biased at VCM, well on VTUNE |
 | tank_inductor | circuit/tank_inductor.sp | two coupled 0.4 nH halves at k 0.5, 2.07 Ω each |
 | peak_detector | circuit/peak_detector.sp | full-wave followers on a 0.1 pF hold, replica at ten times their density, RC filters |
 | strongarm | circuit/strongarm.sp | hv pMOS input pair on VDDA, NAND SR latch, STROBE level shifter, output inverter on VDDD |
 | out_buffer | circuit/out_buffer.sp | npn pair AC-coupled to the tank, 2 mA hv nMOS tail, open collectors |
 | bias | circuit/bias.sp | IREF mirror tree, VCM and VBUF |
 | sar_cal | rtl/sar_cal.sv | the search: SETTLE 7 clocks a trial, STROBE one clock, bit kept on CMP = 0, +1 saturating at 63 with MISS |
+
+## The drawn core
+
+`layout/vco_core.py` is a short KLayout script that places the kit's PCells for every device of
+vco_core and wires them with straight metal. The N side is drawn and the P side is its mirror image
+about the centre line; each side's Q2 and Q3 sit together next to its Q1, C1 and C2
+sit beside their Q1, and substrate ties run under the pair. `make build` writes
+build/layout/vco_core.gds, which is never committed, and `make layout-png` draws
+doc/vco_core_layout.png from it with layout/plot_core.py.
+
+![drawn CCNF core](doc/vco_core_layout.png)
+
+`signoff/core.toml` signs off the core alone: DRC, LVS, capacitance-only extraction, the
+flicker-suppression row on the extracted core, and our own check of the kit's LU.b and wide-line
+spacing rules (layout/rule_check.py, with its tests in tests/test_layout_rules.py). In
+`signoff/vco.toml` the core carries its layout too, so every bench of the whole macro simulates
+the extracted core, with the estimated wire loads between blocks kept at the top level.
 
 ## Pins
 
