@@ -107,12 +107,16 @@ Run times on one thread: ccnf_noise a few seconds, ccnf_loop about 5 min, startu
 
 ## Commands
 
-    make calibrate    # the calibrate bench at typical, through signoff sim, printing its figures
-    make test         # what CI runs: build, the project's own tests, signoff run on each configuration, signoff/pending
-    make detector     # the detector trip bench at tt, slow and fast
+    make test           # what CI runs: build, the project's own tests, signoff run on each configuration, signoff/pending
+    make calibrate      # the calibrate bench at typical, through signoff sim, printing its figures
+    make detector       # the detector trip bench at tt, slow and fast
+    make search-ramp    # a search released 500 ns after a supply ramp, fast at 45 C
+    make trial-settle   # one search trial's code step and back, at slow and at fast at 50 C
+    make crossings      # each block's shortest bench at the corner crossings, into doc/corner_crossings.md
+    make layout-png     # the picture of the drawn core
 
 CI runs `.ci/run`, which installs what it needs (make, patch, git, python3-venv from Debian and
-NumPy from PyPI into a venv under build/) and calls `make test`. It needs ngspice, Icarus Verilog,
+NumPy from PyPI into a venv under build/) and calls `make test`. It needs ngspice, Icarus Verilog, KLayout,
 OpenROAD-flow-scripts with the ihp-sg13g2 platform, the IHP SG13G2 kit under PDK_ROOT and the
 `signoff` command on the machine.
 
