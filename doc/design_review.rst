@@ -98,8 +98,9 @@ figures in the README.
        500 ns. The reset code is 32, so the core already oscillates at the first trial's code
        while reset is held.
      - ``search_ramp`` by hand (``make search-ramp``): at fast process and supply, 45 C, the search
-       released 500 ns after the ramp ended on code 26 with 321 mV a side (+7%), 2026-12-25. It
-       runs as long as calibrate, so it is not in CI. ``calibrate`` releases reset 150 ns after its
+       released 500 ns after the ramp ended on code 23 with 324 mV a side (+7.9%) on the core
+       with margin and its extracted layout (signoff sim, 2026-12-25). It runs about as long as
+       calibrate, so it is not in CI. ``calibrate`` releases reset 150 ns after its
        operating point
    * - The loop's phase margin was taken at the operating point without oscillation, where the
        loop gain can be about half of that in oscillation.

@@ -81,29 +81,48 @@ the search starts.
 
 ## Results
 
-Every figure here is from the transistor schematics in ngspice with the kit's corner models and no mismatch unless the row says so. The calibrate, startup, ccnf_noise, ccnf_loop, sar_bench and sar_flow figures come from the `signoff run` of CI on commit a7bdb4e (2026-12-25). The detector and ramp-search figures come from hand runs of their benches on the same day.
+Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. The calibrate, startup, swing_code, ccnf_noise, ccnf_loop, sar_bench and sar_flow figures come from the `signoff run` of CI on commit db143bf (2026-12-25, a clean clone). The detector figures are from hand runs of its bench, recorded in doc/detector_trip.md, and the ramp-search figure from a hand run named in its row.
 
 | row (limit) | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|
-| flicker_suppression (≥ 10 dB, each side, codes 16, 32, 48) | 29.5 to 34.7 dB | 25.3 to 29.5 dB | 31.7 to 37.1 dB | ccnf_noise | met |
-| ccnf_stability (≥ 45°, at the operating point and oscillating) | 68.8° | 70.3° | 75.3° (operating point only) | ccnf_loop | pending at fast |
-| ccnf_settling (≤ 140 ns after a code step, own row) | 5.4 ns | 8.2 ns | not run | ccnf_loop | pending at fast |
-| startup_corners (≥ 150 mV at 500 ns, code 48) | 374 mV | 244 mV | not run | startup | pending at fast |
-| startup_mismatch (≥ 150 mV, 16 samples at slow) | | 169 to 272 mV, worst in sample 12 | | startup | met |
-| band_low, band_high, tuning_span (≤ 5.41 GHz, ≥ 5.54 GHz, ≥ 130 MHz) | 5.709, 6.108 GHz, 399 MHz | 5.586, 5.940 GHz, 354 MHz | not run | calibrate | band_low pending, span pending at fast |
-| supply_current (≤ 9 mA at tt) | 7.17 mA | 7.31 mA | | calibrate | met |
-| vce_peak (≤ 1.6 V) | 1.42 V | 1.32 V | not run | calibrate | pending at fast |
-| calibration_tt, calibrated_swing (±20%) | code 37, +7.3% both sides | code 55, +6.3% both sides | not run | calibrate | calibration_tt met, swing pending at fast |
-| emitter set point, oscillating against the operating point (own figure) | −3.3 mV (0.140 against 0.143 V) | −5.1 mV | not run | calibrate | printed |
-| search from a supply ramp (own run, no row) | | | code 26, +7.0% at 45 C | search_ramp | met by hand |
+| flicker_suppression (≥ 10 dB, each side, codes 16, 32, 48) | 28.9 to 33.8 dB | 25.8 to 29.8 dB | 30.8 to 35.9 dB | ccnf_noise | met |
+| ccnf_stability (≥ 45°, at the operating point and oscillating) | 68.7° | 70.2° | 85 C not run (tool row); 67.2° at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
+| ccnf_settling (≤ 140 ns after a code step, own row) | 11.8 ns | 0 ns (never leaves the 1% band) | 85 C not run (tool row); 12.5 ns at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
+| startup_corners (≥ 150 mV at 500 ns, code 48) | 401 mV | 325 mV | 85 C not run (tool row); 451 mV at 50 C | startup | met at tt, slow and the 50 C stand-in |
+| startup_mismatch (≥ 150 mV, 16 samples at slow) | | 309 to 361 mV, worst in sample 11 | | startup | met |
+| swing_code59 (≥ 305 mV at code 59, 16 samples at slow, own row) | | 397 to 455 mV, worst in sample 11 | | swing_code | met |
+| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.278, 5.677 GHz | 5.171, 5.526 GHz | 5.405, 5.858 GHz at 50 C | calibrate | met at tt |
+| tuning_span (≥ 130 MHz) | 399 MHz | 355 MHz | 85 C not run (tool row); 453 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| supply_current (≤ 9 mA at tt) | 7.73 mA | 7.63 mA | 7.88 mA at 50 C | calibrate | met |
+| vce_peak (≤ 1.6 V, over the whole calibrated run) | 1.469 V | 1.356 V | 85 C not run (tool row); 1.598 V at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| calibration_tt, calibrated_swing (±20%) | code 29, +7.6% both sides | code 41, +7.8% both sides | 85 C not run (tool row); code 23, +9.7% at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| emitter set point, oscillating against the operating point (own figure) | −2.8 mV (0.140 against 0.143 V) | −3.9 mV | −1.6 mV at 50 C | calibrate | printed |
+| search from a supply ramp (own run, no row) | | | code 23, +7.9% at 45 C (signoff sim, 2026-12-25) | search_ramp | met by hand |
 | detector trip error (own run, no row) | +0.86% | +1.54% | −0.24% | detector_trip | recorded in doc/detector_trip.md |
 | calibrated_code, phase_noise, model_frequency | | | | model | pending, not built |
 | logic_bench, logic_reset (0 failures, 0 unknowns) | 0, 0 | | | sar_bench | met |
-| logic_setup_slack, logic_hold_slack (≥ 0 ns), logic_route (0) | 8.512 ns, 0.152 ns, 0 | | | sar_flow | met |
+| logic_setup_slack, logic_hold_slack (≥ 0 ns), logic_route (0) | 8.597 ns, 0.149 ns, 0 | | | sar_flow | met |
 
-The fast corner runs at 85 C, where no transient with the kit's varactor can run: the junction potential of its well diode turns negative in ngspice above about 50 C, and every transient stops at its first steps. Those rows stand in `signoff/pending` with that reason.
+The fast corner runs at 85 C, where no transient with the kit's varactor can run (the kit issue "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1 without TLEVC)"): every transient stops at its first steps. Those rows stand in `signoff/pending` with reasons that start with 'tool:', and own rows at fast process and supply and 50 C stand in for them. The fast figures at 50 C above are those rows. Each block's shortest bench was also run once at the corner crossings, outside CI, with its results in doc/corner_crossings.md.
 
-Run times on one thread: ccnf_noise a few seconds, ccnf_loop about 5 min, startup about 12 min, detector_trip about 5 min, sar_flow 2.5 min on two threads, and calibrate about 45 min, far beyond the 25 min that the plan budgeted (see the design review). The whole CI run took about 50 min on 8 cores.
+### Run times
+
+Minutes a run on one thread, from the CI run above, and that run's wall time on 8 cores:
+
+| bench | runs in CI | minutes a run |
+|---|---|---|
+| calibrate | tt, slow, fast at 50 C (fast at 85 C stops at once) | 23.5, 24.9, 24.0 |
+| startup | tt, slow, fast at 50 C, 16 mismatch samples at slow | 2.3 to 2.9 |
+| swing_code | 16 mismatch samples at slow | 0.8 to 0.9 |
+| ccnf_loop | tt, slow, fast at 50 C | 2.3 to 2.5 |
+| ccnf_noise | tt, slow, fast, and again under the planted CCNF slip | a few seconds |
+| sar_bench | once | a few seconds |
+| sar_flow | once, on two threads | 1.6 |
+| signoff/core.toml | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip | under 15 s in all |
+
+The whole of `.ci/run` took 32.4 min (1946 s) on 8 cores. One hand run of search_ramp (27.6 min on one thread) ran beside it on the same machine. Outside CI, search_ramp takes about as long as a calibrate run.
+
+calibrate is the long pole. Its search gives each trial 7 clocks, from the settling measured at slow (see doc/notes/search-settle-count.md). Two other ways to shorten it were tried by hand on 2026-12-25 and not taken. A calibrate run at tt with reltol 1e-3 instead of 1e-4 moved the band's low end by −0.08% and its high end by −0.14%, beyond the 0.1% that we accept for a change of a bench's time control, and moved the swing by −0.28%. Seeding the oscillation with a short current kick in place of the tank noise source ran no faster over the first 65 ns of two 300 ns runs side by side, so the noise source stays.
 
 ## Commands
 
