@@ -161,23 +161,6 @@ def limit_text(spec):
     return f"≤ {number(high)}"
 
 
-def misses(spec, value):
-    if "min" in spec and value < spec["min"]:
-        return True
-    if "max" in spec and value > spec["max"]:
-        return True
-    return False
-
-
-def worst(spec, values):
-    if "min" in spec and "max" in spec:
-        middle = (spec["min"] + spec["max"]) / 2
-        return max(values, key=lambda value: abs(value - middle))
-    if "min" in spec:
-        return min(values)
-    return max(values)
-
-
 def crossing_table(corners, transient_temp):
     lines = [
         "| crossing | MOS | HBT | resistors and capacitors | VDDA (V) | VDDD (V) | temperature (°C) |",
@@ -299,7 +282,8 @@ def main(argv):
         f"Every figure comes from the transistor schematics, without mismatch, in run "
         f"`{args.run}` of {stamp:%Y-%m-%d %H:%M} UTC on {source}. The signoff verdict of "
         f"that run (spec rows alone) was {report.get('verdict', 'unknown')}. Each cell holds the "
-        "worst value over the bench's codes and sides at that crossing.",
+        "range of values over the bench's codes and sides at that crossing, and signoff's verdict on "
+        "each row is under Failures.",
         "",
         "| row | figure | limit | " + " | ".join(corner_names) + " |",
         "|---|---|---|" + "---|" * len(corner_names),
@@ -320,12 +304,9 @@ def main(argv):
                 if not found:
                     cell = "no figure"
                     continue
-                value = worst(spec, found)
-                cell = number(value)
+                cell = span(found)
                 if "temp" in spec.get("at", {}):
                     cell += f" ({spec['at']['temp']:g} °C)"
-                if misses(spec, value):
-                    cell = f"**{cell} missed**"
             cells.append(cell)
         names = ", ".join(spec["name"] for spec in group["specs"])
         unit = first.get("unit", "")
