@@ -146,10 +146,10 @@ def number(value):
 
 
 def span(values):
-    low, high = min(values), max(values)
+    low, high = number(min(values)), number(max(values))
     if low == high:
-        return number(low)
-    return f"{number(low)} to {number(high)}"
+        return low
+    return f"{low} to {high}"
 
 
 def limit_text(spec):
