@@ -29,16 +29,16 @@ The limits are the specification's where a row of the locked limits judges the f
 
 ## Results
 
-Every figure comes from the transistor schematics, without mismatch, in run `build/signoff/crossings` of 2026-12-25 12:17 UTC on commit 963c068 with local changes to crossings/crossings.toml. The signoff verdict of that run (spec rows alone) was PARTIAL. Each cell holds the worst value over the bench's codes and sides at that crossing.
+Every figure comes from the transistor schematics, without mismatch, in run `build/signoff/crossings` of 2026-12-25 15:23 UTC on commit 07388ed. The signoff verdict of that run (spec rows alone) was PARTIAL. Each cell holds the range of values over the bench's codes and sides at that crossing, and signoff's verdict on each row is under Failures.
 
 | row | figure | limit | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|
-| flicker_suppression | ccnf_noise.suppression_db | ≥ 10.00 dB | 25.80 | 28.86 | 26.43 | 30.97 |
-| ccnf_stability, ccnf_stability_50c | ccnf_loop.phase_margin_deg | ≥ 45.00 deg | 70.71 | 68.14 (50 °C) | 69.98 | 67.68 (50 °C) |
+| flicker_suppression | ccnf_noise.suppression_db | ≥ 10.00 dB | 25.80 to 29.81 | 28.86 to 33.17 | 26.43 to 30.68 | 30.97 to 35.85 |
+| ccnf_stability, ccnf_stability_50c | ccnf_loop.phase_margin_deg | ≥ 45.00 deg | 70.71 to 77.34 | 68.14 to 76.21 (50 °C) | 69.98 to 78.10 | 67.68 to 74.24 (50 °C) |
 | startup_corners, startup_corners_50c | startup.swing_mv | ≥ 150.0 mV | 331.2 | 440.4 (50 °C) | 336.8 | 445.5 (50 °C) |
 | vce_peak_buffer | out_buffer_check.vce_peak_v | ≤ 1.600 V | 1.017 | 0.8654 | 0.9865 | 0.8986 |
 | ccnf_settling, ccnf_settling_50c | ccnf_loop.loop_settling_ns | ≤ 140.0 ns | 0 | 11.60 (50 °C) | 7.400 | 14.20 (50 °C) |
-| target_reach, target_reach_50c | swing_code.swing_c59_mv | ≥ 300.0 mV | 421.2 | 540.8 (50 °C) | 415.4 | 579.6 (50 °C) |
+| target_reach, target_reach_50c | swing_code.swing_c59_mv | ≥ 300.0 mV | 421.2 | 540.8 to 540.9 (50 °C) | 415.4 to 415.5 | 579.6 (50 °C) |
 | detector_trip_error | detector_trip.trip_error_pct | -4.000 to 4.000 % | 1.540 | -0.4709 | 2.708 | -1.386 |
 | comparator_delay | detector_trip.cmp_delay_ns | ≤ 19.50 ns | 9.884 | 6.713 | 9.735 | 5.052 |
 | bias_unit_nb | bias_check.nb_unit_ua | 8.000 to 12.00 uA | 9.958 | 10.20 | 9.958 | 10.40 |
@@ -71,16 +71,16 @@ These are all the figures that each bench printed, so the values that no row jud
 
 | figure | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
 |---|---|---|---|---|
-| swing_mv | 331.2 to 331.2 | 440.4 to 440.4 | 336.8 to 336.8 | 445.5 to 445.5 |
+| swing_mv | 331.2 | 440.4 | 336.8 | 445.5 |
 
 ### swing_code
 
 | figure | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
 |---|---|---|---|---|
-| swing_c59_mv | 421.2 to 421.2 | 540.8 to 540.9 | 415.4 to 415.5 | 579.6 to 579.6 |
-| swing_c48_mv | 365.4 to 365.4 | 481.9 to 481.9 | 374.3 to 374.3 | 494.6 to 495.6 |
-| swing_c40_mv | 319.0 to 319.0 | 431.1 to 431.2 | 336.9 to 336.9 | 432.6 to 432.6 |
-| swing_c32_mv | 270.2 | 375.7 to 375.7 | 294.6 to 294.6 | 366.2 to 366.2 |
+| swing_c59_mv | 421.2 | 540.8 to 540.9 | 415.4 to 415.5 | 579.6 |
+| swing_c48_mv | 365.4 | 481.9 | 374.3 | 494.6 to 495.6 |
+| swing_c40_mv | 319.0 | 431.1 to 431.2 | 336.9 | 432.6 |
+| swing_c32_mv | 270.2 | 375.7 | 294.6 | 366.2 |
 | f_mid_ghz | 5.344 | 5.690 | 5.680 | 5.352 |
 
 ### detector_trip
@@ -102,10 +102,10 @@ These are all the figures that each bench printed, so the values that no row jud
 |---|---|---|---|---|
 | tail_ma | 1.909 | 2.017 | 1.918 | 2.079 |
 | out_swing_mv | 130.1 | 137.8 | 129.0 | 141.7 |
-| vce_peak_v | 1.017 | 0.8654 to 0.8654 | 0.9865 to 0.9865 | 0.8986 to 0.8986 |
-| vce_min_v | 0.7495 to 0.7496 | 0.5741 to 0.5741 | 0.7244 to 0.7245 | 0.5952 to 0.5953 |
+| vce_peak_v | 1.017 | 0.8654 | 0.9865 | 0.8986 |
+| vce_min_v | 0.7495 to 0.7496 | 0.5741 | 0.7244 to 0.7245 | 0.5952 to 0.5953 |
 | tail_min_v | 0.2700 | 0.4200 | 0.2995 | 0.5866 |
-| input_cap_ff | 8.072 to 8.072 | 7.115 | 7.688 | 7.456 |
+| input_cap_ff | 8.072 | 7.115 | 7.688 | 7.456 |
 | input_res_kohm | 17.35 | 10.10 | 11.96 | 15.61 |
 | drive_mv | 299.1 | 298.5 | 298.7 | 299.0 |
 
@@ -128,9 +128,9 @@ Minutes per run on one thread, from the start of the run to its last log line, w
 | bench | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
 |---|---|---|---|---|
 | ccnf_noise | 0.0 | 0.0 | 0.0 | 0.0 |
-| ccnf_loop | 2.0 | 1.9 | 2.0 | 1.9 |
-| startup | 2.4 | 2.5 | 2.5 | 2.3 |
+| ccnf_loop | 1.8 | 1.8 | 1.8 | 1.7 |
+| startup | 2.0 | 2.1 | 2.2 | 2.1 |
 | swing_code | 0.7 | 0.7 | 0.7 | 0.7 |
-| detector_trip | 4.0 | 2.5 | 4.0 | 2.7 |
-| out_buffer_check | 0.3 | 0.4 | 0.3 | 0.3 |
+| detector_trip | 3.9 | 2.4 | 3.9 | 2.4 |
+| out_buffer_check | 0.3 | 0.3 | 0.3 | 0.3 |
 | bias_check | 0.0 | 0.0 | 0.0 | 0.0 |
