@@ -71,36 +71,24 @@ let ve_op = 0.5*(v(xvco.ep)[0] + v(xvco.en)[0])
 
 * search result at the read time
 let tr = t_read - 1n
-meas tran done_level find v(done) at=$&tr
-meas tran miss_level find v(miss) at=$&tr
-if done_level < vddd_level/2
+let half = vddd_level/2
+benches/measure/logic_level done $&tr $&half
+if logic_value = 0
   echo "error: DONE is low at the read time, the search did not finish"
   quit 1
 end
-let code = 0
-let weight = 32
-foreach bit 5 4 3 2 1 0
-  meas tran bit_level find v(code$bit) at=$&tr
-  if bit_level > vddd_level/2
-    let code = code + weight
-  end
-  let weight = weight/2
-end
-let miss = 0
-if miss_level > vddd_level/2
-  let miss = 1
-end
-echo "code = $&code"
+benches/measure/logic_level miss $&tr $&half
+let miss = logic_value
+benches/measure/code code $&tr $&half
+echo "code = $&code_value"
 echo "miss = $&miss"
 
-* swing and emitter set point over the 50 ns before VTUNE moves
+* swing and emitter set point over the 40 ns before VTUNE moves
 let tw = t_low - 40n
-meas tran tp_high max v(xvco.tp) from=$&tw to=$&t_low
-meas tran tp_low min v(xvco.tp) from=$&tw to=$&t_low
-meas tran tn_high max v(xvco.tn) from=$&tw to=$&t_low
-meas tran tn_low min v(xvco.tn) from=$&tw to=$&t_low
-let swing_p = 500*(tp_high - tp_low)
-let swing_n = 500*(tn_high - tn_low)
+benches/measure/swing xvco.tp $&tw $&t_low
+let swing_p = swing_mv
+benches/measure/swing xvco.tn $&tw $&t_low
+let swing_n = swing_mv
 let error_p = (swing_p - 300)/3
 let error_n = (swing_n - 300)/3
 echo "swing_mv = $&swing_p"
@@ -130,42 +118,26 @@ echo "supply_ma = $&supply"
 
 * peak collector-emitter voltage of every npn with RF on it, over the whole calibrated run: from
 * DONE through mid VTUNE and both of its ends
-let half = vddd_level/2
-let t_done = -1
-meas tran t_done when v(done)=$&half rise=1
-if t_done < 0
-  echo "error: DONE never rose"
-  quit 1
-end
-let vce_q1p_wave = v(xvco.tp) - v(xvco.ep)
-let vce_q1n_wave = v(xvco.tn) - v(xvco.en)
-let vce_bufp_wave = v(outp) - v(xvco.xbuf.tail)
-let vce_bufn_wave = v(outn) - v(xvco.xbuf.tail)
-let vce_det_wave = v(vdda) - v(xvco.xdet.hold)
-meas tran vce_q1p max vce_q1p_wave from=$&t_done to=$&t_stop
-meas tran vce_q1n max vce_q1n_wave from=$&t_done to=$&t_stop
-meas tran vce_bufp max vce_bufp_wave from=$&t_done to=$&t_stop
-meas tran vce_bufn max vce_bufn_wave from=$&t_done to=$&t_stop
-meas tran vce_det max vce_det_wave from=$&t_done to=$&t_stop
-echo "vce_peak_v = $&vce_q1p"
-echo "vce_peak_v = $&vce_q1n"
-echo "vce_peak_v = $&vce_bufp"
-echo "vce_peak_v = $&vce_bufn"
-echo "vce_peak_v = $&vce_det"
+benches/measure/rise_time done $&half
+let t_done = rise_at
+benches/measure/peak_difference xvco.tp xvco.ep $&t_done $&t_stop
+echo "vce_peak_v = $&peak_v"
+benches/measure/peak_difference xvco.tn xvco.en $&t_done $&t_stop
+echo "vce_peak_v = $&peak_v"
+benches/measure/peak_difference outp xvco.xbuf.tail $&t_done $&t_stop
+echo "vce_peak_v = $&peak_v"
+benches/measure/peak_difference outn xvco.xbuf.tail $&t_done $&t_stop
+echo "vce_peak_v = $&peak_v"
+benches/measure/peak_difference vdda xvco.xdet.hold $&t_done $&t_stop
+echo "vce_peak_v = $&peak_v"
 
-* frequency at each end of VTUNE
+* frequency at each end of VTUNE, 100 periods from 40 ns after its step
 let ts = t_low + 40n
-meas tran tf0 when v(diff)=0 rise=1 td=$&ts
-meas tran tf1 when v(diff)=0 rise=101 td=$&ts
-let f_low = 100/(tf1 - tf0)/1e9
+benches/measure/frequency diff $&ts $&t_high 100
+let f_low = frequency_ghz
 let ts = t_high + 40n
-meas tran th0 when v(diff)=0 rise=1 td=$&ts
-meas tran th1 when v(diff)=0 rise=101 td=$&ts
-let f_high = 100/(th1 - th0)/1e9
-if tf1 > t_high | th1 > t_stop
-  echo "error: a frequency count ran past its window"
-  quit 1
-end
+benches/measure/frequency diff $&ts $&t_stop 100
+let f_high = frequency_ghz
 let span = 1000*(f_high - f_low)
 echo "f_low_ghz = $&f_low"
 echo "f_high_ghz = $&f_high"

@@ -57,36 +57,24 @@ save v(xvco.tp) v(xvco.tn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 5p $&t_stop 0 5p
 
 * search result at the read time
-meas tran done_level find v(done) at=$&t_read
-meas tran miss_level find v(miss) at=$&t_read
-if done_level < vddd_level/2
+let half = vddd_level/2
+benches/measure/logic_level done $&t_read $&half
+if logic_value = 0
   echo "error: DONE is low at the read time, the search did not finish"
   quit 1
 end
-let code = 0
-let weight = 32
-foreach bit 5 4 3 2 1 0
-  meas tran bit_level find v(code$bit) at=$&t_read
-  if bit_level > vddd_level/2
-    let code = code + weight
-  end
-  let weight = weight/2
-end
-let miss = 0
-if miss_level > vddd_level/2
-  let miss = 1
-end
-echo "code = $&code"
+benches/measure/logic_level miss $&t_read $&half
+let miss = logic_value
+benches/measure/code code $&t_read $&half
+echo "code = $&code_value"
 echo "miss = $&miss"
 
 * swing over the last 50 ns
 let tw = t_stop - 50n
-meas tran tp_high max v(xvco.tp) from=$&tw to=$&t_stop
-meas tran tp_low min v(xvco.tp) from=$&tw to=$&t_stop
-meas tran tn_high max v(xvco.tn) from=$&tw to=$&t_stop
-meas tran tn_low min v(xvco.tn) from=$&tw to=$&t_stop
-let swing_p = 500*(tp_high - tp_low)
-let swing_n = 500*(tn_high - tn_low)
+benches/measure/swing xvco.tp $&tw $&t_stop
+let swing_p = swing_mv
+benches/measure/swing xvco.tn $&tw $&t_stop
+let swing_n = swing_mv
 let error_p = (swing_p - 300)/3
 let error_n = (swing_n - 300)/3
 echo "swing_mv = $&swing_p"

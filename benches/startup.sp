@@ -68,18 +68,10 @@ reset
 
 save v(xvco.tp) v(xvco.tn)
 tran 5p 500n 0 5p
-meas tran tp_high max v(xvco.tp) from=480n to=500n
-meas tran tp_low min v(xvco.tp) from=480n to=500n
-meas tran tn_high max v(xvco.tn) from=480n to=500n
-meas tran tn_low min v(xvco.tn) from=480n to=500n
-if tp_high < 0.5 | tn_high < 0.5
-  echo "error: the tank nodes were not measured at 500 ns"
-  quit 1
-end
-let swing_p = 500*(tp_high - tp_low)
-let swing_n = 500*(tn_high - tn_low)
-echo "swing_mv = $&swing_p"
-echo "swing_mv = $&swing_n"
+benches/measure/swing xvco.tp 480n 500n
+echo "swing_mv = $&swing_mv"
+benches/measure/swing xvco.tn 480n 500n
+echo "swing_mv = $&swing_mv"
 quit 0
 .endc
 

@@ -78,20 +78,10 @@ foreach code $codes
     let tend = t_stop
   end
   let tbegin = tend - t_read
-  let tp_high = -1
-  let tp_low = -1
-  let tn_high = -1
-  let tn_low = -1
-  meas tran tp_high max v(xvco.tp) from=$&tbegin to=$&tend
-  meas tran tp_low min v(xvco.tp) from=$&tbegin to=$&tend
-  meas tran tn_high max v(xvco.tn) from=$&tbegin to=$&tend
-  meas tran tn_low min v(xvco.tn) from=$&tbegin to=$&tend
-  if tp_low < 0 | tn_low < 0
-    echo "error: the tank nodes were not measured at code $code"
-    quit 1
-  end
-  let swing_p = 500*(tp_high - tp_low)
-  let swing_n = 500*(tn_high - tn_low)
+  benches/measure/swing xvco.tp $&tbegin $&tend
+  let swing_p = swing_mv
+  benches/measure/swing xvco.tn $&tbegin $&tend
+  let swing_n = swing_mv
   echo "swing_c{$code}_mv = $&swing_p"
   echo "swing_c{$code}_mv = $&swing_n"
   let window = window + 1
@@ -99,16 +89,8 @@ end
 
 * frequency at code 59 over the read window
 let tbegin = t_step1 - t_read
-let tf0 = -1
-let tf1 = -1
-meas tran tf0 when v(diff)=0 rise=1 td=$&tbegin
-meas tran tf1 when v(diff)=0 rise=41 td=$&tbegin
-if tf0 < 0 | tf1 > t_step1
-  echo "error: the frequency count at code 59 did not fit its window"
-  quit 1
-end
-let f_mid = 40/(tf1 - tf0)/1e9
-echo "f_mid_ghz = $&f_mid"
+benches/measure/frequency diff $&tbegin $&t_step1 40
+echo "f_mid_ghz = $&frequency_ghz"
 quit 0
 .endc
 
