@@ -1,12 +1,16 @@
-// Start-up amplitude search for the VCO tail DAC. After reset we try CODE bits 5 down to 0,
+// Start-up amplitude search for the VCO tail DAC. After reset the code sits at 32, the first
+// trial, for STARTUP clocks while the core builds up its swing. We then try bits 5 down to 0,
 // give the analog loop SETTLE clocks per trial, raise STROBE for one clock and read CMP at the
 // edge that ends STROBE, keeping the bit when CMP is 0. The kept bits are the largest code below
 // the target, so one clock later we finish on that plus one, or on 63 with MISS when nothing
-// reaches it. DONE then rises and the code holds until the next reset.
+// reaches it, and DONE rises with the code held until the next reset.
 
 `timescale 1ns / 1ps
 
 module sar_cal #(
+    // 500 ns at 50 MHz, counted after the reset synchroniser, so RST_N may rise as soon as the
+    // supplies and references are up.
+    parameter int STARTUP = 25,
     // 140 ns at 50 MHz: after the largest step near the answer (code 32 to 48 and back at slow,
     // trial_settle) DETP is within 3 mV of its final value by 104 ns, which leaves 36 ns.
     parameter int SETTLE = 7
@@ -20,10 +24,12 @@ module sar_cal #(
     output logic       MISS
 );
 
+    localparam int DELAY_WIDTH = (STARTUP > 0) ? $clog2(STARTUP + 1) : 1;
     localparam int COUNT_WIDTH = (SETTLE > 1) ? $clog2(SETTLE) : 1;
 
     logic                   reset_meta;
     logic                   reset_sync_n;
+    logic [DELAY_WIDTH-1:0] delay;
     logic [5:0]             trial;
     logic [COUNT_WIDTH-1:0] count;
 
@@ -38,6 +44,15 @@ module sar_cal #(
         end
     end
 
+    // start-up delay
+    always_ff @(posedge CLK or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            delay <= DELAY_WIDTH'(STARTUP);
+        end else if (delay != '0) begin
+            delay <= delay - 1'b1;
+        end
+    end
+
     // search
     always_ff @(posedge CLK or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -47,7 +62,7 @@ module sar_cal #(
             STROBE <= 1'b0;
             DONE   <= 1'b0;
             MISS   <= 1'b0;
-        end else if (!DONE) begin
+        end else if (delay == '0 && !DONE) begin
             if (trial == 6'd0) begin
                 // The +1 is taken from registered bits, one clock after the last decision, so
                 // CMP only ever reaches the trial bit and a late comparator cannot tear the code.

@@ -4,14 +4,19 @@
 
 module sar_bench;
 
+    // sar_cal runs with its default parameters, the ones that the co-simulated benches use
+    localparam int STARTUP = 25;
     localparam int SETTLE = 7;
     localparam int PERIOD_NS = 20;
 
-    // two synchroniser clocks, six trials of SETTLE + 1 clocks, one clock for the +1
-    localparam int DONE_CLOCKS = 2 + 6 * (SETTLE + 1) + 1;
+    // rising CLK edges after RST_N rises: two for the synchroniser, the start-up delay, six trials
+    // of SETTLE + 1 clocks and one clock for the +1
+    localparam int FIRST_STROBE_CLOCK = 2 + STARTUP + SETTLE;
+    localparam int DONE_CLOCKS = 2 + STARTUP + 6 * (SETTLE + 1) + 1;
 
-    // comparator resolves this long after STROBE rises, unknown until then
-    localparam int DECISION_NS = 6;
+    // comparator decision after STROBE rises, prompt or just before the edge that ends STROBE
+    localparam real PROMPT_NS = 6.0;
+    localparam real LATE_NS = PERIOD_NS - 0.2;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b1;
@@ -27,16 +32,18 @@ module sar_bench;
 
     // swing model: the swing reaches the target from code `threshold` up, never for 64
     int threshold = 64;
+    real decision_ns = PROMPT_NS;
 
     int strobes = 0;
     int strobe_clocks = 0;
     int stable_clocks = 0;
     int clocks_since_release = 0;
+    int first_strobe_clock = -1;
     int done_clock = -1;
     logic [5:0] previous_code = 6'b0;
     logic [5:0] trials [6];
 
-    sar_cal #(.SETTLE(SETTLE)) dut (
+    sar_cal dut (
         .CLK(CLK), .RST_N(RST_N), .CMP(CMP),
         .CODE(CODE), .STROBE(STROBE), .DONE(DONE), .MISS(MISS)
     );
@@ -46,7 +53,7 @@ module sar_bench;
     // comparator with its SR latch: unknown while it resolves, then held until the next strobe
     always @(posedge STROBE) begin
         CMP = 1'bx;
-        #(DECISION_NS);
+        #(decision_ns);
         CMP = (int'(CODE) >= threshold);
     end
 
@@ -68,6 +75,20 @@ module sar_bench;
         check_known("at clock");
     end
 
+    // start-up delay and MISS, checked between clock edges
+    always @(negedge CLK) begin
+        if (watching && clocks_since_release < FIRST_STROBE_CLOCK
+                && (CODE !== 6'd32 || STROBE !== 1'b0 || DONE !== 1'b0 || MISS !== 1'b0)) begin
+            failures++;
+            $display("start-up delay broken at clock %0d after release: CODE %b STROBE %b DONE %b MISS %b",
+                     clocks_since_release, CODE, STROBE, DONE, MISS);
+        end
+        if (watching && DONE !== 1'b1 && MISS !== 1'b0) begin
+            failures++;
+            $display("MISS high before DONE at clock %0d after release", clocks_since_release);
+        end
+    end
+
     // strobe protocol and settling
     always @(posedge CLK) begin
         if (STROBE === 1'b1) begin
@@ -81,6 +102,9 @@ module sar_bench;
     end
 
     always @(posedge STROBE) begin
+        if (strobes == 0) begin
+            first_strobe_clock = clocks_since_release;
+        end
         if (strobes < 6) begin
             trials[strobes] = CODE;
         end
@@ -114,34 +138,35 @@ module sar_bench;
         return code | (6'd1 << (5 - step));
     endfunction
 
-    task automatic run_case(input int case_threshold);
-        string      name;
-        logic [5:0] want_code;
-        logic       want_miss;
-
-        name = $sformatf("threshold %0d", case_threshold);
-        want_code = (case_threshold == 0) ? 6'd1 : (case_threshold > 63) ? 6'd63 : 6'(case_threshold);
-        want_miss = (case_threshold > 63);
-        threshold = case_threshold;
-
-        // assert away from a clock edge, so the reset is seen before any clock
+    // assert away from a clock edge, so the reset is seen before any clock
+    task automatic assert_reset(input string name);
         @(posedge CLK);
         #(PERIOD_NS / 4);
         RST_N = 1'b0;
         #1;
         check_reset_values({name, ", asynchronous assert"});
+    endtask
 
+    // The caller releases between clock edges, as an outside reset would, and the counts of the
+    // search start again from there.
+    task automatic release_reset(input int case_threshold, input real case_decision_ns);
+        threshold = case_threshold;
+        decision_ns = case_decision_ns;
         strobes = 0;
         strobe_clocks = 0;
+        first_strobe_clock = -1;
         done_clock = -1;
-        repeat (3) @(posedge CLK);
-        #1;
-        check_reset_values({name, ", held in reset"});
-
-        // release between clock edges, as an outside reset would
-        #(PERIOD_NS / 3);
         clocks_since_release = 0;
         RST_N = 1'b1;
+    endtask
+
+    // one whole search from the release just made
+    task automatic follow_search(input string name, input int case_threshold);
+        logic [5:0] want_code;
+        logic       want_miss;
+
+        want_code = (case_threshold == 0) ? 6'd1 : (case_threshold > 63) ? 6'd63 : 6'(case_threshold);
+        want_miss = (case_threshold > 63);
 
         repeat (DONE_CLOCKS + 2) @(posedge CLK);
         #1;
@@ -150,6 +175,12 @@ module sar_bench;
             failures++;
             $display("%s: CODE %0d DONE %b MISS %b, expected CODE %0d MISS %b",
                      name, CODE, DONE, MISS, want_code, want_miss);
+        end
+
+        if (first_strobe_clock != FIRST_STROBE_CLOCK) begin
+            failures++;
+            $display("%s: first STROBE at clock %0d after release, expected %0d",
+                     name, first_strobe_clock, FIRST_STROBE_CLOCK);
         end
 
         if (done_clock != DONE_CLOCKS) begin
@@ -182,6 +213,39 @@ module sar_bench;
         end
     endtask
 
+    task automatic run_case(input int case_threshold, input real case_decision_ns);
+        string name;
+
+        name = $sformatf("threshold %0d, decision at %.1f ns", case_threshold, case_decision_ns);
+        assert_reset(name);
+
+        repeat (3) @(posedge CLK);
+        #1;
+        check_reset_values({name, ", held in reset"});
+
+        #(PERIOD_NS / 3);
+        release_reset(case_threshold, case_decision_ns);
+        follow_search(name, case_threshold);
+    endtask
+
+    // A reset of pulse_ns arrives `clocks` clocks after a release, a quarter period past the edge.
+    // The search that follows its release is checked from the start.
+    task automatic interrupt_case(input string name, input int clocks, input int pulse_ns);
+        assert_reset(name);
+        repeat (3) @(posedge CLK);
+        #(PERIOD_NS / 3);
+        release_reset(37, PROMPT_NS);
+
+        repeat (clocks) @(posedge CLK);
+        #(PERIOD_NS / 4);
+        RST_N = 1'b0;
+        #1;
+        check_reset_values({name, ", asserted"});
+        #(pulse_ns - 1);
+        release_reset(37, PROMPT_NS);
+        follow_search(name, 37);
+    endtask
+
     initial begin
         // power-up reset, asserted away from a clock edge
         #5;
@@ -190,9 +254,13 @@ module sar_bench;
         watching = 1'b1;
         check_reset_values("power-up reset");
 
-        // every threshold, 64 being a swing that no code reaches
+        // Every threshold, with the comparator prompt and then late. Threshold 63 is reached only
+        // at the top code, and 64 by no code, which must end on 63 with MISS.
         for (int case_threshold = 0; case_threshold <= 64; case_threshold++) begin
-            run_case(case_threshold);
+            run_case(case_threshold, PROMPT_NS);
+        end
+        for (int case_threshold = 0; case_threshold <= 64; case_threshold++) begin
+            run_case(case_threshold, LATE_NS);
         end
 
         // reset in the middle of a search, then a clean search
@@ -202,21 +270,32 @@ module sar_bench;
         RST_N = 1'b0;
         #7;
         RST_N = 1'b1;
-        repeat (23) @(posedge CLK);
+        repeat (STARTUP + 23) @(posedge CLK);
         #3;
         RST_N = 1'b0;
         #1;
         check_reset_values("reset during search");
-        run_case(37);
+        run_case(37, PROMPT_NS);
+
+        // resets inside the start-up delay, during a STROBE, while a trial settles and before the +1
+        interrupt_case("glitch in the start-up delay", 12, 2);
+        interrupt_case("reset held in the start-up delay", STARTUP, 3 * PERIOD_NS);
+        interrupt_case("reset on the last clock of the delay", 2 + STARTUP - 1, 2);
+        interrupt_case("reset just before the first STROBE", FIRST_STROBE_CLOCK - 1, 2);
+        interrupt_case("reset during the first STROBE", FIRST_STROBE_CLOCK, 2);
+        interrupt_case("reset during the fourth STROBE", FIRST_STROBE_CLOCK + 3 * (SETTLE + 1), 30);
+        interrupt_case("reset while the third trial settles", FIRST_STROBE_CLOCK + SETTLE + 4, 2);
+        interrupt_case("reset before the +1", DONE_CLOCKS - 1, 2);
 
         // a glitch on RST_N shorter than a clock still restarts the search
         repeat (10) @(posedge CLK);
         #4;
         RST_N = 1'b0;
         #2;
-        RST_N = 1'b1;
+        release_reset(37, PROMPT_NS);
         #1;
         check_reset_values("short reset pulse");
+        follow_search("short reset pulse", 37);
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
