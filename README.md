@@ -40,7 +40,7 @@ ngspice on transistors unless it says otherwise.
 | strongarm | circuit/strongarm.sp | hv pMOS input pair on VDDA, NAND SR latch, STROBE level shifter, output inverter on VDDD |
 | out_buffer | circuit/out_buffer.sp | npn pair AC-coupled to the tank, 2 mA hv nMOS tail, open collectors |
 | bias | circuit/bias.sp | IREF mirror tree, VCM and VBUF |
-| sar_cal | rtl/sar_cal.sv | the search: SETTLE 7 clocks a trial, STROBE one clock, bit kept on CMP = 0, +1 saturating at 63 with MISS |
+| sar_cal | rtl/sar_cal.sv | the search: code 32 held for STARTUP 25 clocks after reset, SETTLE 7 clocks a trial, STROBE one clock, bit kept on CMP = 0, +1 saturating at 63 with MISS |
 
 ## The drawn core
 
@@ -75,9 +75,24 @@ the extracted core, with the estimated wire loads between blocks kept at the top
 | CMP | out | VDDD logic | 1 when the swing reaches the target |
 | OUTP, OUTN | out | open collector | RF output into 50 Ω pull-ups to VDDA |
 
-RST_N of sar_cal must stay low until VDDA, VDDD, IREF, VREF and VTGT have been valid for at least
-500 ns. The reset code is 32, the first trial, so the core is already oscillating at that code when
-the search starts.
+The search logic sar_cal sits outside the macro and drives it through CODE and STROBE:
+
+| pin | direction | use |
+|---|---|---|
+| CLK | in | 50 MHz clock |
+| RST_N | in | reset, asserted low, released through a two-flop synchroniser |
+| CMP | in | from the macro's CMP |
+| CODE[5:0] | out | to the macro's CODE |
+| STROBE | out | to the macro's STROBE |
+| DONE | out | high once the code is final |
+| MISS | out | high with DONE when no code reaches the target (CODE then stays at 63) |
+
+RST_N must be held low until VDDA, VDDD, IREF, VREF and VTGT are valid, and may rise as soon as they
+are. sar_cal then holds the reset code 32, the first trial, for 25 clocks (500 ns) while the core
+builds up its swing, with STROBE, DONE and MISS low. The first STROBE rises on the 34th rising CLK
+edge after RST_N rises and DONE on the 76th, about 1.5 µs later, after which CODE and MISS hold
+until RST_N falls again. An RST_N edge that lands within a flop's setup time of a CLK edge can add
+one clock. Pulling RST_N low at any point restarts the search from the start-up delay.
 
 ## Results
 
