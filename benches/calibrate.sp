@@ -3,11 +3,12 @@
 .include circuit/ccnf_vco.sp
 .include sar_io.sp
 
-* timing: the oscillation builds up from noise while reset is held, the search is done 51 clocks
-* after release, and the final code settles for 70 ns. The swing and the supply current are read
-* over the 40 ns before VTUNE moves, and each end of VTUNE is counted over 100 periods from 40 ns
-* after its step.
-.param t_release=150n t_read=1300n t_low=1300n t_high=1370n t_stop=1435n
+* timing: reset is released at 20 ns, between clock edges. The search holds code 32 for its start-up
+* delay while the oscillation builds up from noise, DONE rises on the 76th clock edge after release
+* (1530 ns), and the final code settles for 90 ns. The swing and the supply current are read over
+* the 40 ns before VTUNE moves, and each end of VTUNE is counted over 100 periods from 40 ns after
+* its step.
+.param t_release=20n t_read=1660n t_low=1660n t_high=1730n t_stop=1795n
 .csparam t_read={t_read}
 .csparam t_low={t_low}
 .csparam t_high={t_high}

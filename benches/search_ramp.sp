@@ -1,11 +1,12 @@
-* search_ramp: the whole macro with its search logic from a supply ramp, reset released 500 ns after the supplies settle
+* search_ramp: the whole macro with its search logic from a supply ramp, reset released once the supplies settle
 
 .include circuit/ccnf_vco.sp
 .include sar_io.sp
 
-* timing: supplies and references ramp over 100 ns, reset is held 500 ns beyond, the search is
-* done 51 clocks after release, and the final code settles for 150 ns.
-.param ramp=100n t_release=600n t_read=1770n t_stop=1820n
+* timing: supplies and references ramp over 100 ns and reset is released 10 ns after. The search
+* holds code 32 for its start-up delay, DONE rises on the 76th clock edge after release (1630 ns),
+* and the final code settles for 150 ns.
+.param ramp=100n t_release=110n t_read=1780n t_stop=1830n
 .csparam t_read={t_read}
 .csparam t_stop={t_stop}
 .csparam vddd_level={vddd}

@@ -144,7 +144,7 @@ calibrate is the long pole. Its search gives each trial 7 clocks, from the settl
     make test           # what CI runs: build, the project's own tests, signoff run on each configuration, signoff/pending
     make calibrate      # the calibrate bench at typical, through signoff sim, printing its figures
     make detector       # the detector trip bench at tt, slow and fast
-    make search-ramp    # a search released 500 ns after a supply ramp, fast at 45 C
+    make search-ramp    # a search released as soon as the supplies have ramped, fast at 45 C
     make trial-settle   # one search trial's code step and back, at slow and at fast at 50 C
     make crossings      # each block's shortest bench at the corner crossings, into doc/corner_crossings.md
     make layout-png     # the picture of the drawn core
@@ -160,6 +160,12 @@ The project needs the `signoff` command, which judges every row of the specifica
 project's benches at the tt, slow and fast corners. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet, stand in
 `signoff/pending` with their reasons and best figures. CI prints that list at the end of every run.
+
+The swing, frequency, code, logic-level, edge and peak-difference measurements of the transistor
+benches are ngspice command scripts in benches/measure, which the calibrate, startup, swing_code
+and search_ramp decks call by name. tests/test_measure.py runs each on made-up signals with known
+answers (a 300 mV sine at 5.5 GHz, a code bus that changes at a known time, collector and emitter
+waves with a known peak difference) and on missing or garbled input, which must fail.
 
 The documents are in doc/: the design review table (doc/design_review.rst), the detector and
 comparator (doc/detector_trip.md), and one short note per design failure met so far (doc/notes/).
