@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all build test unit signoff calibrate detector search-ramp trial-settle layout-png clean
+.PHONY: all build test unit signoff calibrate detector search-ramp trial-settle supply-split layout-png clean
 
 all: build
 
@@ -48,6 +48,10 @@ search-ramp: build
 trial-settle: build
 	signoff sim signoff/vco.toml trial_settle --corner slow --at code_b=48
 	signoff sim signoff/vco.toml trial_settle --corner fast --at temp=50
+
+# supply current by block at tt, at calibrate's code
+supply-split: build
+	signoff sim signoff/vco.toml supply_split --corner tt
 
 layout-png: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/plot_core.py build/layout/vco_core.gds doc/vco_core_layout.png
