@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all build test unit signoff calibrate detector search-ramp trial-settle supply-split layout-png clean
+.PHONY: all build test unit signoff calibrate detector search-ramp trial-settle supply-split plots layout-png clean
 
 all: build
 
@@ -52,6 +52,11 @@ trial-settle: build
 # supply current by block at tt, at calibrate's code
 supply-split: build
 	signoff sim signoff/vco.toml supply_split --corner tt
+
+# the datasheet's plots from a signoff run that holds the model bench; needs matplotlib
+SPEC_RUN ?= build/signoff/vco/spec
+plots:
+	$(PYTHON) doc/datasheet_plots.py $(SPEC_RUN)
 
 layout-png: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/plot_core.py build/layout/vco_core.gds doc/vco_core_layout.png

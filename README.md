@@ -132,6 +132,8 @@ calibrate is the long pole. Its search gives each trial 7 clocks, from the settl
     make search-ramp    # a search released 500 ns after a supply ramp, fast at 45 C
     make trial-settle   # one search trial's code step and back, at slow and at fast at 50 C
     make crossings      # each block's shortest bench at the corner crossings, into doc/corner_crossings.md
+    make supply-split   # supply current by block at tt, at calibrate's code 29
+    make plots          # doc/tuning_curve.png and doc/phase_noise.png from build/signoff/vco/spec; needs matplotlib
     make layout-png     # the picture of the drawn core
 
 CI runs `.ci/run`, which installs what it needs (make, patch, git, python3-venv from Debian and
