@@ -1,0 +1,254 @@
+# anglequiet: 5.4 GHz self-calibrating CCNF LC VCO on IHP SG13G2
+
+anglequiet is a hard macro for the 5 GHz Wi-Fi radio of a wearable health monitor. Its core is a
+differential common-base Colpitts pair on npn13G2. Each core transistor sits in a current-current
+negative feedback (CCNF) loop that senses its emitter current at low frequency and returns the
+error to its base, so the transistor's flicker noise is suppressed before it can move the bias and
+upconvert into close-in phase noise. The tank is a lumped 1.2 nH centre-tapped inductor with a Q of
+10, which stays outside the drawn core, and an accumulation-mode MOS varactor bank AC-coupled to the
+collectors. A 6-bit tail DAC of rppd legs at the emitters sets the core current.
+
+At start-up the search logic `sar_cal` picks the smallest tail code whose swing reaches 300 mV peak
+on each side. A peak detector with a replica at the target level turns the swing into a DC level,
+and a StrongARM comparator answers one question per trial. An open-collector npn pair, AC-coupled to
+the tank, drives the output into 50 Ω pull-ups.
+
+![drawn CCNF core](vco_core_layout.png)
+
+The drawn core (above) measures 200.8 µm by 104.1 µm, taken from the GDS that `make build` writes.
+The N side is drawn and the P side is its mirror image. It is DRC clean, and LVS matches its 25
+devices and 12 ports. Extraction, which takes capacitance only, finds 238.6 fF of wiring. Our
+own checks of the kit's LU.b and wide-line spacing rules find no violation (CI run of
+`signoff/core.toml` on commit db143bf).
+
+## Pins
+
+The macro `ccnf_vco`:
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDDA | supply | 1.3 to 1.5 V | every analog block |
+| VDDD | supply | 1.08 to 1.32 V | comparator output and level shifter |
+| VSS | ground | 0 V | common ground |
+| VTUNE | in | 0.15 V to VDDA − 0.15 V | tuning voltage from the loop filter |
+| IREF | in | 20 µA into the pin | bias reference |
+| VREF | in | 0.85 V | detector bias |
+| VTGT | in | VREF + 0.30 V | amplitude target, VTGT − VREF is the wanted peak swing a side |
+| CODE[5:0] | in | VDDD logic | tail code from `sar_cal` |
+| STROBE | in | VDDD logic | comparator clock, evaluates while high |
+| CMP | out | VDDD logic | 1 when the swing reaches the target, held until the next strobe |
+| OUTP, OUTN | out | open collector | RF output into 50 Ω pull-ups to VDDA |
+
+The search logic `sar_cal` runs on VDDD in the kit's logic cells:
+
+| pin | direction | use |
+|---|---|---|
+| CLK | in | 50 MHz clock |
+| RST_N | in | asynchronous reset, active low, synchronised inside |
+| CMP | in | from the macro's CMP |
+| CODE[5:0] | out | to the macro's CODE, 32 during reset |
+| STROBE | out | to the macro's STROBE, high for one clock per trial |
+| DONE | out | high once the search has finished, after which CODE holds |
+| MISS | out | high with DONE when no code reached the target, CODE is then 63 |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA | 1.3 | 1.4 | 1.5 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | −20 | 27 | 85 | °C |
+| IREF, from a high-impedance source | | 20 | | µA |
+| VREF | | 0.85 | | V |
+| VTGT | | 1.15 | | V |
+| VTUNE | 0.15 | | VDDA − 0.15 | V |
+| CLK of `sar_cal` | | 50 | | MHz |
+| pull-up on OUTP and OUTN, to VDDA | | 50 | | Ω |
+| pad capacitance on OUTP and OUTN | | 300 | | fF |
+
+The benches drive VREF, VTGT and VTUNE through 1 kΩ (VREF and VTGT with 2 pF to ground), CLK
+through 50 Ω with 100 ps edges and RST_N through 1 kΩ. CODE and STROBE come from the kit's buffers
+(sg13g2_buf_1 to sg13g2_buf_16, scaled with the DAC switch that each CODE bit drives), and CMP drives
+an sg13g2_buf_1. These are the loads that every figure below was taken with.
+
+The three corners of sign-off are:
+
+| corner | MOS | resistors, capacitors, HBT | VDDA (V) | VDDD (V) | temperature (°C) |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.4 | 1.2 | 27 |
+| slow | ss | wcs | 1.3 | 1.08 | −20 |
+| fast | ff | bcs | 1.5 | 1.32 | 85 |
+
+## Start-up and calibration
+
+RST_N must stay low until VDDA, VDDD, IREF, VREF and VTGT have been valid for at least 500 ns. The
+core starts on its own and oscillates at the reset code 32 while RST_N is low. After RST_N rises,
+`sar_cal` tries bits 5 down to 0. Each trial applies the code, waits 7 clocks for the loops and the
+detector to settle, raises STROBE for one clock and keeps the bit when CMP is 0. The kept bits are
+the largest code below the target, so the search finishes on that code plus one. DONE rises about
+51 clocks (1.02 µs) after RST_N, and the code holds until the next reset. For example, at tt the
+search ends on code 29, and the swing then reads 322.7 mV a side, 7.6% above the target.
+
+After calibration STROBE stays low, so the comparator draws no current, and VTUNE is free to move
+over its whole range with the code held.
+
+## Results
+
+Every figure comes from ngspice with the kit's corner models and no mismatch unless the row says
+so. Its source is one of these:
+
+- extracted: the drawn core extracted by Magic (wiring capacitance, no resistance), every other
+  block as its transistor schematic, and the top level's estimated wire loads
+- schematic: transistor schematics only
+- model: the Python model of frequency, amplitude and noise
+- RTL and routed: `sar_cal` in Icarus Verilog, and after the OpenROAD flow
+
+Unless a row names another run, the figures come from the `signoff run` of CI on commit db143bf
+(2026-12-25, a clean clone). The limits are the specification's unless a row says own.
+
+At fast, the kit's varactor model cannot run a transient in ngspice above 52.47 °C (kit issue
+"sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1
+without TLEVC)"). Every figure in the fast columns of the first two tables therefore comes from a
+run at 50 °C with the fast models and supplies, except the flicker suppression, which comes from
+.op and .noise at 85 °C.
+
+### Calibration, swing and tuning
+
+| figure | limit | tt | slow | fast | bench | source |
+|---|---|---|---|---|---|---|
+| calibrated code | | 29 | 41 | 23 | calibrate | extracted |
+| swing a side after calibration (mV) | | 322.7 | 323.3 | 329.0 | calibrate | extracted |
+| swing error against 300 mV (%) | ±20 | +7.6 | +7.8 | +9.7 | calibrate | extracted |
+| peak VCE of any RF npn over the calibrated run (V) | ≤ 1.6 | 1.469 | 1.356 | 1.598 | calibrate | extracted |
+| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.278 | 5.171 | 5.405 | calibrate | extracted |
+| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.677 | 5.526 | 5.858 | calibrate | extracted |
+| tuning span (MHz) | ≥ 130 | 399 | 355 | 453 | calibrate | extracted |
+| supply current after calibration, VDDA and VDDD (mA) | ≤ 9 at tt | 7.73 | 7.63 | 7.88 | calibrate | extracted |
+| swing at code 59, 16 mismatch samples (mV) | ≥ 305, own | | 397 to 455 | | swing_code | extracted |
+
+The fast corner's peak VCE of 1.598 V sits 2 mV under its limit. It is the peak of Q1 over the
+whole calibrated run, reached just after VTUNE steps to its high end.
+
+### CCNF loop and start-up
+
+| figure | limit | tt | slow | fast | bench | source |
+|---|---|---|---|---|---|---|
+| flicker suppression at 10 kHz, each side, codes 16, 32, 48 (dB) | ≥ 10 | 28.9 to 33.8 | 25.8 to 29.8 | 30.8 to 35.9 (85 °C) | ccnf_noise | extracted |
+| loop gain at low frequency, codes 16 to 48 (dB) | | 24.7 to 29.8 | 21.6 to 25.9 | 28.2 to 33.4 | ccnf_loop | extracted |
+| loop unity-gain frequency, at the operating point and oscillating (MHz) | | 20.3 to 25.6 | 17.6 to 21.5 | 24.2 to 31.1 | ccnf_loop | extracted |
+| loop phase margin, worst (°) | ≥ 45 | 68.7 | 70.2 | 67.2 | ccnf_loop | extracted |
+| loop settling to 1% after a code step from 32 to 48 (ns) | ≤ 140, own | 11.8 | 0 | 12.5 | ccnf_loop | extracted |
+| swing 500 ns after power-up at code 48 (mV) | ≥ 150 | 401 | 325 | 451 | startup | extracted |
+| the same, 16 mismatch samples (mV) | ≥ 150 | | 309 to 361 | | startup | extracted |
+
+At slow the emitter set point never leaves its 1% band after the code step, which is why the
+settling reads 0 ns.
+
+### Detector, comparator and output
+
+| figure | limit | tt | slow | fast | bench and run | source |
+|---|---|---|---|---|---|---|
+| detector trip error against 300 mV (%) | ±4, own | +0.86 | +1.54 | −0.24 | detector_trip, hand runs det2_tt, det2_slow, det2_fast, 2026-12-25 | schematic |
+| comparator delay, STROBE to CMP (ns) | ≤ 19.5, own | 6.12 | 9.88 | 4.73 | the same | schematic |
+| detector and comparator current from VDDA while strobing (µA) | | 518.8 | 504.9 | 533.6 | the same | schematic |
+| differential output peak into the 50 Ω pull-ups, 300 mV a side on the tank (mV) | | not run | 130.1 | not run | out_buffer_check, `make crossings` on commit 07388ed, 2026-12-25 | schematic |
+| output buffer tail current (mA) | | not run | 1.909 | not run | the same | schematic |
+
+The detector runs hold no mismatch, and detector_trip at fast runs at 85 °C because it has no
+varactor. The output figures come from the slow_cold crossing, which is the slow corner itself. The
+buffer has not been run alone at tt or fast. More detail on the detector and the comparator is in
+the detector document (doc/detector_trip.md).
+
+### Search logic
+
+| figure | limit | result | bench | source |
+|---|---|---|---|---|
+| failures of the self-checking bench | 0 | 0 | sar_bench | RTL |
+| unknown outputs after reset | 0 | 0 | sar_bench | RTL |
+| worst setup slack, slow and fast with 5% derate (ns) | ≥ 0 | 8.597 | sar_flow | routed |
+| worst hold slack, slow and fast with 5% derate (ns) | ≥ 0 | 0.149 | sar_flow | routed |
+| violations after detailed routing | 0 | 0 | sar_flow | routed |
+
+### Model figures
+
+The model's figures do not exist yet. The rows stand here with their limits, and each value is
+marked as not yet run.
+
+| figure | limit | tt | slow | fast | bench | source |
+|---|---|---|---|---|---|---|
+| phase noise at 6 MHz offset, worst VTUNE point, Leeson estimate from .noise (dBc/Hz) | ≤ −116 at the worst corner, stretch −120 | not yet run | not yet run | not yet run | model | model |
+| model frequency against the transistors (%) | ±1 at tt | not yet run | | | model | model |
+| calibrated code, 16 mismatch samples | 2 to 61 | | not yet run | | model | model |
+
+## Calibrated code at each corner
+
+| corner | transistors (calibrate) | model (model bench) |
+|---|---|---|
+| tt | 29 | not yet run |
+| slow | 41 | not yet run |
+| fast | 23 (at 50 °C) | not yet run |
+
+The transistor codes are from the calibrate bench on the extracted core in the CI run on commit
+db143bf. The model's code comes from its own search on its swing-against-code curve at the same
+corner.
+
+## Supply current by block
+
+The split below is taken at tt at calibrate's code 29 with VTUNE at VDDA/2, while the macro
+oscillates. The bench `supply_split` runs a copy of the top level with a 0 V source in series with
+each block's supply and return pins, typed out by benches/supply_split_top.py, and it reads the
+last 40 ns of a 200 ns run that starts with a current kick across the tank. It was run by hand with
+`make supply-split` (`signoff sim signoff/vco.toml supply_split --corner tt`) on commit baeabf8 on
+2026-12-25, in 1.2 min on one thread. The source is extracted.
+
+| block | what the current feeds | from | mA |
+|---|---|---|---|
+| core | Q1 collectors, both sides, through Rct | VDDA | 4.999 |
+| loop feeds | hv pMOS feeds of B and Q3, carrying Q2, Q3 and the base current of Q1 | VDDA | 0.207 |
+| peak detector | followers and replica | VDDA | 0.522 |
+| comparator | idle after the search, under 1 nA | VDDA, VDDD | 0.000 |
+| output buffer | tail current through the 50 Ω pull-ups | VDDA | 1.938 |
+| bias | mirror references, VBUF (with the buffer's base current), VCM divider | VDDA | 0.051 |
+| IREF | the reference current itself, drawn from VDDA by the bench's source | VDDA | 0.020 |
+| total | | VDDA and VDDD | 7.738 |
+
+The blocks add up to the supplies within 0.5 nA. The tail DAC draws nothing from a supply. It
+carries 5.044 mA to VSS, the emitter current of both Q1 plus about 20 µA from each Q3. The buffer's
+tail carries 1.942 mA, which is the pull-up current plus its base current through VBUF. VDDD feeds
+only the comparator's output stage and the gates of the DAC switches here, 0.2 nA in all.
+
+The total agrees with calibrate's 7.732 mA at tt within 0.09% (6.7 µA). The emitter set point reads
+0.1400 V here against 0.1399 V in calibrate, and the core current follows it, which accounts for
+about 4 µA. The rest is within the drift that this run still shows, a 0.15% fall of the supply
+current between its last two 40 ns windows, while calibrate reads after more than a microsecond of
+oscillation. The swing reads 322.2 mV a side against 322.7 mV in calibrate. The search logic's
+0.4 µA from VDDD is in calibrate's figure and not in this bench.
+
+## Tuning curve
+
+![tuning curve at tt, slow and fast](tuning_curve.png)
+
+The plot shows the model's frequency against VTUNE at tt, slow and fast, with the transistors' band
+ends from calibrate at 0.15 V and VDDA − 0.15 V marked (fast at 50 °C). It is drawn by
+`make plots` (doc/datasheet_plots.py) from the figures that the model and calibrate benches print
+in a signoff run. It is not drawn yet, because the model bench has not run.
+
+## Phase noise
+
+![Leeson estimate at the worst corner](phase_noise.png)
+
+The plot shows the Leeson estimate (model) from 100 kHz to 100 MHz offset at the worst corner's
+worst VTUNE point, with the CCNF loop closed and opened, and the limit of −116 dBc/Hz at 6 MHz. The
+parameters (loaded Q, tank power, noise factor, flicker corner) are those that the model prints for
+that point, and the noise factor and flicker corner come from .noise of the core. ngspice has no
+periodic noise analysis, so this is an estimate and not a simulated phase noise. The opened curve
+takes the flicker corner that reproduces the model's open-loop figure at 6 MHz. The plot is drawn
+by `make plots` and is not drawn yet, because the model bench has not run.
+
+## Not covered
+
+- The fast corner's transient figures at 85 °C (calibration, swing, peak VCE, span, start-up, loop
+  margin and settling) are not run, because of the kit issue above. They stand in signoff/pending
+  as tool rows, with the 50 °C figures above in their place.
+- The supply split holds no mismatch and runs at tt alone.
+- The output buffer's swing has been simulated at the slow corner alone.
