@@ -15,7 +15,8 @@ the tank, drives the output into 50 Ω pull-ups.
 
 ![drawn CCNF core](vco_core_layout.png)
 
-The drawn core (above) measures 200.8 µm by 104.1 µm, taken from the GDS that `make build` writes.
+The drawn core (above) measures 200.8 µm by 104.1 µm, the bounding box of the GDS that `make build`
+writes, read with KLayout on 2026-12-25.
 The N side is drawn and the P side is its mirror image. It is DRC clean, and LVS matches its 25
 devices and 12 ports. Extraction, which takes capacitance only, finds 238.6 fF of wiring. Our
 own checks of the kit's LU.b and wide-line spacing rules find no violation (CI run of
@@ -89,13 +90,13 @@ the largest code below the target, so the search finishes on that code plus one.
 51 clocks (1.02 µs) after RST_N, and the code holds until the next reset. For example, at tt the
 search ends on code 29, and the swing then reads 322.7 mV a side, 7.6% above the target.
 
-After calibration STROBE stays low, so the comparator draws no current, and VTUNE is free to move
+After calibration STROBE stays low, so the comparator draws under 1 nA, and VTUNE is free to move
 over its whole range with the code held.
 
 ## Results
 
-Every figure comes from ngspice with the kit's corner models and no mismatch unless the row says
-so. Its source is one of these:
+Every circuit figure comes from ngspice with the kit's corner models and no mismatch unless the
+row says so. Its source is one of these:
 
 - extracted: the drawn core extracted by Magic (wiring capacitance, no resistance), every other
   block as its transistor schematic, and the top level's estimated wire loads
@@ -240,10 +241,10 @@ in a signoff run. It is not drawn yet, because the model bench has not run.
 The plot shows the Leeson estimate (model) from 100 kHz to 100 MHz offset at the worst corner's
 worst VTUNE point, with the CCNF loop closed and opened, and the limit of −116 dBc/Hz at 6 MHz. The
 parameters (loaded Q, tank power, noise factor, flicker corner) are those that the model prints for
-that point, and the noise factor and flicker corner come from .noise of the core. ngspice has no
-periodic noise analysis, so this is an estimate and not a simulated phase noise. The opened curve
-takes the flicker corner that reproduces the model's open-loop figure at 6 MHz. The plot is drawn
-by `make plots` and is not drawn yet, because the model bench has not run.
+that point. ngspice has no periodic noise analysis, so the figure is a Leeson estimate built from
+.noise and not a simulated phase noise. The opened curve takes the flicker corner that reproduces
+the model's open-loop figure at 6 MHz. The plot is drawn by `make plots` and is not drawn yet,
+because the model bench has not run.
 
 ## Not covered
 
