@@ -1,6 +1,7 @@
 # CCNF VCO macro: build, own tests, sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 

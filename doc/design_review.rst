@@ -94,14 +94,14 @@ figures in the README.
    * - A search released before the oscillator is up reads CMP = 0 at code 32, keeps bit 5 and
        ends at a code far too high, with DONE high and MISS low.
      - serious
-     - RST_N of sar_cal must stay low until VDDA, VDDD, IREF, VREF and VTGT have been valid for
-       500 ns. The reset code is 32, so the core already oscillates at the first trial's code
-       while reset is held.
-     - ``search_ramp`` by hand (``make search-ramp``): at fast process and supply, 45 C, the search
-       released 500 ns after the ramp ended on code 23 with 324 mV a side (+7.9%) on the core
-       with margin and its extracted layout (signoff sim, 2026-12-25). It runs about as long as
-       calibrate, so it is not in CI. ``calibrate`` releases reset 150 ns after its
-       operating point
+     - sar_cal holds the reset code 32 for 25 clocks (500 ns at 50 MHz) after RST_N rises, before
+       its first trial, so RST_N may rise as soon as the supplies and references are valid. The
+       core already oscillates at the first trial's code while the delay runs.
+     - ``sar_bench`` checks the delay on every clock of every case, and ``search_ramp`` by hand
+       (``make search-ramp``): at fast process and supply, 45 C, with reset released 10 ns after
+       the supply ramp, the search ended on code 23 with 323.8 mV a side (+7.9%) on the extracted
+       core (signoff sim, 2026-12-25, 29.5 min). It runs about as long as calibrate, so it is not
+       in CI. ``calibrate`` releases reset 20 ns after its operating point
    * - The loop's phase margin was taken at the operating point without oscillation, where the
        loop gain can be about half of that in oscillation.
      - serious

@@ -82,12 +82,13 @@ The three corners of sign-off are:
 
 ## Start-up and calibration
 
-RST_N must stay low until VDDA, VDDD, IREF, VREF and VTGT have been valid for at least 500 ns. The
-core starts on its own and oscillates at the reset code 32 while RST_N is low. After RST_N rises,
-`sar_cal` tries bits 5 down to 0. Each trial applies the code, waits 7 clocks for the loops and the
-detector to settle, raises STROBE for one clock and keeps the bit when CMP is 0. The kept bits are
-the largest code below the target, so the search finishes on that code plus one. DONE rises about
-51 clocks (1.02 µs) after RST_N, and the code holds until the next reset. For example, at tt the
+RST_N must be held low until VDDA, VDDD, IREF, VREF and VTGT are valid, and may rise as soon as they
+are. The core starts on its own and oscillates at the reset code 32. After RST_N rises, `sar_cal`
+holds code 32 for 25 more clocks (500 ns) while the swing builds up, and then tries bits 5 down to 0.
+Each trial applies the code, waits 7 clocks for the loops and the detector to settle, raises STROBE
+for one clock and keeps the bit when CMP is 0. The kept bits are the largest code below the target,
+so the search finishes on that code plus one. The first STROBE rises on the 34th clock edge after
+RST_N and DONE on the 76th (1.52 µs), and the code holds until the next reset. For example, at tt the
 search ends on code 29, and the swing then reads 322.7 mV a side, 7.6% above the target.
 
 After calibration STROBE stays low, so the comparator draws under 1 nA, and VTUNE is free to move
