@@ -1,0 +1,1 @@
+"""Model of the CCNF VCO macro: frequency, amplitude, search and Leeson phase noise."""

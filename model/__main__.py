@@ -1,0 +1,5 @@
+import sys
+
+from model.run import main
+
+sys.exit(main())

@@ -1,0 +1,371 @@
+"""The model bench: its decks for one corner and mismatch sample, and the figures."""
+import math
+import os
+import sys
+
+import numpy
+
+from model import amplitude, decks, flicker, tank
+from model.leeson import phase_noise_dbc
+from model.spice import ModelError, read_real, read_values, run_deck
+
+TARGET = decks.VTGT - decks.VREF
+OFFSET = 6e6
+WINDOW_CODES = (52, 42, 34, 26)
+VTUNE_MARGIN = 0.15
+TUNING_STEP = 0.1
+
+# Above this temperature the kit's varactor well diode (dsubw, vj 0.1 V) turns NaN in ngspice
+# whenever it is reverse biased, which VTUNE always does.
+WELL_DIODE_EDGE = 52.47
+
+# Opening the loop at F must leave the operating point alone.
+OPEN_LOOP_SHIFT = 1e-3
+
+OP_VALUES = ("ep", "en", "icp", "icn", "vcm", "idd")
+
+
+class Setup:
+    def __init__(self, environment, root):
+        def value(name):
+            text = environment.get(name, "")
+            if not text:
+                raise ModelError(f"{name} is not set; the model runs as a signoff command bench")
+            return text
+
+        self.folder = value("SIGNOFF_DIR")
+        self.header = value("SIGNOFF_HEADER")
+        self.netlist = value("SIGNOFF_NETLIST")
+        self.corner = value("SIGNOFF_CORNER")
+        try:
+            self.temp = float(value("SIGNOFF_TEMP"))
+            self.vdd = float(value("SIGNOFF_VDD"))
+            self.vddd = float(value("SIGNOFF_VDDD"))
+        except ValueError as error:
+            raise ModelError(f"corner values: {error}")
+        for path in (self.folder, self.header, self.netlist):
+            if not os.path.exists(path):
+                raise ModelError(f"{path} does not exist")
+        self.top = os.path.join(root, "circuit", "ccnf_vco.sp")
+        with open(self.top) as handle:
+            text = handle.read()
+        # Small-signal runs close the loop through a 1 pH break as well. With the loop nets
+        # joined, ngspice only finds the operating point by its transient fallback, five
+        # seconds an analysis and a slightly different point.
+        self.variants = {}
+        for opened in (False, True):
+            name, variant = decks.loop_break_top(text, opened)
+            path = os.path.join(self.folder, name + ".sp")
+            with open(path, "w") as handle:
+                handle.write(f"* {name}, written by the model from circuit/ccnf_vco.sp\n" + variant)
+            self.variants[opened] = (path, name)
+        self.temp_k = tank.kelvin(self.temp)
+        self.hot = self.temp > WELL_DIODE_EDGE
+
+
+class Macro:
+    """Small-signal runs of the whole macro, each session one ngspice run of several points."""
+
+    def __init__(self, setup, name, top, subckt):
+        self.setup, self.name, self.top, self.subckt = setup, name, top, subckt
+        self.sessions = 0
+
+    def run(self, points):
+        self.sessions += 1
+        prefix = f"{self.name}{self.sessions}_"
+        numbered = [dict(point, index=index) for index, point in enumerate(points)]
+        # The hot corner holds the varactor well at VSS, see Varactor.
+        for point in numbered:
+            point["deck_vtune"] = 0.0 if self.setup.hot else point["vtune"]
+        deck = decks.small_signal_deck(self.setup, self.top, self.subckt, prefix,
+                                       [dict(point, vtune=point["deck_vtune"]) for point in numbered])
+        session = prefix.rstrip("_")
+        output = run_deck(self.setup.folder, session, deck)
+        log = os.path.join(self.setup.folder, session + ".log")
+        results = []
+        for point in numbered:
+            tag = f"{prefix}{point['index']}"
+            path = lambda kind: os.path.join(self.setup.folder, f"{tag}_{kind}.txt")
+            result = dict(point, op=read_values(output, tag, OP_VALUES, log))
+            result["frequency"], result["admittance"] = tank.two_port(path("c"), path("e"))
+            if point.get("rf_noise"):
+                noise_frequency, (density,) = read_real(path("rf"), 1)
+                result["noise_current"] = tank.port_noise_current(
+                    result["frequency"], result["admittance"], noise_frequency, density)
+            if point.get("lf_noise"):
+                result["emitter_noise"] = [read_real(path(side), 1) for side in ("lfp", "lfn")]
+            results.append(result)
+        return results
+
+
+class Varactor:
+    """At the hot corner the macro runs with its varactor well at VSS, where the kit's well
+    diode has no bias and stays finite. The varactor block alone, its well at VSS and its gate
+    bias pin at VCM - VTUNE, sees the gate-to-well voltage of each VTUNE point, and its
+    admittance replaces the one that the macro's varactor has at VTUNE = 0. Its noise is the
+    thermal noise of its real part, as it carries no DC current."""
+
+    def __init__(self, setup, vcm, vtunes):
+        self.setup, self.vcm = setup, vcm
+        self.vtunes = [0.0] + list(vtunes)
+        biases = [vcm - vtune for vtune in self.vtunes]
+        run_deck(setup.folder, "varactor", decks.varactor_deck(setup, biases))
+        self.admittance = {}
+        for index, vtune in enumerate(self.vtunes):
+            path = os.path.join(setup.folder, f"var{index}.txt")
+            self.frequency, self.admittance[vtune] = tank.varactor_admittance(path)
+
+    def lookup(self, vtune):
+        for known in self.admittance:
+            if abs(known - vtune) < 1e-9:
+                return self.admittance[known]
+        raise ModelError(f"no varactor run at VTUNE {vtune:.4f} V")
+
+    def apply(self, result, vtune):
+        if abs(result["op"]["vcm"] - self.vcm) > 1e-3:
+            raise ModelError(f"VCM moved from {self.vcm:.4f} to {result['op']['vcm']:.4f} V between runs")
+        if not numpy.array_equal(result["frequency"], self.frequency):
+            raise ModelError("the varactor and macro AC runs have different frequencies")
+        change = self.lookup(vtune) - self.lookup(0.0)
+        admittance = result["admittance"].copy()
+        admittance[:, 0, 0] += change
+        noise = None
+        if "noise_current" in result:
+            power = result["noise_current"] ** 2 + 4 * tank.BOLTZMANN * self.setup.temp_k * change.real
+            if numpy.any(power <= 0):
+                raise ModelError("the varactor's noise correction leaves no noise current")
+            noise = numpy.sqrt(power)
+        return admittance, noise
+
+
+def tuning_points(vdd):
+    low, high = VTUNE_MARGIN, vdd - VTUNE_MARGIN
+    count = int(round((high - low) / TUNING_STEP)) + 1
+    return [float(value) for value in numpy.linspace(low, high, count)]
+
+
+def nearest_window(codes, code):
+    """The window code closest to CODE; of two equally close, the higher."""
+    return min(codes, key=lambda window: (abs(window - code), -window))
+
+
+class Model:
+    def __init__(self, setup):
+        self.setup = setup
+        self.closed = Macro(setup, "closed", *setup.variants[False])
+        self.open = Macro(setup, "open", *setup.variants[True])
+        self.varactor = None
+        self.mid_runs = {}
+        self.balance_points = {}
+        self.figures = []
+        self.mid = setup.vdd / 2
+        self.vtunes = [VTUNE_MARGIN, self.mid, setup.vdd - VTUNE_MARGIN]
+
+    def emit(self, name, value):
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+        self.figures.append((name, value))
+
+    def effective(self, result, vtune):
+        """Admittance and noise current of a point at VTUNE, after the hot corner's varactor swap."""
+        if self.varactor is None:
+            return result["admittance"], result.get("noise_current")
+        return self.varactor.apply(result, vtune)
+
+    def point(self, result, vtune, swing=True):
+        admittance, noise = self.effective(result, vtune)
+        oscillation = tank.oscillation(result["frequency"], admittance)
+        if swing:
+            current = (result["op"]["icp"] + result["op"]["icn"]) / 2
+            oscillation["amplitude"] = tank.describing_amplitude(oscillation, current, self.setup.temp_k)
+        if noise is not None:
+            oscillation["noise_current"] = float(numpy.interp(oscillation["frequency"], result["frequency"], noise))
+        return oscillation
+
+    # the kicked transient of the macro
+    def transient(self):
+        deck, ends = decks.transient_deck(self.setup, WINDOW_CODES)
+        run_deck(self.setup.folder, "transient", deck)
+        time, (tp, tn) = read_real(os.path.join(self.setup.folder, "tran.txt"), 2)
+        if numpy.any(numpy.diff(time) < 0):
+            raise ModelError("tran.txt: time runs backwards")
+        windows = []
+        for code, end in zip(WINDOW_CODES, ends):
+            measured = amplitude.window(time, tp, tn, end - decks.READ, end)
+            windows.append(dict(measured, code=code))
+            self.emit("window_code", code)
+            self.emit("window_crest_mv", 1e3 * measured["crest"])
+            self.emit("window_swing_mv", 1e3 * measured["swing"])
+            if measured["frequency"] is not None:
+                self.emit("window_f_ghz", measured["frequency"] / 1e9)
+        return windows
+
+    # the macro at mid VTUNE, one run for each code that the model asks about
+    def at_mid(self, *codes):
+        missing = [code for code in dict.fromkeys(codes) if code not in self.mid_runs]
+        if missing:
+            results = self.closed.run([{"code": code, "vtune": self.mid} for code in missing])
+            if self.setup.hot and self.varactor is None:
+                self.varactor = Varactor(self.setup, results[0]["op"]["vcm"],
+                                         self.vtunes + tuning_points(self.setup.vdd))
+            self.mid_runs.update(zip(missing, results))
+        return [self.mid_runs[code] for code in codes]
+
+    def current(self, code):
+        """DC collector current of Q1, the mean of the two sides."""
+        (result,) = self.at_mid(code)
+        return (result["op"]["icp"] + result["op"]["icn"]) / 2
+
+    # swing of the describing-function model at mid VTUNE, for the search without a transient
+    def balance_swing(self, code):
+        if code not in self.balance_points:
+            (result,) = self.at_mid(code)
+            try:
+                self.balance_points[code] = self.point(result, self.mid)
+            except tank.NoOscillation:
+                self.balance_points[code] = {"amplitude": 0.0}
+        return self.balance_points[code]["amplitude"]
+
+    def trip(self, frequency):
+        deck = decks.detector_deck(self.setup, TARGET, frequency)
+        run_deck(self.setup.folder, "detector", deck)
+        time, (tp, tn, detp, detm, cmp) = read_real(os.path.join(self.setup.folder, "detector.txt"), 5)
+        first, top, second, end = decks.detector_times()
+        trip, lag = amplitude.detector_trip(time, tp, tn, detp, detm, cmp, frequency,
+                                            (decks.DETECTOR_SETTLE, top, end), (first, second), self.setup.vddd)
+        self.emit("detector_lag_ns", 1e9 * lag)
+        return trip
+
+    def run(self):
+        setup = self.setup
+        self.emit("temp_k", setup.temp_k)
+        self.emit("offset_hz", OFFSET)
+
+        windows = None
+        if not setup.hot:
+            windows = self.transient()
+            self.at_mid(*WINDOW_CODES)
+            for window in windows:
+                self.emit("window_current_ma", 1e3 * self.current(window["code"]))
+
+        # trip level of the detector and comparator, driven at the model's frequency at full code
+        if self.balance_swing(63) == 0:
+            raise ModelError("the macro does not oscillate at code 63 and mid VTUNE")
+        trip = self.trip(self.balance_points[63]["frequency"])
+        self.emit("trip_mv", 1e3 * trip)
+        self.emit("trip_error_pct", 100 * (trip - TARGET) / TARGET)
+
+        balance_code = amplitude.search(self.balance_swing, trip)
+        self.emit("balance_code", balance_code)
+
+        if windows is not None:
+            # swing against the DC current of each window, searched through the current of
+            # each trial code, so the search sees the DAC as it is
+            oscillating = [window for window in windows if window["frequency"] is not None]
+            currents = [self.current(window["code"]) for window in oscillating]
+            crest_fit, crest_rms = amplitude.fit_square(currents, [window["crest"] for window in oscillating])
+            swing_fit, swing_rms = amplitude.fit_square(currents, [window["swing"] for window in oscillating])
+            for name, fit, rms in (("crest", crest_fit, crest_rms), ("swing", swing_fit, swing_rms)):
+                self.emit(f"{name}_fit_c0_mv2", 1e6 * fit[0])
+                self.emit(f"{name}_fit_c1_mv2_per_ma", 1e3 * fit[1])
+                self.emit(f"{name}_fit_c2_mv2_per_ma2", fit[2])
+                self.emit(f"{name}_fit_rms_mv", 1e3 * rms)
+            code = amplitude.search(lambda trial: amplitude.amplitude_at(crest_fit, self.current(trial)), trip)
+            used = currents + [self.current(trial) for trial in self.mid_runs]
+            amplitude.check_rises(crest_fit, used)
+            amplitude.check_rises(swing_fit, used)
+            self.emit("code", code)
+            self.emit("code_current_ma", 1e3 * self.current(code))
+            self.emit("crest_mv", 1e3 * amplitude.amplitude_at(crest_fit, self.current(code)))
+            swing_mid = amplitude.amplitude_at(swing_fit, self.current(code))
+            check_code = nearest_window([window["code"] for window in oscillating], code)
+        else:
+            # No transient: the search is taken to land on the trip level, or below it where
+            # even code 63 falls short, and the crest stands in for the fundamental.
+            code = balance_code
+            swing_mid = min(trip, self.balance_swing(code))
+            check_code = None
+        self.emit("noise_code", code)
+
+        # the calibrated macro, loops closed and opened
+        if setup.hot:
+            closed_points = [{"code": code, "vtune": self.mid, "rf_noise": True, "lf_noise": True}]
+        else:
+            closed_points = [{"code": code, "vtune": vtune, "rf_noise": True, "lf_noise": True}
+                             for vtune in self.vtunes]
+            closed_points += [{"code": code, "vtune": vtune} for vtune in tuning_points(setup.vdd)]
+        closed = self.closed.run(closed_points)
+        opened = self.open.run([dict(point, rf_noise=True, lf_noise=True) for point in closed_points
+                                if point.get("rf_noise")])
+
+        def result_at(results, wanted_code, vtune):
+            for result in results:
+                if result["code"] == wanted_code and (setup.hot or abs(result["vtune"] - vtune) < 1e-9):
+                    return result
+            raise ModelError(f"no run at code {wanted_code}, VTUNE {vtune:.3f} V")
+
+        for result in opened:
+            partner = result_at(closed, result["code"], result["vtune"])
+            for side in ("ep", "en"):
+                shift = abs(result["op"][side] - partner["op"][side])
+                if shift > OPEN_LOOP_SHIFT:
+                    raise ModelError(f"opening the loop moved V({side.upper()}) by {shift * 1e3:.2f} mV")
+
+        # frequency against the transient at the window code next to the calibrated one
+        if check_code is not None:
+            window = next(window for window in windows if window["code"] == check_code)
+            modelled = self.point(self.at_mid(check_code)[0], self.mid, swing=False)["frequency"]
+            self.emit("frequency_check_code", check_code)
+            self.emit("transient_f_ghz", window["frequency"] / 1e9)
+            self.emit("frequency_error_pct", 100 * (modelled - window["frequency"]) / window["frequency"])
+
+        # Leeson estimate at the three VTUNE points
+        points = [self.point(result_at(closed, code, vtune), vtune) for vtune in self.vtunes]
+        open_points = [self.point(result_at(opened, code, vtune), vtune, swing=False) for vtune in self.vtunes]
+        reference = points[1]["amplitude"]
+        for vtune, point, open_point in zip(self.vtunes, points, open_points):
+            loss, loaded_q = tank.tank_loss(point)
+            swing = swing_mid * point["amplitude"] / reference
+            power = 0.5 * (2 * swing) ** 2 * loss
+            factor = tank.noise_factor(point["noise_current"], loss, setup.temp_k)
+            factor_open = tank.noise_factor(open_point["noise_current"], loss, setup.temp_k)
+            closed_result = result_at(closed, code, vtune)
+            open_result = result_at(opened, code, vtune)
+            corner = flicker.worst_corner([flicker.flicker_corner(frequency, density, OFFSET)
+                                           for frequency, (density,) in closed_result["emitter_noise"]])
+            corner_open = flicker.worst_corner([flicker.flicker_corner(frequency, density, OFFSET)
+                                                for frequency, (density,) in open_result["emitter_noise"]])
+            noise = phase_noise_dbc(OFFSET, point["frequency"], loaded_q, power, factor, corner, setup.temp_k)
+            noise_open = phase_noise_dbc(OFFSET, point["frequency"], loaded_q, power, factor_open,
+                                         corner_open, setup.temp_k)
+            self.emit("vtune_v", vtune)
+            self.emit("model_f_ghz", point["frequency"] / 1e9)
+            self.emit("transconductance_ratio", point["gstar"] / point["g0"])
+            self.emit("loaded_q", loaded_q)
+            self.emit("swing_mv", 1e3 * swing)
+            self.emit("tank_power_mw", 1e3 * power)
+            self.emit("noise_factor_db", 10 * math.log10(factor))
+            self.emit("flicker_corner_hz", corner)
+            self.emit("phase_noise_dbc", float(noise))
+            self.emit("noise_factor_open_db", 10 * math.log10(factor_open))
+            self.emit("flicker_corner_open_hz", corner_open)
+            self.emit("phase_noise_open_dbc", float(noise_open))
+
+        # tuning curve from .ac at the calibrated code
+        for vtune in tuning_points(setup.vdd):
+            result = closed[0] if setup.hot else result_at(closed, code, vtune)
+            self.emit("tuning_vtune_v", vtune)
+            self.emit("tuning_f_ghz", self.point(result, vtune, swing=False)["frequency"] / 1e9)
+        return self.figures
+
+
+def main():
+    try:
+        setup = Setup(os.environ, os.getcwd())
+        figures = Model(setup).run()
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,111 @@
+"""Running ngspice on the model's own decks and reading back what they wrote."""
+import math
+import os
+import re
+import subprocess
+
+import numpy
+
+# Every deck echoes this as its last action, so a run that stopped early is caught even when
+# ngspice itself exits with 0.
+DONE_MARK = "model deck done"
+
+# ngspice keeps going after most of these and still returns 0.
+LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix.*analysis|"
+                        r"analysis .*(failed|aborted)|simulation\(s\) aborted|no such vector|doAnalyses: ", re.I)
+
+
+class ModelError(Exception):
+    pass
+
+
+def run_deck(folder, name, text):
+    """Write NAME.sp into FOLDER, run it and return the log text."""
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        finished = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, env=environment)
+    with open(log, errors="replace") as handle:
+        output = handle.read()
+    check_log(output, log)
+    if finished.returncode != 0:
+        raise ModelError(f"{log}: ngspice exited with {finished.returncode}")
+    return output
+
+
+def check_log(output, path):
+    for line in output.splitlines():
+        if LOG_ERRORS.search(line):
+            raise ModelError(f"{path}: {line.strip()}")
+    if DONE_MARK not in output:
+        raise ModelError(f"{path}: the deck stopped before its end")
+
+
+def read_table(path, columns, minimum_rows=2):
+    """Rows of a wrdata file as a float array, every value finite and COLUMNS to a row."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}")
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise ModelError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path}:{number}: not finite (NaN or infinity from the simulator)")
+        rows.append(values)
+    if len(rows) < minimum_rows:
+        raise ModelError(f"{path}: {len(rows)} rows, at least {minimum_rows} expected")
+    return numpy.array(rows)
+
+
+def read_complex(path, vectors):
+    """Frequency and one complex column per vector from a wrdata file of an AC or noise run."""
+    table = read_table(path, 3 * vectors)
+    frequency = table[:, 0]
+    for index in range(1, vectors):
+        if not numpy.array_equal(table[:, 3 * index], frequency):
+            raise ModelError(f"{path}: frequency columns disagree")
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise ModelError(f"{path}: frequencies do not rise")
+    return frequency, [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(vectors)]
+
+
+def read_real(path, vectors):
+    """Scale and one real column per vector from a wrdata file (transient or noise)."""
+    table = read_table(path, 2 * vectors)
+    scale = table[:, 0]
+    for index in range(1, vectors):
+        if not numpy.array_equal(table[:, 2 * index], scale):
+            raise ModelError(f"{path}: scale columns disagree")
+    return scale, [table[:, 2 * index + 1] for index in range(vectors)]
+
+
+def read_values(output, tag, names, path):
+    """NAME = value pairs that a deck echoed on lines starting with TAG."""
+    values = {}
+    for line in output.splitlines():
+        if not line.startswith(tag + " "):
+            continue
+        for name, text in re.findall(r"(\w+)=(\S+)", line):
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise ModelError(f"{path}: {tag} {name} is not a number: {text}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{path}: {tag} has no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise ModelError(f"{path}: {tag} {', '.join(bad)} not finite")
+    return values
