@@ -20,28 +20,34 @@ class ModelError(Exception):
 
 
 def run_deck(folder, name, text):
-    """Write NAME.sp into FOLDER, run it and return the log text."""
+    """Write NAME.sp into FOLDER, run it and return what it printed on stdout.
+
+    stderr goes to a file of its own: sharing one file, ngspice's warnings land in the middle
+    of the values that a deck echoes."""
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
+    errors = os.path.join(folder, name + ".err")
     with open(deck, "w") as handle:
         handle.write(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        finished = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, env=environment)
+    with open(log, "w") as out, open(errors, "w") as err:
+        finished = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err,
+                                  env=environment)
     with open(log, errors="replace") as handle:
         output = handle.read()
+    with open(errors, errors="replace") as handle:
+        check_log(handle.read(), errors, ended=False)
     check_log(output, log)
     if finished.returncode != 0:
         raise ModelError(f"{log}: ngspice exited with {finished.returncode}")
     return output
 
 
-def check_log(output, path):
+def check_log(output, path, ended=True):
     for line in output.splitlines():
         if LOG_ERRORS.search(line):
             raise ModelError(f"{path}: {line.strip()}")
-    if DONE_MARK not in output:
+    if ended and DONE_MARK not in output:
         raise ModelError(f"{path}: the deck stopped before its end")
 
 
