@@ -211,7 +211,8 @@ def varactor_deck(setup, gate_biases):
 # detector run: settle, first strobe, swing up and down again, second strobe after the top
 DETECTOR_SETTLE = 60e-9
 DETECTOR_SLOPE = 150e-9
-DETECTOR_SPAN = 0.08
+DETECTOR_LOW = 0.85
+DETECTOR_HIGH = 1.2
 DETECTOR_STROBE = 20e-9
 
 
@@ -224,11 +225,11 @@ def detector_times():
 
 def detector_deck(setup, target, frequency):
     """Peak detector and comparator driven with a differential sine through 200 ohm, its
-    amplitude ramped from (1 - SPAN) to (1 + SPAN) times TARGET and back, strobed before the
-    ramp and after its top."""
+    amplitude ramped from LOW to HIGH times TARGET and back, strobed before the ramp and after
+    its top."""
     first_strobe, top, second_strobe, stop = detector_times()
-    low = target * (1 - DETECTOR_SPAN)
-    slope = 2 * DETECTOR_SPAN * target / DETECTOR_SLOPE
+    low = target * DETECTOR_LOW
+    slope = (DETECTOR_HIGH - DETECTOR_LOW) * target / DETECTOR_SLOPE
     rise = f"min(max(time - {number(DETECTOR_SETTLE)}, 0), {number(DETECTOR_SLOPE)})"
     fall = f"max(time - {number(top)}, 0)"
     amplitude = f"({number(low)} + {number(slope)}*({rise} - {fall}))"
