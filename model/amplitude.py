@@ -79,8 +79,9 @@ def fit_square(currents, amplitudes):
     """Least-squares fit of amplitude squared against the DC current, A^2 = c0 + c1 I + c2 I^2.
 
     Above the start-up current the square of the swing grows about in proportion to the
-    current. Two windows give a straight line (c2 = 0). Returns the coefficients and the rms
-    residual of the amplitude."""
+    current. Two windows give a straight line (c2 = 0). Outside the windows' currents the
+    curve goes on along its tangent, so that a quadratic cannot turn back. Returns the curve
+    and the rms residual of the amplitude."""
     currents = numpy.asarray(currents, dtype=float)
     squares = numpy.asarray(amplitudes, dtype=float) ** 2
     if len(currents) < 2:
@@ -88,22 +89,25 @@ def fit_square(currents, amplitudes):
     columns = [numpy.ones_like(currents), currents] + ([currents ** 2] if len(currents) > 2 else [])
     coefficients = list(numpy.linalg.lstsq(numpy.column_stack(columns), squares, rcond=None)[0])
     coefficients += [0.0] * (3 - len(coefficients))
-    fitted = [amplitude_at(coefficients, current) for current in currents]
-    residual = numpy.sqrt(numpy.mean((numpy.sqrt(squares) - numpy.array(fitted)) ** 2))
-    return tuple(float(value) for value in coefficients), float(residual)
+    curve = {"coefficients": tuple(float(value) for value in coefficients),
+             "low": float(numpy.min(currents)), "high": float(numpy.max(currents))}
+    for end in ("low", "high"):
+        if slope(curve, curve[end]) <= 0:
+            raise ModelError(f"the fitted swing does not rise with the current at {curve[end] * 1e3:.3f} mA")
+    fitted = numpy.array([amplitude_at(curve, current) for current in currents])
+    return curve, float(numpy.sqrt(numpy.mean((numpy.sqrt(squares) - fitted) ** 2)))
 
 
-def amplitude_at(coefficients, current):
-    c0, c1, c2 = coefficients
-    return math.sqrt(max(c0 + c1 * current + c2 * current ** 2, 0.0))
+def slope(curve, current):
+    _, c1, c2 = curve["coefficients"]
+    return c1 + 2 * c2 * current
 
 
-def check_rises(coefficients, currents):
-    """The fitted square must grow with the current over every current that the model used."""
-    _, c1, c2 = coefficients
-    for current in (min(currents), max(currents)):
-        if c1 + 2 * c2 * current <= 0:
-            raise ModelError(f"the fitted swing does not rise with the current at {current * 1e3:.3f} mA")
+def amplitude_at(curve, current):
+    c0, c1, c2 = curve["coefficients"]
+    edge = min(max(current, curve["low"]), curve["high"])
+    square = c0 + c1 * edge + c2 * edge ** 2 + slope(curve, edge) * (current - edge)
+    return math.sqrt(max(square, 0.0))
 
 
 def search(swing_at, trip):

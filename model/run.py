@@ -266,14 +266,12 @@ class Model:
             crest_fit, crest_rms = amplitude.fit_square(currents, [window["crest"] for window in oscillating])
             swing_fit, swing_rms = amplitude.fit_square(currents, [window["swing"] for window in oscillating])
             for name, fit, rms in (("crest", crest_fit, crest_rms), ("swing", swing_fit, swing_rms)):
-                self.emit(f"{name}_fit_c0_mv2", 1e6 * fit[0])
-                self.emit(f"{name}_fit_c1_mv2_per_ma", 1e3 * fit[1])
-                self.emit(f"{name}_fit_c2_mv2_per_ma2", fit[2])
+                c0, c1, c2 = fit["coefficients"]
+                self.emit(f"{name}_fit_c0_mv2", 1e6 * c0)
+                self.emit(f"{name}_fit_c1_mv2_per_ma", 1e3 * c1)
+                self.emit(f"{name}_fit_c2_mv2_per_ma2", c2)
                 self.emit(f"{name}_fit_rms_mv", 1e3 * rms)
             code = amplitude.search(lambda trial: amplitude.amplitude_at(crest_fit, self.current(trial)), trip)
-            used = currents + [self.current(trial) for trial in self.mid_runs]
-            amplitude.check_rises(crest_fit, used)
-            amplitude.check_rises(swing_fit, used)
             self.emit("code", code)
             self.emit("code_current_ma", 1e3 * self.current(code))
             self.emit("crest_mv", 1e3 * amplitude.amplitude_at(crest_fit, self.current(code)))

@@ -234,20 +234,30 @@ class CurveAndSearch(unittest.TestCase):
     def test_fit_of_the_square_against_current(self):
         currents = [2.1e-3, 2.5e-3, 2.9e-3, 3.4e-3]
         coefficients = (-0.2, 120.0, 2000.0)
-        swings = [amplitude.amplitude_at(coefficients, current) for current in currents]
+        exact = {"coefficients": coefficients, "low": 2.1e-3, "high": 3.4e-3}
+        swings = [amplitude.amplitude_at(exact, current) for current in currents]
         fit, rms = amplitude.fit_square(currents, swings)
-        for got, wanted in zip(fit, coefficients):
+        for got, wanted in zip(fit["coefficients"], coefficients):
             self.assertAlmostEqual(got / wanted, 1, places=6)
         self.assertLess(rms, 1e-9)
         line, _ = amplitude.fit_square(currents[:2], swings[:2])
-        self.assertEqual(line[2], 0.0)
+        self.assertEqual(line["coefficients"][2], 0.0)
         self.assertAlmostEqual(amplitude.amplitude_at(line, currents[1]), swings[1], places=9)
-        self.assertEqual(amplitude.amplitude_at(coefficients, 1e-3), 0.0)
-        amplitude.check_rises(fit, currents)
         with self.assertRaises(ModelError):
             amplitude.fit_square(currents[:1], swings[:1])
         with self.assertRaises(ModelError):
-            amplitude.check_rises((0.1, 10.0, -4000.0), currents)
+            amplitude.fit_square(currents, [0.3 - 2e4 * (current - 2.7e-3) ** 2 for current in currents])
+
+    def test_curve_goes_on_along_its_tangent(self):
+        # convex with its bottom below the lowest window, where a plain quadratic would rise again
+        curve = {"coefficients": (0.25, -300.0, 1e5), "low": 2.0e-3, "high": 3.0e-3}
+        square = lambda current: amplitude.amplitude_at(curve, current) ** 2
+        self.assertAlmostEqual(square(2.5e-3), 0.125, places=12)
+        self.assertAlmostEqual(square(1.9e-3), 0.04, places=12)
+        self.assertEqual(amplitude.amplitude_at(curve, 1.0e-3), 0.0)
+        self.assertAlmostEqual(square(3.1e-3), 0.28, places=12)
+        values = [amplitude.amplitude_at(curve, current) for current in numpy.linspace(0, 5e-3, 101)]
+        self.assertTrue(numpy.all(numpy.diff(values) >= 0))
 
     def test_search_finds_the_smallest_code_over_the_trip(self):
         generator = numpy.random.default_rng(5)
