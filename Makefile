@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all build test unit signoff calibrate detector search-ramp trial-settle layout-png clean
+.PHONY: all build test unit signoff calibrate detector model search-ramp trial-settle layout-png clean
 
 all: build
 
@@ -38,6 +38,11 @@ calibrate: build
 detector: build
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/vco.toml detector_trip --corner $$corner || exit 1; \
+	done
+
+model: build
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/vco.toml model --corner $$corner --samples 0 || exit 1; \
 	done
 
 # fast process and supply at 45 C: no transient with the kit's varactor runs above about 50 C

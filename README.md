@@ -81,7 +81,7 @@ the search starts.
 
 ## Results
 
-Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. The calibrate, startup, swing_code, ccnf_noise, ccnf_loop, sar_bench and sar_flow figures come from the `signoff run` of CI on commit db143bf (2026-12-25, a clean clone). The detector figures are from hand runs of its bench, recorded in doc/detector_trip.md, and the ramp-search figure from a hand run named in its row.
+Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. The calibrate, startup, swing_code, ccnf_noise, ccnf_loop, sar_bench and sar_flow figures come from the `signoff run` of CI on commit db143bf (2026-12-25, a clean clone). The model's figures come from `signoff sim` runs of its bench listed in doc/model.md. The detector figures are from hand runs of its bench, recorded in doc/detector_trip.md, and the ramp-search figure from a hand run named in its row.
 
 | row (limit) | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|
@@ -99,7 +99,11 @@ Every figure here comes from ngspice with the kit's corner models, the drawn cor
 | emitter set point, oscillating against the operating point (own figure) | −2.8 mV (0.140 against 0.143 V) | −3.9 mV | −1.6 mV at 50 C | calibrate | printed |
 | search from a supply ramp (own run, no row) | | | code 23, +7.9% at 45 C (signoff sim, 2026-12-25) | search_ramp | met by hand |
 | detector trip error (own run, no row) | +0.86% | +1.54% | −0.24% | detector_trip | recorded in doc/detector_trip.md |
-| calibrated_code, phase_noise, model_frequency | | | | model | pending, not built |
+| calibrated_code (2 to 61, 16 samples at slow) | | 36 to 44, worst in sample 11 | | model | met |
+| model_code_tt, model_code_slow (within two codes of calibrate's 29 and 41, own rows) | 30 | 41 | | model | met |
+| phase_noise (≤ −116 dBc/Hz at 6 MHz, Leeson estimate, worst VTUNE point) | −123.5 | −124.2 | −121.3 | model | met |
+| phase_noise_stretch (≤ −120 dBc/Hz) | −123.5 | −124.2 | −121.3 | model | met |
+| model_frequency (±1% at tt, mid VTUNE) | −0.04% | −0.10% | | model | met |
 | logic_bench, logic_reset (0 failures, 0 unknowns) | 0, 0 | | | sar_bench | met |
 | logic_setup_slack, logic_hold_slack (≥ 0 ns), logic_route (0) | 8.597 ns, 0.149 ns, 0 | | | sar_flow | met |
 
@@ -117,6 +121,7 @@ Minutes a run on one thread, from the CI run above, and that run's wall time on 
 | ccnf_loop | tt, slow, fast at 50 C | 2.3 to 2.5 |
 | ccnf_noise | tt, slow, fast, and again under the planted CCNF slip | a few seconds |
 | sar_bench | once | a few seconds |
+| model | tt, slow, fast, 16 mismatch samples at slow, and again at tt under the planted DAC slip (hand runs, see doc/model.md) | 1.8 at tt and slow, 0.8 at fast |
 | sar_flow | once, on two threads | 1.6 |
 | signoff/core.toml | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip | under 15 s in all |
 
@@ -129,6 +134,7 @@ calibrate is the long pole. Its search gives each trial 7 clocks, from the settl
     make test           # what CI runs: build, the project's own tests, signoff run on each configuration, signoff/pending
     make calibrate      # the calibrate bench at typical, through signoff sim, printing its figures
     make detector       # the detector trip bench at tt, slow and fast
+    make model          # the model of frequency, code and phase noise at tt, slow and fast (doc/model.md)
     make search-ramp    # a search released 500 ns after a supply ramp, fast at 45 C
     make trial-settle   # one search trial's code step and back, at slow and at fast at 50 C
     make crossings      # each block's shortest bench at the corner crossings, into doc/corner_crossings.md
@@ -147,4 +153,5 @@ SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not bu
 `signoff/pending` with their reasons and best figures. CI prints that list at the end of every run.
 
 The documents are in doc/: the design review table (doc/design_review.rst), the detector and
-comparator (doc/detector_trip.md), and one short note per design failure met so far (doc/notes/).
+comparator (doc/detector_trip.md), the model (doc/model.md), and one short note per design
+failure met so far (doc/notes/).
