@@ -40,10 +40,9 @@ detector: build
 	  signoff sim signoff/vco.toml detector_trip --corner $$corner || exit 1; \
 	done
 
+# each of the model's rows at its own corners, without the mismatch samples
 model: build
-	@for corner in $(CORNERS); do \
-	  signoff sim signoff/vco.toml model --corner $$corner --samples 0 || exit 1; \
-	done
+	signoff sim signoff/vco.toml model --samples 0 -j 3
 
 # fast process and supply at 45 C: no transient with the kit's varactor runs above about 50 C
 search-ramp: build

@@ -1,0 +1,134 @@
+# Model of the VCO macro
+
+The model predicts what the transistor benches are too slow to give at every corner and mismatch sample: the oscillation frequency across VTUNE, the swing against the tail code, the code that the search settles on, and the phase noise at 6 MHz offset. Its phase noise is a Leeson estimate built from .noise, and every figure it prints comes from the model. Each parameter comes from short ngspice runs of the macro's own blocks at the corner and sample that signoff hands it, so nothing is carried over from one corner to another and nothing is fitted to a transistor result that the model is later compared with.
+
+The model lives in `model/` and runs as the command bench `model` of `signoff/vco.toml`. `make model` runs it once at tt, slow and fast and judges each row at its own corners. With the mismatch samples of the calibrated_code row it is
+
+    signoff sim signoff/vco.toml model -j 3
+
+Its decks, logs and outputs are left in the run's folder under `build/signoff/`. The datasheet can import the Leeson function as `from model.leeson import phase_noise_dbc`.
+
+## Runs
+
+A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the transient is left out, see below.
+
+| run | circuit | what it gives |
+|---|---|---|
+| transient | the whole macro (`circuit/ccnf_vco.sp` as it is), mid VTUNE, kicked across the tank, code 52, 42, 34, 26 for 40, 30, 30 and 30 ns | swing, crest and frequency over the last 10 ns of each window |
+| small-signal | the whole macro at its operating point, for each code asked about | .op (collector currents, V(E), VCM), .ac with a unit differential current into TP/TN and then into EP/EN, 4.5 to 6.5 GHz |
+| detector | peak_detector and strongarm driven by a sine through 200 Ω, swing ramped from 0.85 to 1.2 times the target and back in 300 ns | trip level and the detector's lag |
+| calibrated, closed | the whole macro at the calibrated code, VTUNE at 0.15 V, VDDA/2 and VDDA − 0.15 V | .ac as above, .noise across TP–TN at RF, .noise at EP and EN from 1 kHz to 10 MHz, and .ac at every 0.1 V of VTUNE for the tuning curve |
+| calibrated, open | the same with the CCNF loops opened at F as in `ccnf_noise` (1 kH from LS to LF, 1 F from LF to VSS) | .noise as above |
+
+The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). A run takes about 1.8 min at tt and slow and 0.8 min at fast, on one thread.
+
+## Frequency
+
+The tank and core are treated as a two-port between the collectors (C, across TP–TN) and the emitters (E, across EP–EN), in differential quantities. The two .ac runs give its admittance Y(f). Q1 is a common-base stage with its base at RF ground, so its transconductance g enters Y only through the matrix M = [[0, −1], [0, 1]], because it takes g·v_e from E and gives it to C. At the operating point g is the small-signal g0, read as −Re(Y_CE). As the swing grows, the fundamental transconductance g* falls below g0 until
+
+    det(Y(f) + (g* − g0)·M) = 0,   that is   g* − g0 = −det Y / (Y_CC + Y_EC)
+
+holds with a real g* at one frequency f0. That frequency is the model's oscillation frequency. When two frequencies qualify, the model takes the one that needs the least compression, and it reports no oscillation when none gives 0 < g* ≤ g0.
+
+A plain LC resonance of the small-signal admittance reads 1.5 to 2% above the transistors, because the emitter's loading falls as Q1 compresses and C1 then reaches the tank through C2 (see the note on the model's frequency). The compressed two-port brings that error below 0.2%. The varactor's and Q1's capacitances stay at their small-signal values.
+
+## Swing and the search
+
+For each transient window the model reads the frequency from the zero crossings of TP − TN, the swing as the fundamental of (TP − TN)/2 by a least-squares fit, and the crest as the peak of the larger side above its own average. The crest is what the AC-coupled full-wave detector holds, and it runs about 5% below the fundamental because the collector waveform is flattened at its top. A window whose swing still falls by a tenth within its read time is taken as not oscillating.
+
+The square of the swing grows about in proportion to Q1's DC current above the start-up current, so the model fits crest² (and swing²) against the collector current of each window's code, read from the .op of that code:
+
+    A² = c0 + c1·I + c2·I²      (a straight line when only two windows oscillate)
+
+Beyond the currents of the windows the curve goes on along its tangent, so that a quadratic cannot turn back where it has no data, and it reads zero below start-up. The search of `sar_cal` then runs on that curve, with the current of each trial code from its own .op, so that the DAC's real steps (mismatch included) reach the search. Bits 5 to 0 are tried, a bit is kept while the crest is below the trip level, and the result is one more than the kept bits, saturating at 63.
+
+The trip level comes from the detector run. DETP − DETM crosses zero once on the way up and once on the way down. Both crossings lag the swing by the same delay, so the pair gives the delay and the trip level together. The comparator must read 0 before the ramp and 1 after its top. Its own offset is left out, as in `detector_trip`.
+
+The model also runs the search on a curve of its own without the transient. From the compression g*/g0 of each code, the swing follows from an exponential junction behind an emitter resistance: gm = Ic/Vt and r_ee = 1/g0 − 1/gm (per side), the junction's fundamental transconductance is Gm = 1/(1/g* − r_ee), and Gm/gm = 2·I1(x)/(x·I0(x)) gives the junction's drive x·Vt. The tank amplitude is then x·Vt·(1 + Gm·r_ee)/|k|. This `balance_code` reads about 5 codes below the fitted one at tt and 6 below at slow, because that amplitude runs 3 to 9% high. It is printed at every corner, and at fast it is the only code there is.
+
+## Phase noise
+
+The phase noise is Leeson's estimate at each of the three VTUNE points,
+
+    L(Δf) = 10·log10[ (2·F·k·T / P) · (1 + (f0 / (2·QL·Δf))²) · (1 + fc / Δf) ]
+
+in the form of T. H. Lee and A. Hajimiri, "Oscillator phase noise: a tutorial", IEEE JSSC 35(3), 2000, eq. (1), with T the corner temperature and Δf = 6 MHz. The parameters come from the compressed two-port at f0, where v = [1, k] with k = v_e/v_c, and from the two-port with Q1 taken out (Y_p = Y − g0·M).
+
+| parameter | from |
+|---|---|
+| loss G | v^H·Re(Y_p)·v, so that the tank, the varactor, the DAC seen through C1/C2 and the loads together take G·\|v_c\|²/2 |
+| loaded Q | (2π·f0/2)·v^H·(dB/dω)·v / G, stored energy over loss |
+| tank power P | (1/2)·(2A)²·G with A the fitted swing at the calibrated code, scaled to the other VTUNE points by the ratio of their compressed-two-port amplitudes |
+| noise factor F | i_n² / (4kT·G), where i_n is the .noise output across TP–TN divided by \|Z_CC\| of the same operating point, so the core's negative conductance cancels |
+| flicker corner fc | f_low·(S(f_low)/S_min − 1) on the noise power at EP and at EN, with f_low = 1 kHz and S_min the lowest density up to 6 MHz, the larger of the two sides |
+
+The flicker corner is where the 1/f line through the lowest frequency meets the floor seen up to the offset, which for a spectrum W·(1 + fc/f) with fc well below 6 MHz is fc itself. With the loop closed that floor is the loop's own white noise from a few hundred kHz up. With the loop opened the emitter noise stays 1/f until the base pole and then falls faster, so the same rule gives a corner of 8 to 25 MHz. Opening the loop changes F by less than 0.01 dB, so `phase_noise_open_dbc` shows what the CCNF loop gains at 6 MHz through fc alone.
+
+## The fast corner
+
+At 85 C the kit's varactor well diode (dsubw, vj = 0.1 V) is NaN in ngspice whenever it is reverse biased, which VTUNE always does (the kit issue "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1 without TLEVC)"). Above 52.47 C the model therefore runs no transient, and its macro runs hold VTUNE at 0 V, where .op, .ac and .noise stay finite. The varactor block is then run alone with its well at 0 V and its gate bias pin at VCM − VTUNE, so that it sees the gate-to-well voltage of each VTUNE point. Its differential admittance at that point replaces the one it has in the macro at VTUNE = 0 V, and its noise, the thermal noise of its real part since it carries no DC current, replaces the old share of i_n². The well diode sits between VTUNE and the substrate, off the differential tank. At fast the code is `balance_code`, and the swing is the trip level (the calibration is taken to land on it, or on the balance swing at code 63 if that falls short), with the crest taken as the fundamental.
+
+Any NaN or infinity that still reaches a file stops the run with the file's name.
+
+## Mismatch
+
+The kit draws mismatch per device instance as subcircuits are expanded. Every macro deck of the model (transient, small-signal, calibrated) instantiates the macro first and alone, with the loop break of the small-signal decks written as plain L and C after every instance of `ccnf_vco`. So within one sample the transient, the swing curve, the frequency, the loss, the noise factor and the flicker corner all come from one draw. It is also the draw of that sample in the transistor benches that instantiate the macro first, such as `swing_code` and `startup`. The detector run instantiates its own peak detector and comparator, so the trip level of a sample comes from another draw of the same statistics, not from the macro's own detector. At fast the varactor block alone is a third draw, and the fast corner has no mismatch row.
+
+## Figures
+
+Every figure is printed as `name = value`. Names with one value per VTUNE point are printed in the order 0.15 V, VDDA/2, VDDA − 0.15 V.
+
+| name | unit | meaning |
+|---|---|---|
+| code | | calibrated code from the fitted swing at tt and slow, for the rows calibrated_code, model_code_tt and model_code_slow |
+| phase_noise_dbc | dBc/Hz | Leeson estimate at 6 MHz with the loops closed, one a VTUNE point, for the rows phase_noise and phase_noise_stretch |
+| frequency_error_pct | % | 100·(f_model − f_transient)/f_transient at mid VTUNE and the window code next to `code`, at tt and slow, for the row model_frequency |
+| phase_noise_open_dbc | dBc/Hz | the same estimate with the CCNF loops opened at F |
+| vtune_v, model_f_ghz, loaded_q, tank_power_mw, swing_mv, noise_factor_db, flicker_corner_hz | V, GHz, , mW, mV, dB, Hz | Leeson's parameters at each VTUNE point, with swing_mv the fundamental a side |
+| noise_factor_open_db, flicker_corner_open_hz | dB, Hz | the same with the loops opened |
+| transconductance_ratio | | g*/g0 at each VTUNE point |
+| temp_k, offset_hz | K, Hz | T and Δf of the estimate |
+| tuning_vtune_v, tuning_f_ghz | V, GHz | tuning curve at the calibrated code, pairs every 0.1 V |
+| trip_mv, trip_error_pct, detector_lag_ns | mV, %, ns | the detector run |
+| window_code, window_crest_mv, window_swing_mv, window_f_ghz, window_current_ma | | the transient windows, with no frequency for a window that does not oscillate |
+| crest_fit_c0_mv2, crest_fit_c1_mv2_per_ma, crest_fit_c2_mv2_per_ma2, crest_fit_rms_mv | | crest² against current in mV² and mA, and its rms residual in mV |
+| swing_fit_c0_mv2, swing_fit_c1_mv2_per_ma, swing_fit_c2_mv2_per_ma2, swing_fit_rms_mv | | the same for the fundamental |
+| code_current_ma, crest_mv | mA, mV | collector current a side and crest at `code` |
+| frequency_check_code, transient_f_ghz | , GHz | the window and its frequency behind frequency_error_pct |
+| balance_code, noise_code | | code from the compressed two-port alone, and the code of the noise runs |
+
+## Results
+
+The figures below come from one run of `signoff sim signoff/vco.toml model -j 3` on 2026-12-25 (the model of commit d077090, extracted core, every other block as its schematic). It ran tt, slow and fast once and slow again for the 16 fixed-seed mismatch samples. Where a figure has three values they are at VTUNE = 0.15 V, VDDA/2 and VDDA − 0.15 V.
+
+| figure | tt | slow | fast (85 C) |
+|---|---|---|---|
+| code (calibrate, no mismatch) | 30 (29) | 41 (41) | no transient |
+| code, 16 mismatch samples | | 36 to 44, highest in sample 11 | |
+| balance_code | 25 | 35 | 20 |
+| trip_error_pct | +1.23 | +2.09, samples +0.54 to +5.54 | +0.23 |
+| frequency_error_pct (window code) | −0.04 (34) | −0.10 (42), samples −0.17 to +0.04 | no transient |
+| model_f_ghz | 5.262, 5.393, 5.707 | 5.152, 5.268, 5.546 | 5.382, 5.530, 5.883 |
+| loaded_q | 7.78, 7.81, 7.88 | 7.62, 7.66, 7.73 | 7.96, 7.98, 8.05 |
+| swing_mv | 270, 322, 407 | 283, 322, 391 | 212, 301, 416 |
+| tank_power_mw | 0.49, 0.68, 1.01 | 0.56, 0.71, 0.97 | 0.29, 0.56, 1.00 |
+| noise_factor_db | 8.93, 9.09, 9.45 | 9.57, 9.72, 10.08 | 8.15, 8.31, 8.69 |
+| flicker_corner_hz | 355 k | 361 k | 301 k |
+| phase_noise_dbc | −123.5, −124.6, −125.5 | −124.2, −124.9, −125.6, samples −123.9 at worst | −121.3, −123.8, −125.4 |
+| flicker_corner_open_hz | 17.3 M | 8.1 M | 25.4 M |
+| phase_noise_open_dbc | −117.9, −118.9, −119.9 | −120.8, −121.4, −122.1 | −114.3, −116.8, −118.5 |
+| minutes a run, one thread | 1.9 | 1.9, samples 1.8 to 2.3 | 0.75 |
+
+Every row is met, the stretch row included. The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. At 6 MHz the CCNF loop gains 5.6 dB at tt, 3.5 dB at slow and 7.0 dB at fast at that end of VTUNE, all of it through the flicker corner. The 19 runs took 12.9 min on three cores.
+
+The tuning curve at tt runs from 5.262 to 5.707 GHz at code 30, where calibrate measured 5.278 and 5.677 GHz at code 29 (CI run on db143bf). Two kicked transients of the macro at code 30 with VTUNE at its ends (scratch runs, 2026-12-25) read 5.2625 and 5.7030 GHz and 272.8 and 422.2 mV a side, against the model's 5.2618 and 5.7074 GHz and 269.6 and 407.1 mV. The detector's trip error reads 0.4 to 0.6% higher than in doc/detector_trip.md at every corner (see the note on the trip reading).
+
+## What the model leaves out
+
+The comparator's offset is not in the trip level, and under mismatch the detector is another draw than the macro's own. The varactor's and Q1's capacitances are taken at their small-signal values, which the ends of VTUNE above show to be good to 0.1%. The flicker corner is that of the emitter node, as in `ccnf_noise`, so noise in the DAC's own conductance, which the loop does not see, is not in it. Leeson's form treats the noise of the operating point as stationary, and the noise of a clocked search is not in it either.
+
+## Tests and the planted fault
+
+`tests/test_model.py` runs with `make unit`. Its known-answer tank (`tests/cases/model_tank.sp`, each side L ∥ Ct ∥ Rp with C1, C2 and RE to an ideal transconductance) checks the frequency, g*, k, loss and loaded Q against a hand solution and its stored energy to 0.1%, and a noise factor of 1 for a noiseless core. It also checks Leeson against a hand value, the search against a brute-force answer on random curves, the fit, the trip and lag of a detector with a known delay, the flicker corner of W·(1 + fc/f), and each choice of root, side and window in both orders. A NaN file from an 85 C run, a cut file, a failed operating point and a run without its corner must all fail.
+
+The planted fault `dac_msb_width` (tests/faults/dac_msb_width.patch) writes the MSB leg of the tail DAC 3.2 µm wide instead of 32 µm, so it carries about a ninth of its share. Its [[fault]] entry fails model_code_tt, which costs one model run at tt, about 1.9 min. On a copy with the patch applied, `signoff sim signoff/vco.toml model --corner tt --samples 0` gave code 56 against that row's 27 to 31, and `--corner slow --samples 2 -j 3` gave code 63 without mismatch and 61 and 63 in the two samples, past calibrated_code's 61 as well (2026-12-25). The phase noise moved by less than 1 dB under it. The tank inductor with its Q halved, the first candidate, stops the oscillation at every corner instead (see the note on the model's planted fault).
