@@ -121,7 +121,7 @@ Minutes a run on one thread, from the CI run above, and that run's wall time on 
 | ccnf_loop | tt, slow, fast at 50 C | 2.3 to 2.5 |
 | ccnf_noise | tt, slow, fast, and again under the planted CCNF slip | a few seconds |
 | sar_bench | once | a few seconds |
-| model | tt, slow, fast, 16 mismatch samples at slow, and again at tt under the planted DAC slip (hand runs, see doc/model.md) | 1.8 at tt and slow, 0.8 at fast |
+| model | tt, slow, fast, 16 mismatch samples at slow, and again at tt under the planted DAC slip (hand runs, see doc/model.md) | 1.9 at tt and slow, 1.8 to 2.3 for the samples, 0.75 at fast |
 | sar_flow | once, on two threads | 1.6 |
 | signoff/core.toml | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip | under 15 s in all |
 
