@@ -173,26 +173,42 @@ the detector document (doc/detector_trip.md).
 
 ### Model figures
 
-The model's figures do not exist yet. The rows stand here with their limits, and each value is
-marked as not yet run.
+The model (doc/model.md) takes every parameter from its own short runs of the blocks at the corner
+and sample that it is given. Its phase noise is a Leeson estimate built from .noise. The three
+values of a row are at VTUNE = 0.15 V, VDDA/2 and VDDA − 0.15 V, and the fast column is at 85 °C,
+where the model runs no transient.
 
 | figure | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| phase noise at 6 MHz offset, worst VTUNE point, Leeson estimate from .noise (dBc/Hz) | ≤ −116 at the worst corner, stretch −120 | not yet run | not yet run | not yet run | model | model |
-| model frequency against the transistors (%) | ±1 at tt | not yet run | | | model | model |
-| calibrated code, 16 mismatch samples | 2 to 61 | | not yet run | | model | model |
+| phase noise at 6 MHz offset, loop closed (dBc/Hz) | ≤ −116 at the worst corner, stretch −120 | −123.5, −124.6, −125.5 | −124.2, −124.9, −125.6 | −121.3, −123.8, −125.4 | model | model |
+| the same, 16 mismatch samples at slow, worst (dBc/Hz) | | | −123.9 | | model | model |
+| phase noise at 6 MHz offset, CCNF loop opened (dBc/Hz) | | −117.9, −118.9, −119.9 | −120.8, −121.4, −122.1 | −114.3, −116.8, −118.5 | model | model |
+| oscillation frequency (GHz) | | 5.262, 5.393, 5.707 | 5.152, 5.268, 5.546 | 5.382, 5.530, 5.883 | model | model |
+| model frequency against a kicked transient at mid VTUNE (%) | ±1 at tt | −0.04 | −0.10 | | model | model |
+| loaded Q | | 7.78, 7.81, 7.88 | 7.62, 7.66, 7.73 | 7.96, 7.98, 8.05 | model | model |
+| tank power (mW) | | 0.49, 0.68, 1.01 | 0.56, 0.71, 0.97 | 0.29, 0.56, 1.00 | model | model |
+| noise factor (dB) | | 8.93, 9.09, 9.45 | 9.57, 9.72, 10.08 | 8.15, 8.31, 8.69 | model | model |
+| flicker corner, loop closed and opened (kHz) | | 355 and 17300 | 361 and 8100 | 301 and 25400 | model | model |
+| detector trip error (%) | | +1.23 | +2.09, samples +0.54 to +5.54 | +0.23 | model | model |
+| calibrated code, 16 mismatch samples | 2 to 61 | | 36 to 44 | | model | model |
+
+The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. At 6 MHz
+the CCNF loop gains 5.6 dB at tt, 3.5 dB at slow and 7.0 dB at fast at that end of VTUNE, all of it
+through the flicker corner, because opening the loop moves the noise factor by less than 0.01 dB.
 
 ## Calibrated code at each corner
 
 | corner | transistors (calibrate) | model (model bench) |
 |---|---|---|
-| tt | 29 | not yet run |
-| slow | 41 | not yet run |
-| fast | 23 (at 50 °C) | not yet run |
+| tt | 29 | 30 |
+| slow | 41 | 41 |
+| fast | 23 (at 50 °C) | 20 at 85 °C, from the compressed two-port alone |
 
 The transistor codes are from the calibrate bench on the extracted core in the CI run on commit
-db143bf. The model's code comes from its own search on its swing-against-code curve at the same
-corner.
+db143bf. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
+transient at the same corner. At fast, where no transient can run at 85 °C, the model's code comes
+from the compressed two-port alone, which reads about five codes below the fitted curve at tt and
+slow (25 and 35 there).
 
 ## Supply current by block
 
@@ -233,7 +249,7 @@ oscillation. The swing reads 322.2 mV a side against 322.7 mV in calibrate. The 
 The plot shows the model's frequency against VTUNE at tt, slow and fast, with the transistors' band
 ends from calibrate at 0.15 V and VDDA − 0.15 V marked (fast at 50 °C). It is drawn by
 `make plots` (doc/datasheet_plots.py) from the figures that the model and calibrate benches print
-in a signoff run. It is not drawn yet, because the model bench has not run.
+in a signoff run.
 
 ## Phase noise
 
@@ -244,8 +260,7 @@ worst VTUNE point, with the CCNF loop closed and opened, and the limit of −116
 parameters (loaded Q, tank power, noise factor, flicker corner) are those that the model prints for
 that point. ngspice has no periodic noise analysis, so the figure is a Leeson estimate built from
 .noise and not a simulated phase noise. The opened curve takes the flicker corner that reproduces
-the model's open-loop figure at 6 MHz. The plot is drawn by `make plots` and is not drawn yet,
-because the model bench has not run.
+the model's open-loop figure at 6 MHz. The plot is drawn by `make plots`.
 
 ## Not covered
 
