@@ -8,6 +8,7 @@ from model.spice import ModelError
 # Windows with fewer rising crossings than this in their read time are taken as not oscillating.
 MINIMUM_CROSSINGS = 10
 
+
 def integral(values, time):
     return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(time)) / 2)
 
@@ -20,8 +21,8 @@ def rising_crossings(time, wave):
 def fundamental(time, wave, begin, end, frequency):
     """Amplitude of WAVE's component at FREQUENCY over [BEGIN, END], a whole number of periods.
 
-    A least-squares fit to the simulator's own time points: integrating the product with a
-    sine reads about 1% high at 10 ps steps."""
+    A least-squares fit to the simulator's own time points. Integrating the product with a
+    sine strays by up to half a percent at 10 ps steps."""
     inside = (time >= begin) & (time <= end)
     x = time[inside]
     omega = 2 * math.pi * frequency

@@ -73,7 +73,7 @@ def oscillation(frequency, admittance):
             candidates.append((abs(change), at, g0, change))
     if not candidates:
         raise NoOscillation("no oscillation: at no frequency of the AC run can the transistor's "
-                         "small-signal transconductance hold the swing")
+                            "small-signal transconductance hold the swing")
     # Where two modes could oscillate, we take the one that needs the least compression.
     _, at, g0, change = min(candidates)
     point = interpolate(frequency, admittance, at)
