@@ -64,24 +64,24 @@ class Setup:
 
 
 class Macro:
-    """Small-signal runs of the whole macro, each session one ngspice run of several points."""
+    """Small-signal runs of the whole macro, several points to one ngspice run."""
 
     def __init__(self, setup, name, top, subckt):
         self.setup, self.name, self.top, self.subckt = setup, name, top, subckt
-        self.sessions = 0
+        self.runs = 0
 
     def run(self, points):
-        self.sessions += 1
-        prefix = f"{self.name}{self.sessions}_"
+        self.runs += 1
+        prefix = f"{self.name}{self.runs}_"
         numbered = [dict(point, index=index) for index, point in enumerate(points)]
         # The hot corner holds the varactor well at VSS, see Varactor.
         for point in numbered:
             point["deck_vtune"] = 0.0 if self.setup.hot else point["vtune"]
         deck = decks.small_signal_deck(self.setup, self.top, self.subckt, prefix,
                                        [dict(point, vtune=point["deck_vtune"]) for point in numbered])
-        session = prefix.rstrip("_")
-        output = run_deck(self.setup.folder, session, deck)
-        log = os.path.join(self.setup.folder, session + ".log")
+        name = prefix.rstrip("_")
+        output = run_deck(self.setup.folder, name, deck)
+        log = os.path.join(self.setup.folder, name + ".log")
         results = []
         for point in numbered:
             tag = f"{prefix}{point['index']}"
