@@ -86,11 +86,15 @@ figures in the README.
      - serious
      - The DAC range was set from transistor runs, not from the power balance (see the note on
        the DAC range at tt): the whole macro now calibrates to code 37 at tt and 55 at slow in
-       ``calibrate`` (CI run of a7bdb4e, no mismatch). The model is not built yet. Its rule
-       stands in the pending list: its swing-versus-code curve is fitted to short transistor
-       runs at each corner, and its bench fails when its nominal code differs from
-       ``calibrate``'s by more than two.
-     - ``calibrate`` prints the transistors' code at tt and slow; the model is pending
+       ``calibrate`` (CI run of a7bdb4e, no mismatch). At tt and slow the model does not take the
+       drive from a power balance: it fits the swing squared against each code's collector current to a kicked
+       transient of the whole macro at the same corner and sample, and runs the search on that
+       curve, with the current of each trial code from its own operating point. Only at fast,
+       where no transient can run at 85 C, does its code come from the compressed two-port, which
+       reads about five codes low at tt and slow.
+     - ``model``: code 30 at tt and 41 at slow against calibrate's 29 and 41, held within two
+       codes by the own rows model_code_tt and model_code_slow, and 36 to 44 over the 16
+       mismatch samples at slow (signoff sim of the model bench, 2026-12-25, doc/model.md)
    * - A search released before the oscillator is up reads CMP = 0 at code 32, keeps bit 5 and
        ends at a code far too high, with DONE high and MISS low.
      - serious
