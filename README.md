@@ -96,7 +96,7 @@ one clock. Pulling RST_N low at any point restarts the search from the start-up 
 
 ## Results
 
-Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. The calibrate, startup, swing_code, ccnf_noise, ccnf_loop, sar_bench and sar_flow figures come from the `signoff run` of CI on commit db143bf (2026-12-25, a clean clone). The model's figures come from `signoff sim` runs of its bench listed in doc/model.md. The detector figures are from hand runs of its bench, recorded in doc/detector_trip.md, and the ramp-search figure from a hand run named in its row.
+Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. Model figures come from the Python model (doc/model.md), and its phase noise is a Leeson estimate built from .noise. Every figure of the table comes from the `signoff run` of CI on commit 36a179f (2026-12-25, a clean clone), except the detector figures, which are from hand runs of its bench recorded in doc/detector_trip.md, and the ramp-search figure, from the hand run named in its row. The datasheet (doc/datasheet.md) holds the same results with the supply current by block and the plots.
 
 | row (limit) | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|
@@ -106,21 +106,22 @@ Every figure here comes from ngspice with the kit's corner models, the drawn cor
 | startup_corners (≥ 150 mV at 500 ns, code 48) | 401 mV | 325 mV | 85 C not run (tool row); 451 mV at 50 C | startup | met at tt, slow and the 50 C stand-in |
 | startup_mismatch (≥ 150 mV, 16 samples at slow) | | 309 to 361 mV, worst in sample 11 | | startup | met |
 | swing_code59 (≥ 305 mV at code 59, 16 samples at slow, own row) | | 397 to 455 mV, worst in sample 11 | | swing_code | met |
-| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.278, 5.677 GHz | 5.171, 5.526 GHz | 5.405, 5.858 GHz at 50 C | calibrate | met at tt |
-| tuning_span (≥ 130 MHz) | 399 MHz | 355 MHz | 85 C not run (tool row); 453 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
-| supply_current (≤ 9 mA at tt) | 7.73 mA | 7.63 mA | 7.88 mA at 50 C | calibrate | met |
-| vce_peak (≤ 1.6 V, over the whole calibrated run) | 1.469 V | 1.356 V | 85 C not run (tool row); 1.598 V at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
-| calibration_tt, calibrated_swing (±20%) | code 29, +7.6% both sides | code 41, +7.8% both sides | 85 C not run (tool row); code 23, +9.7% at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.277, 5.675 GHz | 5.170, 5.524 GHz | 5.405, 5.857 GHz at 50 C | calibrate | met at tt |
+| tuning_span (≥ 130 MHz) | 398 MHz | 354 MHz | 85 C not run (tool row); 452 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| supply_current (≤ 9 mA at tt) | 7.73 mA | 7.64 mA | 7.88 mA at 50 C | calibrate | met |
+| vce_peak (≤ 1.6 V, over the whole calibrated run) | 1.469 V | 1.356 V | 85 C not run (tool row); 1.597 V at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| calibration_tt, calibrated_swing (±20%) | code 29, +7.4% both sides | code 41, +7.6% both sides | 85 C not run (tool row); code 23, +9.5% at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
 | emitter set point, oscillating against the operating point (own figure) | −2.8 mV (0.140 against 0.143 V) | −3.9 mV | −1.6 mV at 50 C | calibrate | printed |
-| search from a supply ramp (own run, no row) | | | code 23, +7.9% at 45 C (signoff sim, 2026-12-25) | search_ramp | met by hand |
+| search from a supply ramp (own run, no row) | | | code 23, +7.9% at 45 C, reset released 10 ns after the ramp (signoff sim on af8da05, 2026-12-25) | search_ramp | met by hand |
 | detector trip error (own run, no row) | +0.86% | +1.54% | −0.24% | detector_trip | recorded in doc/detector_trip.md |
-| calibrated_code (2 to 61, 16 samples at slow) | | 36 to 44, worst in sample 11 | | model | met |
-| model_code_tt, model_code_slow (within two codes of calibrate's 29 and 41, own rows) | 30 | 41 | | model | met |
-| phase_noise (≤ −116 dBc/Hz at 6 MHz, Leeson estimate, worst VTUNE point) | −123.5 | −124.2 | −121.3 | model | met |
-| phase_noise_stretch (≤ −120 dBc/Hz) | −123.5 | −124.2 | −121.3 | model | met |
-| model_frequency (±1% at tt, mid VTUNE) | −0.04% | −0.10% | | model | met |
+| calibrated_code (2 to 61, 16 samples at slow, model) | | 36 to 44, highest in sample 11 | | model | met |
+| model_code_tt, model_code_slow (within two codes of calibrate's 29 and 41, own rows, model) | 30 | 41 | | model | met |
+| phase_noise (≤ −116 dBc/Hz at 6 MHz, worst VTUNE point, Leeson estimate, model) | −123.5 | −124.2 (−123.9 worst sample) | −121.3 | model | met |
+| phase_noise_stretch (≤ −120 dBc/Hz, model) | −123.5 | −124.2 | −121.3 | model | met |
+| phase noise with the CCNF loops opened (own figure, model) | −117.9 | −120.8 | −114.3 | model | printed |
+| model_frequency (±1% at tt, mid VTUNE, model against a kicked transient) | −0.04% | −0.10% | | model | met |
 | logic_bench, logic_reset (0 failures, 0 unknowns) | 0, 0 | | | sar_bench | met |
-| logic_setup_slack, logic_hold_slack (≥ 0 ns), logic_route (0) | 8.597 ns, 0.149 ns, 0 | | | sar_flow | met |
+| logic_setup_slack, logic_hold_slack (≥ 0 ns), logic_route (0) | 8.509 ns, 0.137 ns, 0 | | | sar_flow | met |
 
 The fast corner runs at 85 C, where no transient with the kit's varactor can run (the kit issue "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1 without TLEVC)"): every transient stops at its first steps. Those rows stand in `signoff/pending` with reasons that start with 'tool:', and own rows at fast process and supply and 50 C stand in for them. The fast figures at 50 C above are those rows. Each block's shortest bench was also run once at the corner crossings, outside CI, with its results in doc/corner_crossings.md.
 

@@ -20,7 +20,7 @@ writes, read with KLayout on 2026-12-25.
 The N side is drawn and the P side is its mirror image. It is DRC clean, and LVS matches its 25
 devices and 12 ports. Extraction, which takes capacitance only, finds 238.6 fF of wiring. Our
 own checks of the kit's LU.b and wide-line spacing rules find no violation (CI run of
-`signoff/core.toml` on commit db143bf).
+`signoff/core.toml` on commit 36a179f).
 
 ## Pins
 
@@ -89,7 +89,7 @@ Each trial applies the code, waits 7 clocks for the loops and the detector to se
 for one clock and keeps the bit when CMP is 0. The kept bits are the largest code below the target,
 so the search finishes on that code plus one. The first STROBE rises on the 34th clock edge after
 RST_N and DONE on the 76th (1.52 µs), and the code holds until the next reset. For example, at tt the
-search ends on code 29, and the swing then reads 322.7 mV a side, 7.6% above the target.
+search ends on code 29, and the swing then reads 322.1 mV a side, 7.4% above the target.
 
 After calibration STROBE stays low, so the comparator draws under 1 nA, and VTUNE is free to move
 over its whole range with the code held.
@@ -105,7 +105,7 @@ row says so. Its source is one of these:
 - model: the Python model of frequency, amplitude and noise
 - RTL and routed: `sar_cal` in Icarus Verilog, and after the OpenROAD flow
 
-Unless a row names another run, the figures come from the `signoff run` of CI on commit db143bf
+Unless a row names another run, the figures come from the `signoff run` of CI on commit 36a179f
 (2026-12-25, a clean clone). The limits are the specification's unless a row says own.
 
 At fast, the kit's varactor model cannot run a transient in ngspice above 52.47 °C (kit issue
@@ -119,16 +119,16 @@ run at 50 °C with the fast models and supplies, except the flicker suppression,
 | figure | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
 | calibrated code | | 29 | 41 | 23 | calibrate | extracted |
-| swing a side after calibration (mV) | | 322.7 | 323.3 | 329.0 | calibrate | extracted |
-| swing error against 300 mV (%) | ±20 | +7.6 | +7.8 | +9.7 | calibrate | extracted |
-| peak VCE of any RF npn over the calibrated run (V) | ≤ 1.6 | 1.469 | 1.356 | 1.598 | calibrate | extracted |
-| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.278 | 5.171 | 5.405 | calibrate | extracted |
-| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.677 | 5.526 | 5.858 | calibrate | extracted |
-| tuning span (MHz) | ≥ 130 | 399 | 355 | 453 | calibrate | extracted |
-| supply current after calibration, VDDA and VDDD (mA) | ≤ 9 at tt | 7.73 | 7.63 | 7.88 | calibrate | extracted |
+| swing a side after calibration (mV) | | 322.1 | 322.8 | 328.5 | calibrate | extracted |
+| swing error against 300 mV (%) | ±20 | +7.4 | +7.6 | +9.5 | calibrate | extracted |
+| peak VCE of any RF npn over the calibrated run (V) | ≤ 1.6 | 1.469 | 1.356 | 1.597 | calibrate | extracted |
+| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.277 | 5.170 | 5.405 | calibrate | extracted |
+| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.675 | 5.524 | 5.857 | calibrate | extracted |
+| tuning span (MHz) | ≥ 130 | 398 | 354 | 452 | calibrate | extracted |
+| supply current after calibration, VDDA and VDDD (mA) | ≤ 9 at tt | 7.73 | 7.64 | 7.88 | calibrate | extracted |
 | swing at code 59, 16 mismatch samples (mV) | ≥ 305, own | | 397 to 455 | | swing_code | extracted |
 
-The fast corner's peak VCE of 1.598 V sits 2 mV under its limit. It is the peak of Q1 over the
+The fast corner's peak VCE of 1.597 V sits 3 mV under its limit. It is the peak of Q1 over the
 whole calibrated run, reached just after VTUNE steps to its high end.
 
 ### CCNF loop and start-up
@@ -167,8 +167,8 @@ the detector document (doc/detector_trip.md).
 |---|---|---|---|---|
 | failures of the self-checking bench | 0 | 0 | sar_bench | RTL |
 | unknown outputs after reset | 0 | 0 | sar_bench | RTL |
-| worst setup slack, slow and fast with 5% derate (ns) | ≥ 0 | 8.597 | sar_flow | routed |
-| worst hold slack, slow and fast with 5% derate (ns) | ≥ 0 | 0.149 | sar_flow | routed |
+| worst setup slack, slow and fast with 5% derate (ns) | ≥ 0 | 8.509 | sar_flow | routed |
+| worst hold slack, slow and fast with 5% derate (ns) | ≥ 0 | 0.137 | sar_flow | routed |
 | violations after detailed routing | 0 | 0 | sar_flow | routed |
 
 ### Model figures
@@ -205,7 +205,7 @@ through the flicker corner, because opening the loop moves the noise factor by l
 | fast | 23 (at 50 °C) | 20 at 85 °C, from the compressed two-port alone |
 
 The transistor codes are from the calibrate bench on the extracted core in the CI run on commit
-db143bf. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
+36a179f. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
 transient at the same corner. At fast, where no transient can run at 85 °C, the model's code comes
 from the compressed two-port alone, which reads about five codes below the fitted curve at tt and
 slow (25 and 35 there).
@@ -239,8 +239,8 @@ The total agrees with calibrate's 7.732 mA at tt within 0.09% (6.7 µA). The emi
 0.1400 V here against 0.1399 V in calibrate, and the core current follows it, which accounts for
 about 4 µA. The rest is within the drift that this run still shows, a 0.15% fall of the supply
 current between its last two 40 ns windows, while calibrate reads after more than a microsecond of
-oscillation. The swing reads 322.2 mV a side against 322.7 mV in calibrate. The search logic's
-0.4 µA from VDDD is in calibrate's figure and not in this bench.
+oscillation. The swing reads 322.2 mV a side against 322.7 mV in calibrate (CI run on db143bf,
+before the search's start-up delay). The search logic's 0.4 µA from VDDD is in calibrate's figure and not in this bench.
 
 ## Tuning curve
 
