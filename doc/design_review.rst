@@ -47,20 +47,21 @@ figures in the README.
    * - The first calibrate run left 20 ns after the search for the final code and the tuning
        steps, and the CI time left out the drawn core.
      - serious
-     - ``calibrate`` starts from the operating point, releases reset at 150 ns and leaves 110 ns
-       after DONE before it reads the swing, then 40 ns after each VTUNE step (1.56 µs in all).
-       The run still takes about 45 min a corner in CI, far longer than the 25 min budgeted,
+     - ``calibrate`` starts from the operating point, releases reset at 20 ns, waits out the
+       search's 500 ns start-up delay and leaves 130 ns after DONE before it reads the swing, then
+       40 ns after each VTUNE step (1.795 µs in all). A run takes about 31 min on a machine that
+       runs little else (the hand run at tt on 2026-12-25), longer than the 25 min budgeted,
        because the co-simulated logic doubles the number of time points and the detector and
        comparator double the cost of each.
        The ramp search, which takes as long, runs by hand and not in CI.
      - ``calibrate``; run times in the README
    * - A schematic band of 5.35 to 5.65 GHz shifted down 2% by extraction misses 5.54 GHz.
      - serious
-     - Centre the schematic at 5.52 GHz with at least 320 MHz of span. Not done yet: the core
-       runs at 5.69 to 6.09 GHz at tt, and 83 fF of fixed tank capacitance, which centred it,
-       stopped the start-up at slow (see the note on it). band_low stands in the pending list.
-     - ``calibrate`` (band_low, band_high, tuning_span) on the schematic; the extracted core is
-       not drawn yet and stands in the pending list
+     - Centre the band with the core drawn and extracted. Fixed tank capacitance, which centred
+       the first schematic, stopped the start-up at slow (see the note on it), so the band was
+       moved with C1 and the varactor bank instead.
+     - ``calibrate`` (band_low, band_high, tuning_span) on the extracted core: 5.277 to 5.675 GHz
+       at tt, 398 MHz of span (CI run on 36a179f)
    * - The search's +1 wraps to 0 when no code reaches the target, and 63 cannot be told from a
        miss.
      - minor

@@ -176,6 +176,6 @@ and search_ramp decks call by name. tests/test_measure.py runs each on made-up s
 answers (a 300 mV sine at 5.5 GHz, a code bus that changes at a known time, collector and emitter
 waves with a known peak difference) and on missing or garbled input, which must fail.
 
-The documents are in doc/: the design review table (doc/design_review.rst), the detector and
+The documents are in doc/: the datasheet (doc/datasheet.md), the design review table (doc/design_review.rst), the detector and
 comparator (doc/detector_trip.md), the model (doc/model.md), and one short note per design
 failure met so far (doc/notes/).
