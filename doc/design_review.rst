@@ -50,7 +50,8 @@ figures in the README.
      - ``calibrate`` starts from the operating point, releases reset at 20 ns, waits out the
        search's 500 ns start-up delay and leaves 130 ns after DONE before it reads the swing, then
        40 ns after each VTUNE step (1.795 µs in all). A run takes about 31 min on a machine that
-       runs little else (the hand run at tt on 2026-12-25), longer than the 25 min budgeted,
+       runs little else (the hand run at tt on 2026-12-25) and 33 to 35 min in the CI run on
+       c86f29a, longer than the 25 min budgeted,
        because the co-simulated logic doubles the number of time points and the detector and
        comparator double the cost of each.
        The ramp search, which takes as long, runs by hand and not in CI.

@@ -127,21 +127,21 @@ The fast corner runs at 85 C, where no transient with the kit's varactor can run
 
 ### Run times
 
-Minutes a run on one thread, from the CI run above, and that run's wall time on 8 cores:
+Minutes a run on one thread, from the CI run on commit c86f29a (2026-12-25, a clean clone, nothing else running; its calibrate and model figures, compared one by one, match those of the run on 36a179f above), and that run's wall time on 8 cores:
 
 | bench | runs in CI | minutes a run |
 |---|---|---|
-| calibrate | tt, slow, fast at 50 C (fast at 85 C stops at once) | 23.5, 24.9, 24.0 |
-| startup | tt, slow, fast at 50 C, 16 mismatch samples at slow | 2.3 to 2.9 |
-| swing_code | 16 mismatch samples at slow | 0.8 to 0.9 |
-| ccnf_loop | tt, slow, fast at 50 C | 2.3 to 2.5 |
+| calibrate | tt, slow, fast at 50 C (fast at 85 C stops at once) | 33.2, 34.6, 35.3 |
+| startup | tt, slow, fast at 50 C, 16 mismatch samples at slow | 2.7 to 2.9 |
+| swing_code | 16 mismatch samples at slow | 0.9 to 1.1 |
+| ccnf_loop | tt, slow, fast at 50 C | 2.8 |
 | ccnf_noise | tt, slow, fast, and again under the planted CCNF slip | a few seconds |
-| sar_bench | once | a few seconds |
-| model | tt, slow, fast, 16 mismatch samples at slow, and again at tt under the planted DAC slip (hand runs, see doc/model.md) | 1.9 at tt and slow, 1.8 to 2.3 for the samples, 0.75 at fast |
-| sar_flow | once, on two threads | 1.6 |
+| sar_bench | once, and again under the planted start-up slip | a few seconds |
+| model | tt, slow, fast, 16 mismatch samples at slow, and again at tt under the planted DAC slip | 2.0 at tt and slow, 2.0 to 2.2 for the samples, 0.8 at fast |
+| sar_flow | once, on two threads | 1.2 |
 | signoff/core.toml | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip | under 15 s in all |
 
-The whole of `.ci/run` took 32.4 min (1946 s) on 8 cores. One hand run of search_ramp (27.6 min on one thread) ran beside it on the same machine. Outside CI, search_ramp takes about as long as a calibrate run.
+The whole of `.ci/run` took 52.2 min (3130 s) on 8 cores; the three planted faults of the VCO took 111 s of it. The minutes a run are read from the first and last files of each run's folder, with the runs sharing the 8 cores. search_ramp is not run in CI; it takes about as long as a calibrate run.
 
 calibrate is the long pole. Its search gives each trial 7 clocks, from the settling measured at slow (see doc/notes/search-settle-count.md). Two other ways to shorten it were tried by hand on 2026-12-25 and not taken. A calibrate run at tt with reltol 1e-3 instead of 1e-4 moved the band's low end by −0.08% and its high end by −0.14%, beyond the 0.1% that we accept for a change of a bench's time control, and moved the swing by −0.28%. Seeding the oscillation with a short current kick in place of the tank noise source ran no faster over the first 65 ns of two 300 ns runs side by side, so the noise source stays.
 
