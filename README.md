@@ -141,7 +141,7 @@ Minutes a run on one thread, from the CI run on commit c86f29a (2026-12-25, a cl
 | sar_flow | once, on two threads | 1.2 |
 | signoff/core.toml | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip | under 15 s in all |
 
-The whole of `.ci/run` took 52.2 min (3130 s) on 8 cores; the three planted faults of the VCO took 111 s of it. The minutes a run are read from the first and last files of each run's folder, with the runs sharing the 8 cores. search_ramp is not run in CI; it takes about as long as a calibrate run.
+The whole of `.ci/run` took 52.2 min (3130 s) on 8 cores; the three planted faults of the VCO took 111 s of it. That is over the 30 min that the specification aims at for CI: one calibrate run alone takes longer, and its three corners run side by side. The minutes a run are read from the first and last files of each run's folder, with the runs sharing the 8 cores. search_ramp is not run in CI; it takes about as long as a calibrate run.
 
 calibrate is the long pole. Its search gives each trial 7 clocks, from the settling measured at slow (see doc/notes/search-settle-count.md). Two other ways to shorten it were tried by hand on 2026-12-25 and not taken. A calibrate run at tt with reltol 1e-3 instead of 1e-4 moved the band's low end by −0.08% and its high end by −0.14%, beyond the 0.1% that we accept for a change of a bench's time control, and moved the swing by −0.28%. Seeding the oscillation with a short current kick in place of the tank noise source ran no faster over the first 65 ns of two 300 ns runs side by side, so the noise source stays.
 
