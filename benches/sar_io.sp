@@ -1,6 +1,6 @@
 * sar_io: sar_cal in d_cosim between the kit's logic cells
 
-.subckt sar_io CLK RST_N CMP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 STROBE DONE MISS VDDD VSS
+.subckt sar_io CLK RST_N CMP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 STROBE DONE MISS DETEN VDDD VSS
 
 * receivers
 xrx_clk clk_rx CLK VDDD VSS sg13g2_buf_1
@@ -14,12 +14,13 @@ arx [clk_rx rst_rx cmp_rx] [clk_d rst_d cmp_d] sar_in
 * search logic
 * The bit order follows sar_cal_cosim: the first node is the top bit of its vector. $ROOT is
 * replaced by the project root when the deck is read, because every run has its own folder.
-asearch [clk_d rst_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d miss_d] sar_logic
+asearch [clk_d rst_d cmp_d]
++ [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d miss_d deten_d] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cal_cosim.vvp"]
 
 * 100 ps edges into the drivers, in place of the bridge's 1 ns default
-atx [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d miss_d]
-+ [code5_q code4_q code3_q code2_q code1_q code0_q strobe_q done_q miss_q] sar_out
+atx [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d miss_d deten_d]
++ [code5_q code4_q code3_q code2_q code1_q code0_q strobe_q done_q miss_q deten_q] sar_out
 .model sar_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 
 * drivers
@@ -33,5 +34,6 @@ xtx_code0 CODE0 code0_q VDDD VSS sg13g2_buf_1
 xtx_strobe STROBE strobe_q VDDD VSS sg13g2_buf_2
 xtx_done DONE done_q VDDD VSS sg13g2_buf_1
 xtx_miss MISS miss_q VDDD VSS sg13g2_buf_1
+xtx_deten DETEN deten_q VDDD VSS sg13g2_buf_2
 
 .ends sar_io

@@ -3,7 +3,8 @@
 // give the analog loop SETTLE clocks per trial, raise STROBE for one clock and read CMP at the
 // edge that ends STROBE, keeping the bit when CMP is 0. The kept bits are the largest code below
 // the target, so one clock later we finish on that plus one, or on 63 with MISS when nothing
-// reaches it, and DONE rises with the code held until the next reset.
+// reaches it, and DONE rises with the code held until the next reset. DETEN keeps the peak
+// detector on from the first clock after the synchroniser until the clock that raises DONE.
 
 `timescale 1ns / 1ps
 
@@ -21,7 +22,8 @@ module sar_cal #(
     output logic [5:0] CODE,
     output logic       STROBE,
     output logic       DONE,
-    output logic       MISS
+    output logic       MISS,
+    output logic       DETEN
 );
 
     localparam int DELAY_WIDTH = (STARTUP > 0) ? $clog2(STARTUP + 1) : 1;
@@ -79,6 +81,16 @@ module sar_cal #(
             end else begin
                 count <= count + 1'b1;
             end
+        end
+    end
+
+    // detector enable
+    always_ff @(posedge CLK or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            DETEN <= 1'b0;
+        end else begin
+            // This is the condition on which the search raises DONE, so both change on one edge.
+            DETEN <= !DONE && !(delay == '0 && trial == 6'd0);
         end
     end
 

@@ -4,17 +4,18 @@
 
 module sar_cal_cosim (
     input  logic [2:0] inputs,
-    output logic [8:0] outputs
+    output logic [9:0] outputs
 );
 
-    sar_cal #(.SETTLE(7)) search (
+    sar_cal search (
         .CLK   (inputs[2]),
         .RST_N (inputs[1]),
         .CMP   (inputs[0]),
-        .CODE  (outputs[8:3]),
-        .STROBE(outputs[2]),
-        .DONE  (outputs[1]),
-        .MISS  (outputs[0])
+        .CODE  (outputs[9:4]),
+        .STROBE(outputs[3]),
+        .DONE  (outputs[2]),
+        .MISS  (outputs[1]),
+        .DETEN (outputs[0])
     );
 
 endmodule

@@ -4,15 +4,18 @@
 
 module sar_bench;
 
-    // sar_cal runs with its default parameters, the ones that the co-simulated benches use
-    localparam int STARTUP = 25;
-    localparam int SETTLE = 7;
     localparam int PERIOD_NS = 20;
+    localparam int SYNC_CLOCKS = 2;
 
-    // rising CLK edges after RST_N rises: two for the synchroniser, the start-up delay, six trials
-    // of SETTLE + 1 clocks and one clock for the +1
-    localparam int FIRST_STROBE_CLOCK = 2 + STARTUP + SETTLE;
-    localparam int DONE_CLOCKS = 2 + STARTUP + 6 * (SETTLE + 1) + 1;
+    // sar_cal runs with its default parameters, the ones that the co-simulated benches use, and
+    // every clock count below is read from the instance so that it follows them.
+    int startup = dut.STARTUP;
+    int settle = dut.SETTLE;
+
+    // rising CLK edges after RST_N rises: the synchroniser, the start-up delay, six trials of
+    // SETTLE + 1 clocks and one clock for the +1
+    int first_strobe_clocks = SYNC_CLOCKS + dut.STARTUP + dut.SETTLE;
+    int done_clocks = SYNC_CLOCKS + dut.STARTUP + 6 * (dut.SETTLE + 1) + 1;
 
     // comparator decision after STROBE rises, prompt or just before the edge that ends STROBE
     localparam real PROMPT_NS = 6.0;
@@ -25,6 +28,7 @@ module sar_bench;
     logic       STROBE;
     logic       DONE;
     logic       MISS;
+    logic       DETEN;
 
     int failures = 0;
     int reset_unknowns = 0;
@@ -45,7 +49,7 @@ module sar_bench;
 
     sar_cal dut (
         .CLK(CLK), .RST_N(RST_N), .CMP(CMP),
-        .CODE(CODE), .STROBE(STROBE), .DONE(DONE), .MISS(MISS)
+        .CODE(CODE), .STROBE(STROBE), .DONE(DONE), .MISS(MISS), .DETEN(DETEN)
     );
 
     always #(PERIOD_NS / 2) CLK = ~CLK;
@@ -60,14 +64,14 @@ module sar_bench;
     // unknown outputs, on every change and at every falling clock edge
     // XOR reduction is used because $isunknown on a concatenation always returns 1 in Icarus 13.
     task automatic check_known(input string when);
-        if (watching && ((^{CODE, STROBE, DONE, MISS}) === 1'bx)) begin
+        if (watching && ((^{CODE, STROBE, DONE, MISS, DETEN}) === 1'bx)) begin
             reset_unknowns++;
-            $display("unknown output %s at %0t ns: CODE %b STROBE %b DONE %b MISS %b",
-                     when, $time, CODE, STROBE, DONE, MISS);
+            $display("unknown output %s at %0t ns: CODE %b STROBE %b DONE %b MISS %b DETEN %b",
+                     when, $time, CODE, STROBE, DONE, MISS, DETEN);
         end
     endtask
 
-    always @(CODE or STROBE or DONE or MISS) begin
+    always @(CODE or STROBE or DONE or MISS or DETEN) begin
         #0 check_known("on change");
     end
 
@@ -77,7 +81,7 @@ module sar_bench;
 
     // start-up delay and MISS, checked between clock edges
     always @(negedge CLK) begin
-        if (watching && clocks_since_release < FIRST_STROBE_CLOCK
+        if (watching && clocks_since_release < first_strobe_clocks
                 && (CODE !== 6'd32 || STROBE !== 1'b0 || DONE !== 1'b0 || MISS !== 1'b0)) begin
             failures++;
             $display("start-up delay broken at clock %0d after release: CODE %b STROBE %b DONE %b MISS %b",
@@ -86,6 +90,20 @@ module sar_bench;
         if (watching && DONE !== 1'b1 && MISS !== 1'b0) begin
             failures++;
             $display("MISS high before DONE at clock %0d after release", clocks_since_release);
+        end
+    end
+
+    // detector enable, high from the first clock after the synchroniser until the clock that
+    // raises DONE
+    always @(negedge CLK) begin
+        logic want_deten;
+
+        want_deten = RST_N === 1'b1 && clocks_since_release > SYNC_CLOCKS
+                     && clocks_since_release < done_clocks;
+        if (watching && DETEN !== want_deten) begin
+            failures++;
+            $display("DETEN %b at clock %0d after release, expected %b (RST_N %b DONE %b)",
+                     DETEN, clocks_since_release, want_deten, RST_N, DONE);
         end
     end
 
@@ -108,7 +126,7 @@ module sar_bench;
         if (strobes < 6) begin
             trials[strobes] = CODE;
         end
-        if (stable_clocks < SETTLE) begin
+        if (stable_clocks < settle) begin
             failures++;
             $display("STROBE after %0d stable clocks at code %0d", stable_clocks, CODE);
         end
@@ -120,10 +138,11 @@ module sar_bench;
     end
 
     task automatic check_reset_values(input string name);
-        if (CODE !== 6'b100000 || STROBE !== 1'b0 || DONE !== 1'b0 || MISS !== 1'b0) begin
+        if (CODE !== 6'b100000 || STROBE !== 1'b0 || DONE !== 1'b0 || MISS !== 1'b0
+                || DETEN !== 1'b0) begin
             failures++;
-            $display("%s: reset values wrong, CODE %b STROBE %b DONE %b MISS %b",
-                     name, CODE, STROBE, DONE, MISS);
+            $display("%s: reset values wrong, CODE %b STROBE %b DONE %b MISS %b DETEN %b",
+                     name, CODE, STROBE, DONE, MISS, DETEN);
         end
     endtask
 
@@ -168,7 +187,7 @@ module sar_bench;
         want_code = (case_threshold == 0) ? 6'd1 : (case_threshold > 63) ? 6'd63 : 6'(case_threshold);
         want_miss = (case_threshold > 63);
 
-        repeat (DONE_CLOCKS + 2) @(posedge CLK);
+        repeat (done_clocks + 2) @(posedge CLK);
         #1;
 
         if (DONE !== 1'b1 || CODE !== want_code || MISS !== want_miss) begin
@@ -177,16 +196,16 @@ module sar_bench;
                      name, CODE, DONE, MISS, want_code, want_miss);
         end
 
-        if (first_strobe_clock != FIRST_STROBE_CLOCK) begin
+        if (first_strobe_clock != first_strobe_clocks) begin
             failures++;
             $display("%s: first STROBE at clock %0d after release, expected %0d",
-                     name, first_strobe_clock, FIRST_STROBE_CLOCK);
+                     name, first_strobe_clock, first_strobe_clocks);
         end
 
-        if (done_clock != DONE_CLOCKS) begin
+        if (done_clock != done_clocks) begin
             failures++;
             $display("%s: DONE rose at clock %0d after release, expected %0d",
-                     name, done_clock, DONE_CLOCKS);
+                     name, done_clock, done_clocks);
         end
 
         if (strobes != 6 || strobe_clocks != 6) begin
@@ -207,7 +226,7 @@ module sar_bench;
         repeat (30) @(posedge CLK);
         #1;
         if (DONE !== 1'b1 || CODE !== want_code || MISS !== want_miss || STROBE !== 1'b0
-                || strobes != 6) begin
+                || DETEN !== 1'b0 || strobes != 6) begin
             failures++;
             $display("%s: result not held after DONE", name);
         end
@@ -247,6 +266,9 @@ module sar_bench;
     endtask
 
     initial begin
+        $display("STARTUP %0d, SETTLE %0d: first STROBE on clock %0d, DONE on clock %0d",
+                 startup, settle, first_strobe_clocks, done_clocks);
+
         // power-up reset, asserted away from a clock edge
         #5;
         RST_N = 1'b0;
@@ -264,13 +286,12 @@ module sar_bench;
         end
 
         // reset in the middle of a search, then a clean search
-        threshold = 37;
         @(posedge CLK);
         #7;
         RST_N = 1'b0;
         #7;
-        RST_N = 1'b1;
-        repeat (STARTUP + 23) @(posedge CLK);
+        release_reset(37, decision_ns);
+        repeat (first_strobe_clocks + 2 * (settle + 1)) @(posedge CLK);
         #3;
         RST_N = 1'b0;
         #1;
@@ -278,14 +299,14 @@ module sar_bench;
         run_case(37, PROMPT_NS);
 
         // resets inside the start-up delay, during a STROBE, while a trial settles and before the +1
-        interrupt_case("glitch in the start-up delay", 12, 2);
-        interrupt_case("reset held in the start-up delay", STARTUP, 3 * PERIOD_NS);
-        interrupt_case("reset on the last clock of the delay", 2 + STARTUP - 1, 2);
-        interrupt_case("reset just before the first STROBE", FIRST_STROBE_CLOCK - 1, 2);
-        interrupt_case("reset during the first STROBE", FIRST_STROBE_CLOCK, 2);
-        interrupt_case("reset during the fourth STROBE", FIRST_STROBE_CLOCK + 3 * (SETTLE + 1), 30);
-        interrupt_case("reset while the third trial settles", FIRST_STROBE_CLOCK + SETTLE + 4, 2);
-        interrupt_case("reset before the +1", DONE_CLOCKS - 1, 2);
+        interrupt_case("glitch in the start-up delay", SYNC_CLOCKS + startup / 2, 2);
+        interrupt_case("reset held in the start-up delay", startup, 3 * PERIOD_NS);
+        interrupt_case("reset on the last clock of the delay", SYNC_CLOCKS + startup - 1, 2);
+        interrupt_case("reset just before the first STROBE", first_strobe_clocks - 1, 2);
+        interrupt_case("reset during the first STROBE", first_strobe_clocks, 2);
+        interrupt_case("reset during the fourth STROBE", first_strobe_clocks + 3 * (settle + 1), 30);
+        interrupt_case("reset while the third trial settles", first_strobe_clocks + settle + 4, 2);
+        interrupt_case("reset before the +1", done_clocks - 1, 2);
 
         // a glitch on RST_N shorter than a clock still restarts the search
         repeat (10) @(posedge CLK);
