@@ -8,7 +8,7 @@ IREF vdda iref 20u
 
 * tail code through the logic's output resistance
 VC5 c5s 0 0
-VC4 c4s 0 dc 0 pwl(0 0 450n 0 450.1n {vddd})
+VC4 c4s 0 dc 0 pwl(0 0 550n 0 550.1n {vddd})
 VC3 c3s 0 0
 VC2 c2s 0 0
 VC1 c1s 0 0
@@ -23,10 +23,13 @@ RC0 c0s c0 1k
 * core with its tank, varactor, DAC and bias; tuning at mid-range
 VTUNE vtune 0 {vdd/2}
 XBIAS iref nb pb vcm vbuf vdda 0 bias
-XCORE tp tn ct ep en lsp lfp lsn lfn pb vdda 0 vco_core
+XCORE tp tn ctc ep en lsp lfp lsn lfn pb vdda 0 vco_core
 XDAC ep en c5 c4 c3 c2 c1 c0 0 tail_dac
 XVAR tp tn vtune vcm 0 varactor
 XL tp tn ct tank_inductor
+
+* Q1's collector current of both sides, from the centre tap
+VCOLLECT ctc ct 0
 
 * tank loads of the detector and buffer inputs
 CLP tp 0 40f
@@ -39,13 +42,14 @@ IPROBEP 0 lfp dc 0 ac 0
 VPROBEN lfn lsn dc 0 ac 0
 IPROBEN 0 lfn dc 0 ac 0
 
-* Tones for the oscillating core, side P: voltage from 150 to 300 ns, current from 300 to 450 ns,
-* then again from 650 ns after the code step from 32 to 48 at 450 ns. The figures are read over the
-* last 100 ns of each window.
+* Tones for the oscillating core, side P: voltage from 150 to 300 ns and current from 300 to 450 ns
+* at code 32, then again from 800 ns at code 48. The figures are read over the last 100 ns of each
+* window. The code step from 32 to 48 at 550 ns falls in a quiet time, so that the settling of Q1's
+* collector current is read with no tone, before the step from 510 ns and after it from 770 ns.
 .param tone_v=1m tone_i=0.2u
 .func tones(t) {sin(2*pi*10e6*t) + sin(2*pi*20e6*t) + sin(2*pi*30e6*t) + sin(2*pi*40e6*t) + sin(2*pi*50e6*t) + sin(2*pi*60e6*t) + sin(2*pi*80e6*t)}
-.func vwin(t) {((t > 150n) && (t < 300n)) || ((t > 650n) && (t < 800n))}
-.func iwin(t) {((t > 300n) && (t < 450n)) || ((t > 800n) && (t < 950n))}
+.func vwin(t) {((t > 150n) && (t < 300n)) || ((t > 800n) && (t < 950n))}
+.func iwin(t) {((t > 300n) && (t < 450n)) || ((t > 950n) && (t < 1100n))}
 BTONEV lfp mp v = tone_v*vwin(time)*tones(time)
 BTONEI 0 mi i = tone_i*iwin(time)*tones(time)
 VMETERI mi lfp 0
@@ -56,7 +60,7 @@ IKICK 0 tp pulse(0 50u 1n 0.1n 0.1n 0.5n 1)
 .control
 set noaskquit
 set codes = ( 16 32 48 )
-save v(lsp) v(lfp) v(lsn) v(lfn) i(vprobep) i(vproben) i(vmeteri) v(xcore.xsp.eq) v(c4) v(tp) v(tn)
+save v(lsp) v(lfp) v(lsn) v(lfn) i(vprobep) i(vproben) i(vmeteri) i(vcollect) v(c4) v(tp) v(tn)
 
 foreach code $codes
 
@@ -94,8 +98,8 @@ foreach code $codes
 end
 
 * oscillating, with the tones and the code step
-tran 5p 950n 0 5p
-wrdata tran_loop.txt v(lsp) v(lfp) i(vprobep) i(vmeteri) v(xcore.xsp.eq) v(c4) v(tp) v(tn)
+tran 5p 1100n 0 5p
+wrdata tran_loop.txt v(lsp) v(lfp) i(vprobep) i(vmeteri) i(vcollect) v(c4) v(tp) v(tn)
 quit 0
 .endc
 

@@ -7,6 +7,7 @@ columns f, Re/Im V(A), f, Re/Im V(B), f, Re/Im I(Vs), where I(Vs) flows from B t
 probe into A. The voltage run drives Vs alone, the current run the current probe alone, both
 with unit magnitude. The transient file carries the same probes driven by tones while the core
 oscillates, so the same loop gain is read at each tone from the last 100 ns of each window.
+Between the tones the tail code steps, and the loop's settling is read on Q1's collector current.
 """
 import cmath
 import glob
@@ -94,6 +95,9 @@ def phase_margin(gains):
 TONES_HZ = (10e6, 20e6, 30e6, 40e6, 50e6, 60e6, 80e6)
 READ_S = 100e-9
 SETTLE_BAND = 0.01
+BEFORE_S = 40e-9
+FINAL_S = 30e-9
+QUIET_S = 50e-9
 
 
 def read_tran(path, columns):
@@ -154,30 +158,75 @@ def tone_loop_gain(time, va, vb, ia, injected, voltage_end, current_end, tones=T
     return gains
 
 
-def settling_time(time, sensed, step_time, final_from, final_to, average=1e-9, band=SETTLE_BAND):
-    """Time after a step until the 1 ns average of the sensed node stays within band of its final value."""
-    grid = numpy.arange(step_time, final_to, 10e-12)
-    samples = numpy.interp(grid, time, sensed)
-    width = int(round(average / 10e-12))
-    kernel = numpy.ones(width) / width
-    smooth = numpy.convolve(samples, kernel, mode="valid")
-    smooth_time = grid[width - 1:]
-    tail = samples[grid >= final_from]
-    final = numpy.mean(tail)
-    half = tail.size // 2
-    if abs(numpy.mean(tail[half:]) - numpy.mean(tail[:half])) > 0.25 * band * abs(final):
-        raise MarginError("the sensed node still drifts in its final window")
-    outside = numpy.nonzero(numpy.abs(smooth - final) > band * abs(final))[0]
+def cycle_means(time, signal, reference):
+    """Start, end and mean of the signal over each whole period of the reference."""
+    rising = numpy.nonzero((reference[:-1] < 0) & (reference[1:] >= 0))[0]
+    if rising.size < 3:
+        raise MarginError("the tank does not oscillate")
+    fraction = -reference[rising] / (reference[rising + 1] - reference[rising])
+    edges = time[rising] + fraction * (time[rising + 1] - time[rising])
+
+    # exact integral of the piecewise-linear record up to each edge
+    widths = numpy.diff(time)
+    area = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (signal[1:] + signal[:-1]) * widths)))
+    slope = numpy.diff(signal) / widths
+    offset = edges - time[rising]
+    integral = area[rising] + signal[rising] * offset + 0.5 * slope[rising] * offset ** 2
+
+    periods = numpy.diff(edges)
+    if numpy.any(periods < 0.5 * numpy.median(periods)):
+        raise MarginError("the tank's zero crossings are not clean")
+    return edges[:-1], edges[1:], numpy.diff(integral) / periods
+
+
+def settling_time(time, sensed, reference, step_time, before, after, band=SETTLE_BAND, cycles=20):
+    """Time after a step until the sensed node stays within band times the step of its final value.
+
+    The initial value is the mean over the window before, the final value the mean over the
+    window after, both (start, end) in seconds.
+    """
+    if not time[0] <= before[0] < before[1] <= step_time < after[0] < after[1] <= time[-1]:
+        raise MarginError("the settling windows do not fit around the step inside the record")
+
+    # Averaging over whole tank periods removes the RF and its harmonics, and blurs the time by
+    # one period (under 0.2 ns).
+    span = (time >= before[0]) & (time <= after[1])
+    starts, ends, means = cycle_means(time[span], sensed[span], reference[span])
+    first = means[(starts >= before[0]) & (ends <= before[1])]
+    last = means[(starts >= after[0]) & (ends <= after[1])]
+    if first.size < cycles or last.size < cycles:
+        raise MarginError(f"fewer than {cycles} tank periods in a settling window")
+    initial = numpy.mean(first)
+    final = numpy.mean(last)
+    tolerance = band * abs(final - initial)
+
+    half = last.size // 2
+    drift = abs(numpy.mean(last[half:]) - numpy.mean(last[:half]))
+    if drift > 0.5 * tolerance:
+        raise MarginError(f"the sensed node still drifts by {100 * drift / abs(final - initial):.2f}% "
+                          f"of its step in its final window")
+    ripple = max(numpy.max(numpy.abs(first - initial)), numpy.max(numpy.abs(last - final)))
+    if ripple > 0.5 * tolerance:
+        raise MarginError(f"a step of {final - initial:.3g} is too small to judge against a "
+                          f"ripple of {ripple:.3g}")
+
+    inside = (starts >= step_time) & (ends <= after[1])
+    middles = 0.5 * (starts + ends)[inside]
+    error = numpy.abs(means[inside] - final)
+    outside = numpy.nonzero(error > tolerance)[0]
     if outside.size == 0:
-        return 0.0
-    last = smooth_time[outside[-1]]
-    if last >= final_from:
-        raise MarginError("the sensed node has not settled before the end of its window")
-    return last - step_time
+        raise MarginError("the sensed node shows no step after the code edge")
+    index = outside[-1]
+    if ends[inside][index] > after[0]:
+        raise MarginError("the sensed node has not settled before its final window")
+
+    # the crossing of the band between the last period outside it and the next
+    weight = (error[index] - tolerance) / (error[index] - error[index + 1])
+    return middles[index] + weight * (middles[index + 1] - middles[index]) - step_time, final - initial
 
 
 def transient_figures(path):
-    time, columns = read_tran(path, ("va", "vb", "ia", "injected", "sensed", "code_bit", "tp", "tn"))
+    time, columns = read_tran(path, ("va", "vb", "ia", "injected", "collector", "code_bit", "tp", "tn"))
     voltage_windows = windows(time, columns["vb"] - columns["va"])
     current_windows = windows(time, columns["injected"])
     if len(voltage_windows) != 2 or len(current_windows) != 2:
@@ -191,15 +240,18 @@ def transient_figures(path):
         swing = 0.5 * numpy.max(numpy.abs(columns["tp"][inside] - columns["tn"][inside]))
         results.append((swing, crossing, margin))
 
-    # code step: the bit's edge between the first current window and the second voltage window
+    # code step in the quiet time between the two pairs of tone windows
     bit = columns["code_bit"]
     level = 0.5 * (bit.min() + bit.max())
     rising = numpy.nonzero((bit[:-1] < level) & (bit[1:] >= level))[0]
     if rising.size != 1 or bit.max() - bit.min() < 0.5:
         raise MarginError(f"{path}: expected one code step")
     step_time = time[rising[0]]
-    next_window = voltage_windows[1][0]
-    settle = settling_time(time, columns["sensed"], step_time, next_window - 30e-9, next_window)
+    before = (step_time - BEFORE_S, step_time)
+    after = (voltage_windows[1][0] - FINAL_S, voltage_windows[1][0])
+    if before[0] < current_windows[0][1] + QUIET_S:
+        raise MarginError(f"{path}: the window before the step is too close to the tones")
+    settle = settling_time(time, columns["collector"], columns["tp"] - columns["tn"], step_time, before, after)
     return results, settle
 
 
@@ -221,7 +273,7 @@ def main(argv):
             gains = tian_loop_gain(read_run(name), read_run(twin))
             margin, crossing = phase_margin(gains)
             results.append((label, 20 * math.log10(abs(gains[0][1])), crossing, margin))
-        oscillating, settle = transient_figures(os.path.join(folder, "tran_loop.txt"))
+        oscillating, (settle, step) = transient_figures(os.path.join(folder, "tran_loop.txt"))
     except MarginError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -235,6 +287,7 @@ def main(argv):
               f"unity gain at {crossing / 1e6:.2f} MHz")
         print(f"unity_gain_mhz = {crossing / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
+    print(f"collector current of both sides steps by {step * 1e3:.3f} mA")
     print(f"loop_settling_ns = {settle * 1e9:.1f}")
     return 0
 

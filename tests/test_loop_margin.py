@@ -155,14 +155,70 @@ class ToneLoopGain(unittest.TestCase):
         with self.assertRaises(loop_margin.MarginError):
             loop_margin.read_tran(path, [str(index) for index in range(8)])
 
-    def test_settling_of_a_known_exponential(self):
-        time = numpy.arange(0, 300e-9, 5e-12)
-        sensed = numpy.where(time < 50e-9, 0.15, 0.15 + 0.02 * numpy.exp(-(time - 50e-9) / 20e-9))
-        settle = loop_margin.settling_time(time, sensed, 50e-9, 250e-9, 300e-9)
-        self.assertAlmostEqual(settle * 1e9, 20 * math.log(0.02 / 0.0015), delta=1.5)
-        slow = 0.15 + 0.02 * numpy.exp(-(time - 50e-9) / 150e-9)
+
+class Settling(unittest.TestCase):
+    """First-order steps under the tank's ripple, stepped at 100 ns."""
+
+    @staticmethod
+    def record(step, tau, wobble=0.0):
+        time = numpy.arange(80001) * 5e-12
+        tank = numpy.sin(2 * numpy.pi * 5.4e9 * time)
+        after = numpy.clip(time - 100e-9, 0, None)
+        base = 0.98 + step * (1 - numpy.exp(-after / tau))
+        base += 3e-3 * tank + 1e-3 * numpy.cos(2 * numpy.pi * 10.8e9 * time)
+        base += wobble * numpy.sin(2 * numpy.pi * 23e6 * time)
+        return time, base, tank
+
+    def settle(self, step, tau, wobble=0.0):
+        time, base, tank = self.record(step, tau, wobble)
+        return loop_margin.settling_time(time, base, tank, 100e-9, (60e-9, 100e-9), (370e-9, 400e-9))
+
+    def test_first_order_step(self):
+        settle, size = self.settle(2e-3, 15e-9)
+        self.assertAlmostEqual(settle * 1e9, 15 * math.log(100), delta=0.5)
+        self.assertAlmostEqual(size * 1e3, 2.0, delta=0.01)
+
+    def test_step_down(self):
+        settle, size = self.settle(-2e-3, 10e-9)
+        self.assertAlmostEqual(settle * 1e9, 10 * math.log(100), delta=0.5)
+        self.assertAlmostEqual(size * 1e3, -2.0, delta=0.01)
+
+    def test_step_that_never_settles_fails(self):
         with self.assertRaises(loop_margin.MarginError):
-            loop_margin.settling_time(time, numpy.where(time < 50e-9, 0.15, slow), 50e-9, 250e-9, 300e-9)
+            self.settle(2e-3, 150e-9)
+
+    def test_step_lost_in_ripple_fails(self):
+        settle, _ = self.settle(20e-3, 15e-9, wobble=50e-6)
+        self.assertAlmostEqual(settle * 1e9, 15 * math.log(100), delta=1.5)
+        with self.assertRaises(loop_margin.MarginError):
+            self.settle(0.5e-3, 15e-9, wobble=50e-6)
+
+    def test_no_step_after_the_edge_fails(self):
+        time, base, tank = self.record(2e-3, 15e-9)
+        with self.assertRaises(loop_margin.MarginError):
+            loop_margin.settling_time(time, base, tank, 200e-9, (60e-9, 100e-9), (370e-9, 400e-9))
+
+    def test_garbled_transient_fails_without_figures(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        deck = os.path.join(folder, "loop.sp")
+        with open(DECK) as source, open(deck, "w") as target:
+            target.write(source.read().replace("{c2}", "15.9155e-12"))
+        subprocess.run(["ngspice", "-b", deck], cwd=folder, check=True, capture_output=True)
+        shutil.move(os.path.join(folder, "voltage_run.txt"), os.path.join(folder, "loop_a_voltage.txt"))
+        shutil.move(os.path.join(folder, "current_run.txt"), os.path.join(folder, "loop_a_current.txt"))
+        time, base, tank = self.record(2e-3, 15e-9)
+        table = numpy.column_stack([column for _ in range(8) for column in (time, base)])
+        path = os.path.join(folder, "tran_loop.txt")
+        numpy.savetxt(path, table[:, :-1])
+        with open(path, "a") as handle:
+            handle.write("1e-9 garbled\n")
+        script = os.path.join(HERE, "..", "benches", "loop_margin.py")
+        run = subprocess.run([sys.executable, script, folder], capture_output=True, text=True)
+        self.assertNotEqual(run.returncode, 0)
+        self.assertNotIn("loop_settling_ns", run.stdout)
+        with self.assertRaises(loop_margin.MarginError):
+            loop_margin.read_tran(path, [str(index) for index in range(8)])
 
 
 if __name__ == "__main__":
