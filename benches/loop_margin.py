@@ -247,7 +247,9 @@ def transient_figures(path):
     if rising.size != 1 or bit.max() - bit.min() < 0.5:
         raise MarginError(f"{path}: expected one code step")
     step_time = time[rising[0]]
-    before = (step_time - BEFORE_S, step_time)
+    # The current starts to move before the gate crosses half its swing, so the window before
+    # the step ends 5 ns ahead of that edge.
+    before = (step_time - BEFORE_S - 5e-9, step_time - 5e-9)
     after = (voltage_windows[1][0] - FINAL_S, voltage_windows[1][0])
     if before[0] < current_windows[0][1] + QUIET_S:
         raise MarginError(f"{path}: the window before the step is too close to the tones")
