@@ -1,15 +1,20 @@
-* detector_trip: peak detector and StrongARM, tank swing ramped through the trip point
+* detector_trip: peak detector and StrongARM, tank swing ramped through the trip point, DETEN cycled
 
 .param fosc=5.5g
-.param amp_start=0.285 amp_stop=0.315
-.param strobe_first=180n strobe_period=180n strobe_count=8
+.param amp_start=0.258 amp_stop=0.288
+.param strobe_first=300n strobe_period=140n strobe_count=8
+.param enable_on={strobe_first - 200n} filter_lag=10n
 .param ramp_start={strobe_first} ramp_time={(strobe_count - 1)*strobe_period}
-.param tstop={strobe_first + (strobe_count - 1)*strobe_period + 25n}
+.param enable_off={strobe_first + (strobe_count - 1)*strobe_period + 25n}
+.param tstop={strobe_first + strobe_count*strobe_period + 40n}
 .csparam fosc={fosc}
 .csparam strobe_first={strobe_first}
 .csparam strobe_period={strobe_period}
 .csparam strobe_count={strobe_count}
+.csparam filter_lag={filter_lag}
 .csparam vddd_level={vddd}
+.csparam vdda_level={vdd}
+.csparam enable_off={enable_off}
 .csparam tstop={tstop}
 
 * supplies, the logic cells on their own
@@ -24,9 +29,17 @@ RREF vref_src vref 1k
 VTGTS vtgt_src 0 1.15
 RTGT vtgt_src vtgt 1k
 
-* NB from a 10 uA unit diode
-IBN vbias nb 10u
-XMNB nb nb 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* NB and PB as the bias block makes them, PB's diodes on their own supply
+IREF vbias iref 20u
+XMNR1 iref iref 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+XMNR2 iref iref 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+XRNB iref nb 0 rppd w=1u l=6u b=0
+XCNB nb 0 cap_cmim w=26u l=26u
+XMNP1 pb nb 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+XMNP2 pb nb 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+XMPP1 pb pb vbias vbias sg13_hv_pmos w=5u l=1u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+XMPP2 pb pb vbias vbias sg13_hv_pmos w=5u l=1u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+XCPB pb vbias cap_cmim w=26u l=26u
 
 * tank swing through the tank's 200 ohm
 BTP tp_src 0 V = {vdd - 0.06} + ({amp_start} + {(amp_stop - amp_start)/ramp_time}*min(max(time - {ramp_start}, 0), {ramp_time}))*sin(6.283185307*{fosc}*time)
@@ -35,14 +48,20 @@ RTP tp_src tp 200
 RTN tn_src tn 200
 VSENSE tp tp_det 0
 
-* strobe from a kit buffer, as the search logic drives it
-VSTB strobe_src 0 PULSE(0 {vddd} {strobe_first} 150p 150p 20n {strobe_period})
+* strobe and DETEN from kit buffers, as the search logic drives them
+* One strobe comes before DETEN rises and one after it falls again. None falls between DETEN
+* rising and the ramp, whose kickback would hide the time to ready.
+VSTB strobe_src strobe_ramp PULSE(0 {vddd} {enable_on - 80n} 150p 150p 20n 1 1)
+VSTR strobe_ramp 0 PULSE(0 {vddd} {strobe_first} 150p 150p 20n {strobe_period})
 RSTB strobe_src strobe_in 1k
 XSTB strobe strobe_in vlog 0 sg13g2_buf_2
+VEN deten_src 0 PWL(0 0 {enable_on} 0 {enable_on + 150p} {vddd} {enable_off} {vddd} {enable_off + 150p} 0)
+REN deten_src deten_in 1k
+XEN deten deten_in vlog 0 sg13g2_buf_2
 
 * blocks under test
-XDET tp_det tn vref vtgt detp detm nb vdda 0 peak_detector
-XCMP detp detm strobe cmp vdda vddd 0 strongarm
+XDET tp_det tn vref vtgt detp detm nb pb deten vdda vddd 0 peak_detector
+XCMP detp detm strobe deten cmp vdda vddd 0 strongarm
 
 * wire loads
 XWTP tp_det 0 cparasitic c=5f
@@ -50,6 +69,7 @@ XWTN tn 0 cparasitic c=5f
 XWDP detp 0 cparasitic c=10f
 XWDM detm 0 cparasitic c=10f
 XWSTB strobe 0 cparasitic c=5f
+XWEN deten 0 cparasitic c=5f
 XWCMP cmp 0 cparasitic c=5f
 
 * CMP receiver
@@ -58,7 +78,7 @@ XRX cmp_rx cmp vlog 0 sg13g2_buf_1
 .options method=gear
 
 .control
-save v(tp) v(tn) v(detp) v(detm) v(cmp) v(strobe) i(VDDA) i(VDDD) i(VSENSE)
+save v(tp) v(tn) v(detp) v(detm) v(cmp) v(strobe) v(deten) v(nb) v(xcmp.clkb) v(xdet.repl) v(xdet.replo) i(VDDA) i(VDDD) i(VSENSE)
 tran 10p $&tstop 0 10p
 
 let omega = 2*pi*fosc
@@ -103,15 +123,16 @@ if found < 1
   quit 1
 end
 
-* detector difference and swing at the strobes around the trip
-* The swing is the fundamental over 20 periods ending one filter constant (17 ns) before the strobe.
-let difference = vector(2)
-let swing = vector(2)
+* detector difference and swing at every strobe
+* The swing is the fundamental over 20 periods ending one filter constant before the strobe.
+let difference = vector(strobe_count)
+let swing = vector(strobe_count)
+let common = vector(strobe_count)
 let slot = 0
-while slot < 2
-  let tstrobe = strobe_first + (found - 1 + slot)*strobe_period
+while slot < strobe_count
+  let tstrobe = strobe_first + slot*strobe_period
   let tbefore = tstrobe - 0.2n
-  let tend = tstrobe - 17n
+  let tend = tstrobe - filter_lag
   let tbegin = tend - 20*period
   let dp_read = missing
   let dm_read = missing
@@ -126,15 +147,31 @@ while slot < 2
     quit 1
   end
   let difference[slot] = dp_read - dm_read
+  let common[slot] = dm_read
   let swing[slot] = 2*sqrt(sin_sum^2 + cos_sum^2)/(20*period)
   let slot = slot + 1
 end
-if difference[0] >= 0 or difference[1] <= 0
-  echo "error: detector difference does not change sign between the strobes that bracket the trip"
+
+* The trip is bracketed by the difference's own sign change. A decision on a difference within
+* the comparator's offset of zero can fall on either strobe, so CMP only has to agree within one.
+let crossing = -1
+let slot = 1
+while slot < strobe_count
+  if crossing < 0 and difference[slot - 1] <= 0 and difference[slot] > 0
+    let crossing = slot
+  end
+  let slot = slot + 1
+end
+if crossing < 1
+  echo "error: detector difference does not change sign over the ramp"
   quit 1
 end
-
-let trip = swing[0] + (swing[1] - swing[0])*(-difference[0])/(difference[1] - difference[0])
+if abs(crossing - found) > 1
+  echo "error: CMP does not trip at the strobes where the detector difference changes sign"
+  quit 1
+end
+let below = crossing - 1
+let trip = swing[below] + (swing[crossing] - swing[below])*(-difference[below])/(difference[crossing] - difference[below])
 let trip_mv = 1000*trip
 let trip_error_pct = (trip_mv - 300)/300*100
 echo "trip_mv = $&trip_mv"
@@ -149,9 +186,22 @@ if cmp_delay <= 0 or cmp_delay >= strobe_period
   quit 1
 end
 let cmp_delay_ns = cmp_delay*1e9
-let cmp_overdrive_mv = 1000*difference[1]
-let input_cm_v = dm_read
+let cmp_overdrive_mv = 1000*difference[found]
+let input_cm_v = common[found]
 echo "cmp_delay_ns = $&cmp_delay_ns"
+
+* replica drop over the strobe period before the trip strobe
+let tdrop_from = strobe_first + (found - 1)*strobe_period
+let tdrop_to = tdrop_from + strobe_period - 1n
+let drop_avg = missing
+let replica_drop = v(xdet.repl) - v(xdet.replo)
+meas tran drop_avg avg replica_drop from=$&tdrop_from to=$&tdrop_to
+if drop_avg >= missing
+  echo "error: replica drop not measured"
+  quit 1
+end
+let replica_drop_mv = 1000*drop_avg
+echo "replica_drop_mv = $&replica_drop_mv"
 echo "cmp_overdrive_mv = $&cmp_overdrive_mv"
 echo "input_cm_v = $&input_cm_v"
 
@@ -178,7 +228,7 @@ let icos = isense*cosine
 let isin = isense*sine
 let vcos = tpac*cosine
 let vsin = tpac*sine
-let tend = strobe_first + found*strobe_period - 17n
+let tend = strobe_first + found*strobe_period - filter_lag
 let tbegin = tend - 20*period
 let ic_sum = missing
 let is_sum = missing
@@ -196,6 +246,102 @@ end
 * with v = vs*sin + vc*cos, a capacitor draws i = omega*C*(vs*cos - vc*sin)
 let tank_load_ff = 1e15*(ic_sum*vs_sum - is_sum*vc_sum)/(omega*(vs_sum^2 + vc_sum^2))
 echo "tank_load_ff = $&tank_load_ff"
+* ready after DETEN rises, both outputs within 1% of their values just before the first ramp strobe
+let tsteady = strobe_first - 1n
+let ten = missing
+let detp_final = missing
+let detm_final = missing
+meas tran ten when v(deten)=$&half rise=1
+meas tran detp_final find v(detp) at=$&tsteady
+meas tran detm_final find v(detm) at=$&tsteady
+if ten >= missing or detp_final >= missing or detm_final >= missing
+  echo "error: DETEN edge or settled outputs not measured"
+  quit 1
+end
+let detp_error = abs(v(detp) - detp_final) - 0.01*detp_final
+let detm_error = abs(v(detm) - detm_final) - 0.01*detm_final
+let readyp = missing
+let readym = missing
+meas tran readyp when detp_error=0 cross=LAST from=$&ten to=$&tsteady
+meas tran readym when detm_error=0 cross=LAST from=$&ten to=$&tsteady
+if readyp >= missing or readym >= missing
+  echo "error: time to ready not measured"
+  quit 1
+end
+let ready_ns = 1e9*(max(readyp, readym) - ten)
+echo "ready_ns = $&ready_ns"
+
+* DETEN low, first before the ramp and again after it, each with a strobe
+let toff = missing
+meas tran toff when v(deten)=$&half fall=1
+if toff >= missing
+  echo "error: DETEN fall not measured"
+  quit 1
+end
+
+* NB across both DETEN edges
+let nb_step = vector(2)
+let edge = 0
+while edge < 2
+  let tedge_nb = ten
+  if edge > 0
+    let tedge_nb = toff
+  end
+  let tnb = tedge_nb - 1n
+  let tnb_end = tedge_nb + 50n
+  let nb_before = missing
+  let nb_high = missing
+  let nb_low = missing
+  meas tran nb_before find v(nb) at=$&tnb
+  meas tran nb_high max v(nb) from=$&tedge_nb to=$&tnb_end
+  meas tran nb_low min v(nb) from=$&tedge_nb to=$&tnb_end
+  if nb_before >= missing or nb_high >= missing or nb_low >= missing
+    echo "error: NB not measured"
+    quit 1
+  end
+  let nb_step[edge] = max(nb_high - nb_before, nb_before - nb_low)
+  let edge = edge + 1
+end
+let nb_step_mv = 1000*max(nb_step[0], nb_step[1])
+echo "nb_step_mv = $&nb_step_mv"
+let toff_settled = toff + 5n
+let tquiet = toff + 60n
+let cmp_before = missing
+let cmp_after = missing
+let clkb_before = missing
+let clkb_after = missing
+meas tran cmp_before max v(cmp) from=0 to=$&ten
+meas tran cmp_after max v(cmp) from=$&toff_settled to=$&tstop
+meas tran clkb_before min v(xcmp.clkb) from=0 to=$&ten
+meas tran clkb_after min v(xcmp.clkb) from=$&toff_settled to=$&tstop
+if cmp_before >= missing or cmp_after >= missing or clkb_before >= missing or clkb_after >= missing
+  echo "error: CMP or CLKB with DETEN low not measured"
+  quit 1
+end
+let off_cmp_max_v = max(cmp_before, cmp_after)
+let off_clkb_min_v = min(clkb_before, clkb_after)
+echo "off_cmp_max_v = $&off_cmp_max_v"
+echo "off_clkb_min_v = $&off_clkb_min_v"
+let off_strobe_max = missing
+meas tran off_strobe_max max v(strobe) from=$&toff_settled to=$&tstop
+if off_strobe_max < half
+  echo "error: no strobe while DETEN is low"
+  quit 1
+end
+let idda_off = missing
+let iddd_off = missing
+meas tran idda_off avg i(VDDA) from=$&tquiet to=$&tstop
+meas tran iddd_off avg i(VDDD) from=$&tquiet to=$&tstop
+if idda_off >= missing or iddd_off >= missing
+  echo "error: supply current with DETEN low not measured"
+  quit 1
+end
+let off_vdda_current_ua = -1e6*idda_off
+let off_vddd_current_ua = -1e6*iddd_off
+let off_current_ua = off_vdda_current_ua + off_vddd_current_ua
+echo "off_vdda_current_ua = $&off_vdda_current_ua"
+echo "off_vddd_current_ua = $&off_vddd_current_ua"
+echo "off_current_ua = $&off_current_ua"
 quit 0
 .endc
 

@@ -1,13 +1,21 @@
-* strongarm: hv pMOS-input StrongARM with NAND SR latch and VDDD output
+* strongarm: hv pMOS-input StrongARM with NAND SR latch and VDDD output, held in reset while DETEN is low
 
-.subckt strongarm INP INM STROBE CMP VDDA VDDD VSS
+.subckt strongarm INP INM STROBE DETEN CMP VDDA VDDD VSS
 
-* strobe complement on VDDD
-XMSN STROBEB STROBE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSP STROBEB STROBE VDDD VDDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* enable complement on VDDD
+XMEN DETENB DETEN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEP DETENB DETEN VDDD VDDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* gated strobe and its complement on VDDD
+XMSP1 STROBEB STROBE VDDD VDDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSP2 STROBEB DETEN VDDD VDDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSN1 STROBEB STROBE SN VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSN2 SN DETEN VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMGN STROBEG STROBEB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; drives the 4u shifter input
+XMGP STROBEG STROBEB VDDD VDDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * level shifter to VDDA
-XMLN1 SHIFTB STROBE VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 0.3 V overdrive at slow must beat the pMOS
+XMLN1 SHIFTB STROBEG VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 0.3 V overdrive at slow must beat the pMOS
 XMLN2 SHIFT STROBEB VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLP1 SHIFTB SHIFT VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; weak keeper
 XMLP2 SHIFT SHIFTB VDDA VDDA sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -58,8 +66,10 @@ XMBP2 QB Q VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMBN1 QB RESETB QBS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBN2 QBS Q VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* output inverter on VDDD
-XMON CMP QB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMOP CMP QB VDDD VDDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; gate reaches VDDA, above its source, so it stays off
+* output NOR on VDDD, CMP low while DETEN is low
+XMON1 CMP QB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMON2 CMP DETENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOP1 CO QB VDDD VDDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; gate reaches VDDA, above its source, so it stays off
+XMOP2 CMP DETENB CO VDDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; two in series, twice the single inverter's width
 
 .ends strongarm

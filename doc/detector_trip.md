@@ -1,16 +1,28 @@
 # Peak detector and comparator
 
-The amplitude search asks one question per step: has the swing on TP and TN reached VTGT − VREF? The peak detector turns the swing into a DC level, the replica turns the target into another, and the StrongARM compares them once per strobe.
+The amplitude search asks one question per step: has the swing on TP and TN reached VTGT − VREF? The peak detector turns the swing into a DC level, the replica turns the target into another, and the StrongARM compares them once per strobe. Both blocks work only while DETEN is high, which the search logic drives from the release of reset until DONE. With DETEN low they draw no current, and CMP is held low.
 
 ## Peak detector
 
-Two npn13G2 followers (Nx = 2) are AC-coupled to TP and TN through 300 fF MIM capacitors, with their bases biased at VREF (0.85 V) through 45 kΩ rhigh resistors. Their emitters share the hold node, a 0.1 pF capacitor with a 160 µA bleed, so each follower carries 80 µA on average and charges the hold at its own crest. The hold is small and bled hard because the search steps the code down as well as up: it falls at 1.6 mV/ns, and its droop between crests is still only 0.15 mV. The replica follower (Nx = 1) sits on VTGT through a resistor of a fifth of the value and carries 400 µA, ten times the followers' density. Both outputs pass equal RC filters (45 kΩ, 0.38 pF, 17 ns) to DETP (followers) and DETM (replica).
+Two npn13G2 followers (Nx = 2) are AC-coupled to TP and TN through 300 fF MIM capacitors, with their bases biased at VREF (0.85 V) through 45 kΩ rhigh resistors. Their emitters share the hold node, a 0.1 pF capacitor with a 160 µA bleed, so each follower carries 80 µA on average and charges the hold at its own crest. The bleed slews the hold at 1.6 V/ns, so the hold sags by about 0.15 V between crests and follows a falling swing within a few periods. The replica follower (Nx = 3) sits on VTGT through a resistor of a fifth of the value and carries the sink's 400 µA (345 µA at tt), five times a follower's current at 3.3 times its density. A 186 Ω rppd resistor between the replica's emitter and its sink lowers the replica level by a fixed drop. Both outputs pass equal RC filters (22 kΩ, 0.38 pF) to DETP (followers) and DETM (replica below its drop).
 
-A follower that holds a peak settles Vt·ln√(2πA/Vt) below the crest, and the replica's extra Vt·ln 10 makes up for it. The ratio is 10 rather than the 8.4 that the crest loss alone asks for, because the coupling divider and the follower's own RF drive lose another 3% or so of the swing. With 8 the trip sat 2 to 3% high at tt and slow.
+### Trip level
+
+The detector trips about 9% below the target on a pure sine, on purpose. The calibrate bench reads the calibrated swing as half the peak-to-peak of each collector, and the Colpitts collector's even harmonics depress its crest against that reading. A follower holds the crest, so a detector that tripped on 300 mV of pure sine left the calibrated swing 7.4% high at tt, 7.6% at slow, 9.5% at fast and 50 C and 12.0% at fast and −20 C. The trip error of −9% ± 1% at tt that we aim for, and within 1.5 points of −9% at the other corners, takes most of that back. VTGT and VREF keep their values.
+
+The replica's extra Vbe against the followers' crest loss is a Vt term, and so is any error left in it. With the replica at ten times the followers' density (Nx = 1) that error moved the trip by 4.8 points between −20 C and 85 C at fast. At Nx = 3 the Vt terms cancel to within a 2.8 mV span over the corners in short runs of the detector alone (see the note on the trip error against temperature), and the replica drop (replica_drop_mv below) carries the rest. The drop is the sink current, a mirror of IREF, in rppd. The rppd sheet has a temperature coefficient of 170 ppm/K and its contacts −950 ppm/K, so the drop barely moves with temperature. It follows the rppd corner, about 9% low at bcs and high at wcs, and the sink current partly makes up for that, because the mirror gives 10% less at slow and 7% more at fast (85 C). What is left shows at fast and −20 C, where the sink current is back near its tt value while rppd is still at bcs, and the trip error sits about 2 points above tt.
+
+### Enable
+
+NB and PB come from the bias block and also feed the core and the output buffer, so the detector must neither load them nor pull them when it switches. Its own bias starts from one 5u/1u nMOS unit on NB, 10 µA, with the DETEN switch in that unit's drain as a cascode. The current turns around in a pMOS diode (PD), is mirrored four times into a local nMOS diode (NG), and NG carries the bleed and the replica sink. With DETEN low the switch opens, a pMOS pulls PD to VDDA and an nMOS pulls NG to VSS, so the bleed, the sink and the local mirrors all carry no current. PB is not used.
+
+The pull-up on PD has its gate on DETEN, a VDDD signal, so with DETEN high its gate sits only 0.2 V below its source on VDDA. It is a long, narrow device, so that this weak leak stays far below the 10 µA in PD. NB moves by at most 2.1 mV at either DETEN edge.
+
+When DETEN rises, NG reaches its level in about 20 ns, the hold falls from its idle level at once, and DETP and DETM settle through their filters. Both are within 1% of their final values 113 ns after DETEN rises at slow, well inside the 500 ns that sar_cal waits before its first strobe. With DETEN low the hold and the replica rise to their idle levels, near the crest and VTGT less a small Vbe, and the outputs follow.
 
 ## Comparator
 
-The StrongARM runs on VDDA with an hv pMOS input pair (10u/1u), a cross-coupled latch, reset switches to VSS and a NAND SR latch that holds the result between strobes. STROBE is inverted on VDDD and shifted to VDDA by a cross-coupled level shifter. CLKB follows SHIFTB, so evaluation starts about 1 ns after STROBE rises even at slow. An hv inverter on VDDD drives CMP, which is 1 when INP (DETP) is above INM (DETM), that is when the swing reaches the target.
+The StrongARM runs on VDDA with an hv pMOS input pair (10u/1u), a cross-coupled latch, reset switches to VSS and a NAND SR latch that holds the result between strobes. STROBE is gated with DETEN in a NAND on VDDD and shifted to VDDA by a cross-coupled level shifter. CLKB follows SHIFTB, so evaluation starts about 1 ns after STROBE rises even at slow. A NOR on VDDD drives CMP from the SR latch and from the inverse of DETEN, so CMP is 1 when INP (DETP) is above INM (DETM), that is when the swing reaches the target, and 0 whenever DETEN is low. With DETEN low the level shifter holds CLKB at VDDA, so the comparator stays in reset whatever STROBE does and draws no current. The SR latch keeps its last decision through that time, so when DETEN rises again CMP shows it until the first strobe, as it does between any two strobes.
 
 At slow the hv thresholds add up to more than VDDA, and a plain CMOS latch would regenerate in deep subthreshold. Two always-on pMOS from XP to OP and XM to OM keep the input pair's current flowing into the latch until the nMOS pair takes it over. They brought the decision at slow and 1 mV from 16 ns to 11 ns, at the price of some current into the losing side for the rest of the strobe.
 
@@ -18,49 +30,77 @@ At slow the hv thresholds add up to more than VDDA, and a plain CMOS latch would
 |---|---|---|
 | TP, TN | peak_detector | tank nodes, through the coupling capacitors |
 | VREF, VTGT | peak_detector | follower bias and target |
-| NB | peak_detector | 10 µA bias unit, 56 units taken (hold bleed and replica) |
+| NB | peak_detector | bias tree's nMOS diode gate, one 10 µA unit taken, no DC load |
+| PB | peak_detector | bias tree's pMOS diode gate, not used |
+| DETEN | both | VDDD logic, high while the search runs |
 | DETP, DETM | both | filtered follower and replica levels |
-| STROBE | strongarm | VDDD logic, evaluates while high |
-| CMP | strongarm | VDDD logic, held until the next strobe |
+| STROBE | strongarm | VDDD logic, evaluates while high and DETEN is high |
+| CMP | strongarm | VDDD logic, held until the next strobe, low while DETEN is low |
+| VDDA, VDDD, VSS | both | supplies |
 
 ## Testbench
 
-`benches/detector_trip.sp` drives TP and TN with a 5.5 GHz differential sine on VDDA − 0.06 V through 200 Ω each. The amplitude ramps from 285 to 315 mV peak per side between the first and the eighth strobe. STROBE comes from a PULSE source through 1 kΩ and an sg13g2_buf_2 on VDDD, high for 20 ns every 180 ns as the search logic drives it, and CMP is loaded by an sg13g2_buf_1. CMP is read 19.5 ns after each strobe starts.
+`benches/detector_trip.sp` drives TP and TN with a 5.5 GHz differential sine on VDDA − 0.06 V through 200 Ω each. NB and PB are built as the bias block builds them, from 20 µA into two unit diodes with 1 pF. STROBE and DETEN come from PULSE and PWL sources through 1 kΩ and sg13g2_buf_2 cells on their own VDDD supply, as the search logic drives them, and CMP is loaded by an sg13g2_buf_1.
 
-The swing is the fundamental of (TP − TN)/2 over 20 periods, ending 17 ns (one filter constant) before each strobe. The strobes step the swing by 4.3 mV, so the bench does not take the trip from CMP alone. It takes the two strobes that bracket the first CMP = 1, reads DETP − DETM just before each, checks that the difference changes sign between them, and interpolates the swing where it crosses zero. The 10 ps time step moved the detector difference by 0.26 mV (0.09% of the target) against a 2.5 ps step in a hand run at tt. A known-answer run of the swing and load arithmetic (a sine through 200 Ω into 10 fF) read 299.5 mV against 299.3 mV and 10.08 fF against 10 fF.
+The run has three parts:
+
+1. DETEN low for the first 100 ns, with one strobe.
+2. DETEN high at 100 ns and no strobe for 200 ns, with the swing steady at 258 mV. Then the swing ramps to 288 mV over eight strobes, 20 ns long and 140 ns apart. CMP is read 19.5 ns after each strobe starts.
+3. DETEN low 25 ns after the last ramp strobe, and one more strobe 115 ns later.
+
+The swing is the fundamental of (TP − TN)/2 over 20 periods, ending 10 ns (one filter constant) before each strobe. The strobes step the swing by 4.3 mV, so the trip is not taken from CMP alone. The bench reads DETP − DETM just before every strobe, finds the two strobes between which it changes sign, and interpolates the swing where it crosses zero. CMP must go from 0 to 1 once and stay there, and it must do so at one of those two strobes or the one after, because a difference within the comparator's offset of zero can land either way. A known-answer run of the swing and load arithmetic (a sine through 200 Ω into 10 fF) read 299.5 mV against 299.3 mV and 10.08 fF against 10 fF.
 
 The figures are printed as `name = value`. Any measurement that fails ends the run with an error.
 
 | figure | meaning |
 |---|---|
-| trip_mv | swing per side at which DETP crosses DETM, inside the CMP bracket |
+| trip_mv | swing per side at which DETP crosses DETM |
 | trip_error_pct | trip_mv against 300 mV |
-| cmp_delay_ns | STROBE rising to CMP rising at the trip strobe |
+| cmp_delay_ns | STROBE rising to CMP rising at the strobe where CMP first reads 1 |
+| replica_drop_mv | drop across the replica's rppd over the strobe period before that |
 | cmp_overdrive_mv | DETP − DETM at that strobe |
-| input_cm_v | DETM at the trip, the input common mode of the pMOS pair |
-| vdda_current_ua, vddd_current_ua | detector and comparator, averaged over seven strobe periods |
+| input_cm_v | DETM at that strobe, the input common mode of the pMOS pair |
+| vdda_current_ua, vddd_current_ua | detector and comparator with DETEN high, averaged over seven strobe periods |
 | tank_load_ff | capacitance seen from TP, including the 5 fF wire load |
+| ready_ns | DETEN rising to the last time DETP or DETM is more than 1% from its value just before the first ramp strobe |
+| nb_step_mv | largest move of NB within 50 ns of either DETEN edge |
+| off_cmp_max_v, off_clkb_min_v | highest CMP and lowest CLKB while DETEN is low, each part with a strobe |
+| off_vdda_current_ua, off_vddd_current_ua, off_current_ua | detector and comparator from 60 ns after DETEN falls to the end, a strobe included |
 
 ## Results
 
-Run by hand in plain ngspice with each corner's models on 2026-12-25 (runs det2_tt, det2_slow and det2_fast), bench `detector_trip`, one run per corner, schematic and no mismatch. `make detector` reruns the same bench through `signoff sim` at the three corners.
+Run through `signoff sim signoff/vco.toml detector_trip` on 2026-12-26, schematic and no mismatch: `--corner tt,slow,fast` (run det_final) and `--corner fast --at temp=-20,50` (run det_final_fat). `make detector` reruns the first three.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| trip_mv | 302.58 | 304.62 | 299.29 |
-| trip_error_pct | +0.86 | +1.54 | −0.24 |
-| cmp_delay_ns | 6.12 | 9.88 | 4.73 |
-| cmp_overdrive_mv | 2.63 | 0.92 | 1.36 |
-| input_cm_v | 0.312 | 0.261 | 0.376 |
-| vdda_current_ua | 518.8 | 504.9 | 533.6 |
-| vddd_current_ua | 0.09 | 0.08 | 0.11 |
-| tank_load_ff | 17.0 | 18.8 | 15.2 |
+| figure | tt | slow | fast | fast, −20 C | fast, 50 C |
+|---|---|---|---|---|---|
+| trip_mv | 271.04 | 271.67 | 273.15 | 277.19 | 274.81 |
+| trip_error_pct | −9.65 | −9.45 | −8.95 | −7.60 | −8.40 |
+| replica_drop_mv | 64.3 | 62.8 | 63.1 | 59.4 | 61.9 |
+| cmp_delay_ns | 7.11 | 11.27 | 5.78 | 4.49 | 5.03 |
+| cmp_overdrive_mv | 3.28 | 2.87 | 0.38 | 2.03 | 3.66 |
+| input_cm_v | 0.287 | 0.237 | 0.354 | 0.257 | 0.320 |
+| vdda_current_ua | 529.2 | 475.1 | 567.7 | 540.3 | 558.8 |
+| vddd_current_ua | 0.37 | 0.31 | 0.45 | 0.44 | 0.45 |
+| tank_load_ff | 17.0 | 18.8 | 15.3 | 15.0 | 15.2 |
+| ready_ns | 73.6 | 113.4 | 48.0 | 63.0 | 51.6 |
+| nb_step_mv | 1.48 | 1.23 | 2.05 | 1.92 | 2.00 |
+| off_cmp_max_v | 0.014 | 0.010 | 0.016 | 0.014 | 0.010 |
+| off_clkb_min_v | 1.400 | 1.300 | 1.500 | 1.500 | 1.500 |
+| off_vdda_current_ua | 0.43 | 0.49 | 0.41 | 0.30 | 0.37 |
+| off_vddd_current_ua | 0.017 | 0.014 | 0.017 | 0.018 | 0.017 |
+| off_current_ua | 0.45 | 0.50 | 0.42 | 0.32 | 0.39 |
 
-The trip error stays within ±1.6% at every corner, inside the 4% that this run is held to. Every decision came well inside the 20 ns strobe. The first detector (0.5 pF hold, 10 µA bleed, followers at Nx = 1) tripped at +0.10%, +1.23% and −1.45% in the same bench, but could not follow a falling swing (see the note on the detector hold). The larger followers raised the tank load from about 13 fF to at most 18.8 fF a side, still inside 20 fF, and the bleed and replica raised the current to about 0.5 mA.
+The trip error spans −7.6% to −9.7%, inside −9% ± 1.5 points at every run and −9.65% at tt. The −20 C run at fast is the high end, for the reason given under the trip level. Every decision came well inside the 20 ns strobe, and the detector was ready at most 113 ns after DETEN rose. With DETEN low, CMP stayed within 16 mV of VSS and CLKB at VDDA through a strobe, and the blocks drew 0.3 to 0.5 µA. That figure is the hold, the replica and their filter capacitors still charging toward their idle levels in the 100 ns after DETEN falls. An operating point with DETEN low and no swing gives 0.01 nA at tt, 2.7 nA at slow and 0.6 nA at fast (hand runs opoff_tt, opoff_slow and opoff_fast, 2026-12-26).
+
+While the search runs the blocks draw 475 to 568 µA from VDDA, against 519 µA at tt for the detector before DETEN. The local bias takes 50 µA of it, and the mirrors give the sink 345 µA at tt rather than the nominal 400 µA, because their drains sit at different voltages.
+
+DETP follows a 10 mV step of the swing with a time constant (63%) of 10.1 ns at tt and 15.2 ns at slow, against 19.8 ns and 28.1 ns for the detector with 45 kΩ filters (hand runs det_step of the detector and comparator alone, steps from 273 to 283 mV and back to 263 mV, 2026-12-26). The filter sets that time, since the hold follows within a few periods. The smaller filter resistor also lets the comparator's kickback die away twice as fast.
+
+The detector before DETEN (ratio-10 replica, no drop, 45 kΩ filters) gave +0.86%, +1.54% and −0.24% at tt, slow and fast in the earlier version of this bench (hand runs det2_tt, det2_slow and det2_fast, 2026-12-25).
 
 ## Input common mode at slow
 
-At slow the replica output sits at 0.261 V with the present detector (0.326 V with the first one). We checked the pMOS pair's range with the comparator alone at slow, its inputs through the same 45 kΩ and 0.38 pF, with 1 mV between them (hand runs cmp_od and cmp_cmsweep, 2026-12-25).
+With the drop in the replica branch, DETM sits at 0.237 V at slow at the trip, against 0.261 V with the detector before the drop. We checked the pMOS pair's range with the comparator alone at slow, its inputs through 45 kΩ and 0.38 pF, with 1 mV between them (hand runs cmp_od and cmp_cmsweep, 2026-12-25).
 
 | input common mode (V) | decision time (ns) |
 |---|---|
@@ -69,8 +109,8 @@ At slow the replica output sits at 0.261 V with the present detector (0.326 V wi
 | 0.43 | 15.9 |
 | 0.48 | 23.4 |
 
-At 0.33 V and 0.1 mV the decision took 11.5 ns. The range for a decision inside the strobe therefore ends near 0.45 V, which leaves about 0.12 V above the detector's output at slow.
+At 0.33 V and 0.1 mV the decision took 11.5 ns. The range for a decision inside the strobe therefore ends near 0.45 V, well above the detector's output at every corner.
 
 ## Not covered
 
-This run holds no mismatch. The follower and replica Vbe mismatch and the comparator offset are budgeted separately and need a fixed-seed mismatch run. The bench has no tank reactance at TP and TN, so the detector's small harmonic currents reach the tank nodes through 200 Ω, where a real tank would short them. Every run prints a single warning from the HBT self-heating model ("temperature limiting function received NaN") during the operating point, with no visible effect on the results.
+This run holds no mismatch. The follower and replica Vbe mismatch and the comparator offset are budgeted separately and need a fixed-seed mismatch run. The bench has no tank reactance at TP and TN, so the detector's small harmonic currents reach the tank nodes through 200 Ω, where a real tank would short them. The idle levels of the hold and the replica after a long time with DETEN low are higher than after the 100 ns of the bench, so a detector enabled after a long pause settles a few nanoseconds later than ready_ns (each doubling of the step adds 0.7 filter constants, about 7 ns at tt). Every run prints a single warning from the HBT self-heating model ("temperature limiting function received NaN") during the operating point, with no visible effect on the results.
