@@ -4,6 +4,7 @@
 
 * supplies and references ramp together over 100 ns
 .param ramp=100n
+.csparam ramp={ramp}
 VDDA vdda 0 pwl(0 0 {ramp} {vdd})
 VDDD vddd 0 pwl(0 0 {ramp} {vddd})
 IREF vdda iref pwl(0 0 {ramp} 20u)
@@ -22,8 +23,9 @@ RC2 0 c2 1k
 RC1 0 c1 1k
 RC0 0 c0 1k
 RSTB 0 stb 1k
+RDETEN vddd deten 1k
 
-XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb cmp outp outn ccnf_vco
+XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco
 
 * comparator output load, and the 50 ohm pull-ups with pad capacitance
 CCMP cmp 0 10f
@@ -70,8 +72,22 @@ save v(xvco.tp) v(xvco.tn)
 tran 5p 500n 0 5p
 benches/measure/swing xvco.tp 480n 500n
 echo "swing_mv = $&swing_mv"
+let swing_end = swing_mv
 benches/measure/swing xvco.tn 480n 500n
 echo "swing_mv = $&swing_mv"
+
+* Power-up time, from the end of the supply ramp until the differential swing first reaches 90%
+* of its value at 500 ns. It bounds the search's start-up delay.
+let crossing_level = 2*0.9*swing_end/1000
+let up_wave = v(xvco.tp) - v(xvco.tn)
+let t_up = -1
+meas tran t_up when up_wave=$&crossing_level rise=1
+if t_up < 0
+  echo "error: the swing never reached 90% of its final value"
+  quit 1
+end
+let powerup = (t_up - ramp)/1n
+echo "powerup_ns = $&powerup"
 quit 0
 .endc
 

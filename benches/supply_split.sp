@@ -35,8 +35,9 @@ RC2 vddd c2 1k
 RC1 0 c1 1k
 RC0 vddd c0 1k
 RSTB 0 stb 1k
+RDETEN 0 deten 1k
 
-XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb cmp outp outn ccnf_vco_split
+XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco_split
 
 * comparator output load, and the 50 ohm pull-ups with pad capacitance
 CCMP cmp 0 10f
@@ -53,7 +54,7 @@ IKICK xvco.tn xvco.tp pulse(0 1m 1n 100p 100p 300p 1)
 .control
 set noaskquit
 save v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en) i(vdda) i(vddd) i(vpullp) i(vpulln) i(viref)
-+ i(v.xvco.vxcore_vdda) i(v.xvco.vxcore_ct) i(v.xvco.vxdac_vss) i(v.xvco.vxdet_vdda)
++ i(v.xvco.vxcore_vdda) i(v.xvco.vxcore_ct) i(v.xvco.vxdac_vss) i(v.xvco.vxdet_vdda) i(v.xvco.vxdet_vddd)
 + i(v.xvco.vxcmp_vdda) i(v.xvco.vxcmp_vddd) i(v.xvco.vxbuf_vss) i(v.xvco.vxbias_vdda)
 tran 5p $&t_stop 0 5p
 
@@ -95,6 +96,7 @@ meas tran core_pin avg i(v.xvco.vxcore_vdda) from=$&t_begin to=$&t_stop
 meas tran core_ct avg i(v.xvco.vxcore_ct) from=$&t_begin to=$&t_stop
 meas tran dac_vss avg i(v.xvco.vxdac_vss) from=$&t_begin to=$&t_stop
 meas tran det_pin avg i(v.xvco.vxdet_vdda) from=$&t_begin to=$&t_stop
+meas tran det_digital avg i(v.xvco.vxdet_vddd) from=$&t_begin to=$&t_stop
 meas tran cmp_pin avg i(v.xvco.vxcmp_vdda) from=$&t_begin to=$&t_stop
 meas tran cmp_digital avg i(v.xvco.vxcmp_vddd) from=$&t_begin to=$&t_stop
 meas tran buf_vss avg i(v.xvco.vxbuf_vss) from=$&t_begin to=$&t_stop
@@ -109,6 +111,7 @@ let core_ma = -1000*core_ct
 let feeds_ma = 1000*(core_pin + core_ct)
 let dac_ma = -1000*dac_vss
 let detector_ma = 1000*det_pin
+let detector_vddd_ua = 1e6*det_digital
 let comparator_vdda_ua = 1e6*cmp_pin
 let comparator_vddd_ua = 1e6*cmp_digital
 let buffer_ma = 1000*(pull_p + pull_n)
@@ -119,6 +122,7 @@ echo "core_ma = $&core_ma"
 echo "feeds_ma = $&feeds_ma"
 echo "dac_ma = $&dac_ma"
 echo "detector_ma = $&detector_ma"
+echo "detector_vddd_ua = $&detector_vddd_ua"
 echo "comparator_vdda_ua = $&comparator_vdda_ua"
 echo "comparator_vddd_ua = $&comparator_vddd_ua"
 echo "buffer_ma = $&buffer_ma"
@@ -128,7 +132,7 @@ echo "reference_ma = $&reference_ma"
 
 * The blocks must add up to the supplies. A gap means a branch that no sense source sees.
 let analog_ma = core_ma + feeds_ma + detector_ma + buffer_ma + bias_ma + reference_ma
-let blocks_ma = analog_ma + (comparator_vdda_ua + comparator_vddd_ua)/1000
+let blocks_ma = analog_ma + (comparator_vdda_ua + comparator_vddd_ua + detector_vddd_ua)/1000
 let unassigned_ua = 1000*(supply_ma - blocks_ma)
 echo "blocks_ma = $&blocks_ma"
 echo "unassigned_ua = $&unassigned_ua"

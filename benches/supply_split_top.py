@@ -9,7 +9,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SENSED = {
     "vco_core": ["VDDA", "CT"],
     "tail_dac": ["VSS"],
-    "peak_detector": ["VDDA"],
+    "peak_detector": ["VDDA", "VDDD"],
     "strongarm": ["VDDA", "VDDD"],
     "out_buffer": ["VSS"],
     "bias": ["VDDA"],

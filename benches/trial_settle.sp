@@ -51,8 +51,9 @@ RC2 c2s c2 1k
 RC1 c1s c1 1k
 RC0 c0s c0 1k
 RSTB 0 stb 1k
+RDETEN vddd deten 1k
 
-XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb cmp outp outn ccnf_vco
+XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco
 
 * comparator output load, and the 50 ohm pull-ups with pad capacitance
 CCMP cmp 0 10f

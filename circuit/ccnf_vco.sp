@@ -1,6 +1,6 @@
 * ccnf_vco: the macro's top level
-.subckt ccnf_vco VDDA VDDD VSS VTUNE IREF VREF VTGT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 STROBE CMP
-+ OUTP OUTN
+.subckt ccnf_vco VDDA VDDD VSS VTUNE IREF VREF VTGT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 STROBE DETEN
++ CMP OUTP OUTN
 
 * core, loops closed at F
 XCORE TP TN CT EP EN LSP LSP LSN LSN PB VDDA VSS vco_core
@@ -9,8 +9,8 @@ XL TP TN CT tank_inductor
 XVAR TP TN VTUNE VCM VSS varactor
 
 * amplitude detection
-XDET TP TN VREF VTGT DETP DETM NB VDDA VSS peak_detector
-XCMP DETP DETM STROBE CMP VDDA VDDD VSS strongarm
+XDET TP TN VREF VTGT DETP DETM NB PB DETEN VDDA VDDD VSS peak_detector
+XCMP DETP DETM STROBE DETEN CMP VDDA VDDD VSS strongarm
 
 * output and bias
 XBUF TP TN VBUF NB OUTP OUTN VSS out_buffer
@@ -35,6 +35,7 @@ XWC2 CODE2 VSS cparasitic c=10f
 XWC1 CODE1 VSS cparasitic c=10f
 XWC0 CODE0 VSS cparasitic c=10f
 XWSTB STROBE VSS cparasitic c=10f
+XWDETEN DETEN VSS cparasitic c=10f
 XWCMP CMP VSS cparasitic c=10f
 XWOP OUTP VSS cparasitic c=30f           ; to the pads
 XWON OUTN VSS cparasitic c=30f
