@@ -49,7 +49,7 @@ XMR REPLO NG VSS VSS sg13_hv_nmos w=200u l=1u ng=40 as=50p ad=50p ps=250u pd=250
 * The collector's even harmonics depress its crest against half the peak-to-peak, so the
 * replica level is lowered by the sink current in rppd. The drop follows the rppd corner and
 * barely moves with temperature, where a replica ratio would grow as Vt.
-XROF REPL REPLO VSS rppd w=4u l=2.6u b=0    ; 186 ohm, 64 mV at tt
+XROF REPL REPLO VSS rppd w=4u l=2.3u b=0    ; 167 ohm, 58 mV at tt
 
 * output filters
 XRFP HOLD DETP VSS rhigh w=0.5u l=7.5u b=0    ; 22 k with 0.38 pF, 10 ns at tt

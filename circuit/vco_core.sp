@@ -3,8 +3,8 @@
 XSP TP EP LSP LFP PB VDDA VSS vco_core_side
 XSN TN EN LSN LFN PB VDDA VSS vco_core_side
 
-* centre tap: 20 ohm damps the common mode and drops the collectors by about 60 mV
-XRCT VDDA CT VSS rppd w=20u l=1.3u b=0
+* centre tap: damps the common mode and drops the collectors by about 0.2 V
+XRCT VDDA CT VSS rppd w=20u l=3.7u b=0    ; 52 ohm, Rct*I_core 0.23 V at 4.4 mA keeps peak VCE under 1.5 V at fast and cold
 .ends vco_core
 
 * One side. Q1 hands its power to the tank at the collector C. The loop senses the average of E

@@ -16,7 +16,7 @@ PB_W, PB_L, PB_NG = 45, 1, 9
 PF_W, PF_L, PF_NG = 10, 1, 2
 R2_W, R2_L = 1, 3.6
 RQ_W, RQ_L = 1, 3.6
-RCT_W, RCT_L = 20, 1.3
+RCT_W, RCT_L = 20, 3.7
 
 OUTPUT = globals().get("out", "build/layout/vco_core.gds")
 
@@ -314,7 +314,7 @@ label("TM1", ("EP", "EN"), XO + 7.0, y_top + 2.0)
 x_end = XO + max(C2_SIZE, CQ_SIZE, CF_SIZE)
 box("M5", -x_end, -2.0, x_end, 0.3, both=False)
 label("M5", "VSS", 0, -1.0)
-yr = -3.5
+yr = -2.2 - RCT_L
 rct_low, rct_high = resistor(RCT_W, RCT_L, -RCT_W / 2, yr, both=False)
 label("M1", "CT", 0, (rct_low[1] + rct_low[3]) / 2)
 stack(-0.6, rct_high[1], 0.6, rct_high[3] + 0.5, "M1", "M3", both=False)
