@@ -4,11 +4,10 @@
 .include sar_io.sp
 
 * timing: reset is released at 20 ns, between clock edges. The search holds code 32 for its start-up
-* delay while the oscillation builds up from noise, DONE rises on the 76th clock edge after release
-* (1530 ns), and the final code settles for 90 ns. The swing and the supply current are read over
-* the 40 ns before VTUNE moves, and each end of VTUNE is counted over 100 periods from 40 ns after
-* its step.
-.param t_release=20n t_read=1660n t_low=1660n t_high=1730n t_stop=1795n
+* delay, DONE rises on the 48th clock edge after release (970 ns), and the final code settles with
+* the detector off for 40 ns. The swing and the supply current are read over the 40 ns before VTUNE
+* moves, and each end of VTUNE is counted over 100 periods from 40 ns after its step.
+.param t_release=20n t_read=1050n t_low=1050n t_high=1120n t_stop=1185n
 .csparam t_read={t_read}
 .csparam t_low={t_low}
 .csparam t_high={t_high}
@@ -40,8 +39,8 @@ VRST rst_src 0 pwl(0 0 {t_release} 0 {t_release+1n} {vddd})
 RRST rst_src rst_n 1k
 
 * search logic and the macro
-XSAR clk rst_n cmp code5 code4 code3 code2 code1 code0 stb done miss vddd 0 sar_io
-XVCO vdda vddd 0 vtune iref vref vtgt code5 code4 code3 code2 code1 code0 stb cmp outp outn ccnf_vco
+XSAR clk rst_n cmp code5 code4 code3 code2 code1 code0 stb done miss deten vddd 0 sar_io
+XVCO vdda vddd 0 vtune iref vref vtgt code5 code4 code3 code2 code1 code0 stb deten cmp outp outn ccnf_vco
 
 * 50 ohm pull-ups with pad capacitance, logic output loads
 ROP vdda outp 50
@@ -51,10 +50,10 @@ CON outn 0 300f
 CDONE done 0 10f
 CMISS miss 0 10f
 
-* Tank thermal noise, a white current across TP and TN in 50 ps samples. The co-simulated logic
-* runs in one analysis only, so the level is not sized here: 0.71 uA is the sigma that the startup
-* bench sizes from .noise at tt. It only seeds the oscillation, which the search does not time.
-INOISE xvco.tp xvco.tn dc 0 trrandom(2 50p 0 0.71u)
+* Kick: 0.3 ns of 1 mA across the tank, about 0.2 V differential. The run starts from the operating
+* point, so the kick only saves the build-up from noise that the startup bench covers. The noise
+* source's 50 ps steps cost a fifth more time points over the whole run.
+IKICK xvco.tn xvco.tp pulse(0 1m 1n 100p 100p 300p 1)
 
 * differential tank voltage for the frequency count
 EDIFF diff 0 xvco.tp xvco.tn 1
@@ -62,7 +61,7 @@ EDIFF diff 0 xvco.tp xvco.tn 1
 .control
 set noaskquit
 
-save v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en) v(diff) v(outp) v(outn) v(vdda)
+save v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en) v(xvco.xcore.xsp_b) v(xvco.xcore.xsn_b) v(diff) v(outp) v(outn) v(vdda)
 + v(xvco.xbuf.tail) v(xvco.xdet.hold) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(done) v(miss) v(stb) v(cmp) i(vdda) i(vddd) i(l.xvco.xl.l1) i(l.xvco.xl.l2)
 tran 5p $&t_stop 0 5p
@@ -131,6 +130,13 @@ benches/measure/peak_difference outn xvco.xbuf.tail $&t_done $&t_stop
 echo "vce_peak_v = $&peak_v"
 benches/measure/peak_difference vdda xvco.xdet.hold $&t_done $&t_stop
 echo "vce_peak_v = $&peak_v"
+
+* Largest base-collector forward voltage of each Q1 over the same run. Q1 stays out of saturation
+* while it is below 0.4 V: at slow the base current only starts to rise at 0.66 V.
+benches/measure/peak_difference xvco.xcore.xsp_b xvco.tp $&t_done $&t_stop
+echo "vbc_forward_v = $&peak_v"
+benches/measure/peak_difference xvco.xcore.xsn_b xvco.tn $&t_done $&t_stop
+echo "vbc_forward_v = $&peak_v"
 
 * frequency at each end of VTUNE, 100 periods from 40 ns after its step
 let ts = t_low + 40n

@@ -4,9 +4,9 @@
 .include sar_io.sp
 
 * timing: supplies and references ramp over 100 ns and reset is released 10 ns after. The search
-* holds code 32 for its start-up delay, DONE rises on the 76th clock edge after release (1630 ns),
-* and the final code settles for 150 ns.
-.param ramp=100n t_release=110n t_read=1780n t_stop=1830n
+* holds code 32 for its start-up delay, DONE rises on the 48th clock edge after release (1070 ns),
+* and the final code settles for 150 ns with the detector off.
+.param ramp=100n t_release=110n t_read=1220n t_stop=1270n
 .csparam t_read={t_read}
 .csparam t_stop={t_stop}
 .csparam vddd_level={vddd}
@@ -35,8 +35,8 @@ VRST rst_src 0 pwl(0 0 {t_release} 0 {t_release+1n} {vddd})
 RRST rst_src rst_n 1k
 
 * search logic and the macro
-XSAR clk rst_n cmp code5 code4 code3 code2 code1 code0 stb done miss vddd 0 sar_io
-XVCO vdda vddd 0 vtune iref vref vtgt code5 code4 code3 code2 code1 code0 stb cmp outp outn ccnf_vco
+XSAR clk rst_n cmp code5 code4 code3 code2 code1 code0 stb done miss deten vddd 0 sar_io
+XVCO vdda vddd 0 vtune iref vref vtgt code5 code4 code3 code2 code1 code0 stb deten cmp outp outn ccnf_vco
 
 * 50 ohm pull-ups with pad capacitance, logic output loads
 ROP vdda outp 50

@@ -9,12 +9,13 @@
 `timescale 1ns / 1ps
 
 module sar_cal #(
-    // 500 ns at 50 MHz, counted after the reset synchroniser, so RST_N may rise as soon as the
-    // supplies and references are up.
-    parameter int STARTUP = 25,
-    // 140 ns at 50 MHz: after the largest step near the answer (code 32 to 48 and back at slow,
-    // trial_settle) DETP is within 3 mV of its final value by 104 ns, which leaves 36 ns.
-    parameter int SETTLE = 7
+    // 300 ns at 50 MHz, counted after the reset synchroniser, so RST_N may rise as soon as the
+    // supplies and references are up. At slow the bias tree and the core take about 300 ns from
+    // valid supplies to a full swing at code 32 (startup's powerup_ns).
+    parameter int STARTUP = 15,
+    // 80 ns at 50 MHz: after the largest step near the answer (code 32 to 48 and back at slow,
+    // trial_settle) DETP is within 3 mV of its final value in time for the decision.
+    parameter int SETTLE = 4
 ) (
     input  logic       CLK,
     input  logic       RST_N,
