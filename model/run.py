@@ -276,6 +276,7 @@ class Model:
             self.emit("code_current_ma", 1e3 * self.current(code))
             self.emit("crest_mv", 1e3 * amplitude.amplitude_at(crest_fit, self.current(code)))
             swing_mid = amplitude.amplitude_at(swing_fit, self.current(code))
+            self.emit("swing_error_pct", 100 * (swing_mid - TARGET) / TARGET)
             check_code = nearest_window([window["code"] for window in oscillating], code)
         else:
             # No transient: the search is taken to land on the trip level, or below it where
