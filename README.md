@@ -12,7 +12,7 @@ core. Every circuit is hand-written SPICE on the kit's devices, and every figure
 ngspice on transistors unless it says otherwise.
 
 ```
-                 VDDA ── Rct 20 Ω ── CT
+                 VDDA ── Rct 52 Ω ── CT
                                      │
  VTUNE ─► varactor (AC-coupled) ═════╪═════ tank_inductor (1.2 nH, Q 10)
                            TP ═══════╧═══════ TN
@@ -22,7 +22,9 @@ ngspice on transistors unless it says otherwise.
                       tail_dac (6-bit rppd legs, hv switches) ◄── CODE[5:0]
                                                                       ▲
  TP/TN ─► peak_detector ─► strongarm ─► CMP ─► sar_cal (50 MHz) ──────┘
-          VREF, VTGT          ▲ STROBE ◄───────────┘
+          VREF, VTGT          ▲ STROBE ◄───────────┤
+              ▲               ▲ DETEN ◄────────────┘
+              └─ DETEN (off after DONE)
  TP/TN ─► out_buffer ─► OUTP/OUTN (open collector, 50 Ω to VDDA)
  IREF  ─► bias ─► NB, PB mirrors, VCM, VBUF
 ```
@@ -32,7 +34,7 @@ ngspice on transistors unless it says otherwise.
 | block | file | contents |
 |---|---|---|
 | ccnf_vco | circuit/ccnf_vco.sp | top level with the wire loads, loops closed at F |
-| vco_core | circuit/vco_core.sp | Q1 (Nx 8), C1 0.8 pF, C2 2.1 pF, CB, hv pMOS base feed, Q2 with R2, Q3 with Rq/Cq, CF, Rct; drawn in layout/vco_core.py |
+| vco_core | circuit/vco_core.sp | Q1 (Nx 8), C1 0.8 pF, C2 2.1 pF, CB, hv pMOS base feed, Q2 with R2, Q3 with Rq/Cq, CF, Rct 52 Ω; drawn in layout/vco_core.py |
 | tail_dac | circuit/tail_dac.sp | base leg (about 1 mA) and six binary rppd legs a side (unit 2.9 kΩ), hv nMOS switches at their feet |
 | varactor | circuit/varactor.sp | seven sg13_hv_svaricap, gates coupled through 55 µm MIM and biased at VCM, well on VTUNE |
 | tank_inductor | circuit/tank_inductor.sp | two coupled 0.4 nH halves at k 0.5, 2.07 Ω each |
@@ -72,10 +74,11 @@ the extracted core, with the estimated wire loads between blocks kept at the top
 | VTGT | in | VREF + 0.30 V | amplitude target |
 | CODE[5:0] | in | VDDD logic | tail code from sar_cal |
 | STROBE | in | VDDD logic | comparator clock, evaluates while high |
+| DETEN | in | VDDD logic | detector enable; low turns the detector's bias off and holds CMP low |
 | CMP | out | VDDD logic | 1 when the swing reaches the target |
 | OUTP, OUTN | out | open collector | RF output into 50 Ω pull-ups to VDDA |
 
-The search logic sar_cal sits outside the macro and drives it through CODE and STROBE:
+The search logic sar_cal sits outside the macro and drives it through CODE, STROBE and DETEN:
 
 | pin | direction | use |
 |---|---|---|
@@ -86,13 +89,16 @@ The search logic sar_cal sits outside the macro and drives it through CODE and S
 | STROBE | out | to the macro's STROBE |
 | DONE | out | high once the code is final |
 | MISS | out | high with DONE when no code reaches the target (CODE then stays at 63) |
+| DETEN | out | to the macro's DETEN: high while the search runs, low from DONE on |
 
 RST_N must be held low until VDDA, VDDD, IREF, VREF and VTGT are valid, and may rise as soon as they
-are. sar_cal then holds the reset code 32, the first trial, for 25 clocks (500 ns) while the core
-builds up its swing, with STROBE, DONE and MISS low. The first STROBE rises on the 34th rising CLK
-edge after RST_N rises and DONE on the 76th, about 1.5 µs later, after which CODE and MISS hold
-until RST_N falls again. An RST_N edge that lands within a flop's setup time of a CLK edge can add
-one clock. Pulling RST_N low at any point restarts the search from the start-up delay.
+are. sar_cal then holds the reset code 32, the first trial, for 15 clocks (300 ns) while the bias
+tree and the core power up, with STROBE, DONE and MISS low. DETEN rises on the third rising CLK
+edge after RST_N rises, the first STROBE on the 21st and DONE on the 48th, about 0.95 µs after
+RST_N. DETEN falls on the edge that raises DONE, so the detector and its replica draw no current
+once the code is final, and CODE and MISS hold until RST_N falls again. An RST_N edge that lands
+within a flop's setup time of a CLK edge can add one clock. Pulling RST_N low at any point
+restarts the search from the start-up delay.
 
 ## Results
 
