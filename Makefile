@@ -3,6 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES := $(shell nproc)
 CORNERS := tt slow fast
 
 .PHONY: all build test unit signoff calibrate detector model search-ramp trial-settle supply-split plots layout-png clean
@@ -24,10 +25,18 @@ unit: build
 	bash flow/test_sar_flow.sh
 
 signoff: build
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@test "$(sort $(CONFIGS))" = "signoff/core.toml signoff/vco.toml signoff/vco_fast.toml" \
+	  || { echo "signoff: configurations are $(CONFIGS), the Makefile runs core, vco and vco_fast"; exit 1; }
+	@echo "== signoff run signoff/core.toml"
+	@signoff run signoff/core.toml
+	@echo "== signoff run signoff/vco.toml and signoff/vco_fast.toml side by side"
+	@# vco_fast holds two long calibrate runs that would otherwise start only after every run of
+	@# vco's locked rows; its two jobs share the cores with vco's.
+	@signoff run signoff/vco_fast.toml -j 2 > build/vco_fast.log 2>&1 & fast=$$!; \
+	  signoff run signoff/vco.toml -j $(CORES); main=$$?; \
+	  wait $$fast; fast_status=$$?; \
+	  echo "== signoff run signoff/vco_fast.toml"; cat build/vco_fast.log; \
+	  [ $$main -eq 0 ] && [ $$fast_status -eq 0 ]
 
 test: unit signoff
 	@echo "== signoff/pending"

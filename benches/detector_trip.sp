@@ -1,7 +1,7 @@
 * detector_trip: peak detector and StrongARM, tank swing ramped through the trip point, DETEN cycled
 
 .param fosc=5.5g
-.param amp_start=0.258 amp_stop=0.288
+.param amp_start=0.265 amp_stop=0.295
 .param strobe_first=300n strobe_period=140n strobe_count=8
 .param enable_on={strobe_first - 200n} filter_lag=10n
 .param ramp_start={strobe_first} ramp_time={(strobe_count - 1)*strobe_period}

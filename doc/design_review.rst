@@ -25,7 +25,8 @@ figures in the README.
        DC, so CMP trips 17 to 22% high.
      - blocker
      - Replica at ten times the followers' current density. Ten rather than 8.4 also covers the
-       coupling divider and the follower's RF drive.
+       coupling divider and the follower's RF drive. The replica later went to 3.3 times with a
+       fixed rppd drop (see the row on the swing bias).
      - ``make detector`` (detector_trip at three corners, recorded in the detector document),
        ``calibrate``
    * - F charged only from Q3's small feed through CF, so the loop took microseconds to close at
@@ -119,7 +120,7 @@ figures in the README.
    * - The detector's hold (0.5 pF, 10 µA bleed) fell by 20 mV/µs, so after a trial above the
        target the next trial would read the old swing. Found while the top level was wired.
      - serious
-     - 0.1 pF hold with a 160 µA bleed, 1.6 mV/ns, followers at Nx = 2 and the replica at 400 µA.
+     - 0.1 pF hold with a 160 µA bleed, 1.6 V/ns, followers at Nx = 2 and the replica at 400 µA.
      - ``calibrate``
    * - With Q1 at Nx = 4 the core's net conductance across the tank at slow was only −0.12 to
        −0.44 mS over the code range, and under mismatch the weakest sample would have ended its
@@ -143,3 +144,48 @@ figures in the README.
      - ``calibrate`` takes the peak from DONE to the end of the run, over mid VTUNE and both of
        its ends.
      - ``calibrate`` (vce_peak, vce_peak_50c)
+   * - At fast process, 1.5 V and −20 C the calibrated run read a peak VCE of 1.615 V, over the
+       1.6 V limit, and 1.597 V at fast and 50 C. The swing is largest at the top of VTUNE, and
+       cold lowers V(E) and lifts the calibrated swing.
+     - serious
+     - Rct from 20 to 52 Ω, a collector drop of about 0.23 V, and the swing centred by the
+       detector. Q1's base-collector forward voltage is printed and held at 0.4 V at slow, where
+       the lower collector comes closest to saturation (see the note on the VCE margin).
+     - ``calibrate`` (vce_margin at tt and slow, vce_margin_50c, vce_margin_fast_cold,
+       q1_out_of_saturation)
+   * - The calibrated swing read +7.4 to +12.0% over the corners, while the detector's own trip
+       error was about 1%. The follower holds the crest, which the collector's even harmonics
+       depress by 5 to 6% against half the peak-to-peak that calibrate reads, and the replica's
+       Vt·ln 10 offset drifted with temperature.
+     - serious
+     - Replica at Nx = 3, 3.3 times the followers' density, with a 167 Ω rppd drop below it, so
+       the detector trips about 7% below a pure sine at every corner and the offset hardly moves
+       with temperature. VTGT and the bench's reading are unchanged (see the note on the swing
+       bias).
+     - ``calibrate`` (swing_centred at tt and slow, swing_centred_50c, swing_centred_fast_cold),
+       ``make detector``, and the model's swing error over 16 mismatch samples at slow
+   * - The detector drew about 0.5 mA after calibration, when nothing reads it.
+     - minor
+     - DETEN from sar_cal, high from reset release until DONE. Low, it cuts the detector's own
+       switched bias (bleed and replica sink gates to VSS) and holds CMP low. NB only ever sees
+       one mirror gate, so the gating does not move the rest of the macro's bias.
+     - ``detector_off`` (detector_off_swing at tt and slow, detector_off_swing_50c, with the
+       supply before and after), ``detector_trip`` (off current, time to ready), ``sar_bench``
+       (DETEN on every clock of every case, and in the reset test)
+   * - One calibrate run took 33 to 35 min and CI 52 min, against the 30 min that the
+       specification aims at. The search held a 500 ns start-up delay and 7 clocks a trial, set by
+       a detector filter that followed the swing with 28 ns at slow.
+     - serious
+     - Detector filter halved; start-up delay 15 clocks from the power-up measured at slow under
+       mismatch; 4 clocks a trial; 40 ns after DONE; a kick in place of the tank noise; kit logic
+       cells only where the macro sees them. Each change of timing was checked against the old
+       timing at tt and slow (see the note on calibrate's run time).
+     - CI's run-time table in the README, ``trial_settle`` at slow, ``startup`` (powerup_ns over
+       16 mismatch samples at slow)
+   * - ccnf_settling followed the regulated emitter node against 1% of its own value, so at slow
+       it never left its band and printed 0 ns.
+     - minor
+     - The settling of the two Q1 collector currents together, averaged over whole tank periods, within 1%
+       of the step from code 32 to 48. The measure fails on a signal that never settles, a step
+       lost in the ripple or a garbled file (see the note on the settling band).
+     - ``ccnf_loop`` (ccnf_settling, ccnf_settling_50c), ``tests/test_loop_margin.py``
