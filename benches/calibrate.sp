@@ -4,10 +4,10 @@
 .include sar_io.sp
 
 * timing: reset is released at 20 ns, between clock edges. The search holds code 32 for its start-up
-* delay, DONE rises on the 48th clock edge after release (970 ns), and the final code settles with
-* the detector off for 40 ns. The swing and the supply current are read over the 40 ns before VTUNE
+* delay, DONE rises on the 66th clock edge after release (1330 ns), and the final code settles with
+* the detector off for 90 ns. The swing and the supply current are read over the 40 ns before VTUNE
 * moves, and each end of VTUNE is counted over 100 periods from 40 ns after its step.
-.param t_release=20n t_read=1050n t_low=1050n t_high=1120n t_stop=1185n
+.param t_release=20n t_read=1460n t_low=1460n t_high=1530n t_stop=1595n
 .csparam t_read={t_read}
 .csparam t_low={t_low}
 .csparam t_high={t_high}

@@ -4,9 +4,9 @@
 .include sar_io.sp
 
 * timing: supplies and references ramp over 100 ns and reset is released 10 ns after. The search
-* holds code 32 for its start-up delay, DONE rises on the 48th clock edge after release (1070 ns),
+* holds code 32 for its start-up delay, DONE rises on the 66th clock edge after release (1430 ns),
 * and the final code settles for 150 ns with the detector off.
-.param ramp=100n t_release=110n t_read=1220n t_stop=1270n
+.param ramp=100n t_release=110n t_read=1580n t_stop=1630n
 .csparam t_read={t_read}
 .csparam t_stop={t_stop}
 .csparam vddd_level={vddd}

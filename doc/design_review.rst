@@ -176,12 +176,14 @@ figures in the README.
        specification aims at. The search held a 500 ns start-up delay and 7 clocks a trial, set by
        a detector filter that followed the swing with 28 ns at slow.
      - serious
-     - Detector filter halved; start-up delay 15 clocks from the power-up measured at slow under
-       mismatch; 4 clocks a trial; 40 ns after DONE; a kick in place of the tank noise; kit logic
-       cells only where the macro sees them. Each change of timing was checked against the old
-       timing at tt and slow (see the note on calibrate's run time).
-     - CI's run-time table in the README, ``trial_settle`` at slow, ``startup`` (powerup_ns over
-       16 mismatch samples at slow)
+     - Start-up delay 15 clocks from the power-up measured at slow under mismatch; a kick in place
+       of the tank noise; the logic's pins driven through the output resistance of kit buffers
+       instead of the cells; the fast corner's calibrate runs in a configuration of their own
+       beside the main one. The trial stays at 7 clocks, because shorter trials moved the code at
+       slow. Each change of timing was checked against the old timing at tt and slow (see the
+       note on calibrate's run time).
+     - CI's run-time table in the README, ``startup`` (powerup_ns over 16 mismatch samples at
+       slow), ``make search-ramp``
    * - ccnf_settling followed the regulated emitter node against 1% of its own value, so at slow
        it never left its band and printed 0 ns.
      - minor

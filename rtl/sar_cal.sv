@@ -13,9 +13,10 @@ module sar_cal #(
     // supplies and references are up. At slow the bias tree and the core take about 300 ns from
     // valid supplies to a full swing at code 32 (startup's powerup_ns).
     parameter int STARTUP = 15,
-    // 80 ns at 50 MHz: after the largest step near the answer (code 32 to 48 and back at slow,
-    // trial_settle) DETP is within 3 mV of its final value in time for the decision.
-    parameter int SETTLE = 4
+    // 140 ns at 50 MHz. DETP is within 3 mV of its final value 74 ns after the search's first
+    // step at slow (32 to 48, trial_settle), but the swing then creeps by about 1% for some
+    // hundreds of nanoseconds, and 6 clocks flipped a decision at slow that 7 keeps.
+    parameter int SETTLE = 7
 ) (
     input  logic       CLK,
     input  logic       RST_N,

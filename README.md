@@ -42,7 +42,7 @@ ngspice on transistors unless it says otherwise.
 | strongarm | circuit/strongarm.sp | hv pMOS input pair on VDDA, NAND SR latch, STROBE level shifter, output inverter on VDDD |
 | out_buffer | circuit/out_buffer.sp | npn pair AC-coupled to the tank, 2 mA hv nMOS tail, open collectors |
 | bias | circuit/bias.sp | IREF mirror tree, VCM and VBUF |
-| sar_cal | rtl/sar_cal.sv | the search: code 32 held for STARTUP 25 clocks after reset, SETTLE 7 clocks a trial, STROBE one clock, bit kept on CMP = 0, +1 saturating at 63 with MISS |
+| sar_cal | rtl/sar_cal.sv | the search: code 32 held for STARTUP 15 clocks after reset, SETTLE 7 clocks a trial, STROBE one clock, bit kept on CMP = 0, +1 saturating at 63 with MISS, DETEN high until DONE |
 
 ## The drawn core
 
@@ -94,7 +94,7 @@ The search logic sar_cal sits outside the macro and drives it through CODE, STRO
 RST_N must be held low until VDDA, VDDD, IREF, VREF and VTGT are valid, and may rise as soon as they
 are. sar_cal then holds the reset code 32, the first trial, for 15 clocks (300 ns) while the bias
 tree and the core power up, with STROBE, DONE and MISS low. DETEN rises on the third rising CLK
-edge after RST_N rises, the first STROBE on the 21st and DONE on the 48th, about 0.95 µs after
+edge after RST_N rises, the first STROBE on the 24th and DONE on the 66th, about 1.3 µs after
 RST_N. DETEN falls on the edge that raises DONE, so the detector and its replica draw no current
 once the code is final, and CODE and MISS hold until RST_N falls again. An RST_N edge that lands
 within a flop's setup time of a CLK edge can add one clock. Pulling RST_N low at any point

@@ -37,6 +37,7 @@ The macro `ccnf_vco`:
 | VTGT | in | VREF + 0.30 V | amplitude target, VTGT − VREF is the wanted peak swing a side |
 | CODE[5:0] | in | VDDD logic | tail code from `sar_cal` |
 | STROBE | in | VDDD logic | comparator clock, evaluates while high |
+| DETEN | in | VDDD logic | detector enable from `sar_cal`; low turns the detector's bias off and holds CMP low |
 | CMP | out | VDDD logic | 1 when the swing reaches the target, held until the next strobe |
 | OUTP, OUTN | out | open collector | RF output into 50 Ω pull-ups to VDDA |
 
@@ -51,6 +52,7 @@ The search logic `sar_cal` runs on VDDD in the kit's logic cells:
 | STROBE | out | to the macro's STROBE, high for one clock per trial |
 | DONE | out | high once the search has finished, after which CODE holds |
 | MISS | out | high with DONE when no code reached the target, CODE is then 63 |
+| DETEN | out | to the macro's DETEN, high from the release of reset until DONE |
 
 ## Operating conditions
 
@@ -84,15 +86,22 @@ The three corners of sign-off are:
 
 RST_N must be held low until VDDA, VDDD, IREF, VREF and VTGT are valid, and may rise as soon as they
 are. The core starts on its own and oscillates at the reset code 32. After RST_N rises, `sar_cal`
-holds code 32 for 25 more clocks (500 ns) while the swing builds up, and then tries bits 5 down to 0.
-Each trial applies the code, waits 7 clocks for the loops and the detector to settle, raises STROBE
-for one clock and keeps the bit when CMP is 0. The kept bits are the largest code below the target,
-so the search finishes on that code plus one. The first STROBE rises on the 34th clock edge after
-RST_N and DONE on the 76th (1.52 µs), and the code holds until the next reset. For example, at tt the
-search ends on code 29, and the swing then reads 322.1 mV a side, 7.4% above the target.
+raises DETEN, holds code 32 for 15 more clocks (300 ns) while the bias tree and the swing settle,
+and then tries bits 5 down to 0. Each trial applies the code, waits 7 clocks for the swing and the
+detector to settle, raises STROBE for one clock and keeps the bit when CMP is 0. The kept bits are
+the largest code below the target, so the search finishes on that code plus one. The first STROBE
+rises on the 24th clock edge after RST_N and DONE on the 66th (1.31 µs). DETEN falls with DONE, and
+the code holds until the next reset.
 
-After calibration STROBE stays low, so the comparator draws under 1 nA, and VTUNE is free to move
-over its whole range with the code held.
+## Modes
+
+| mode | when | detector and comparator | CMP | supply current at tt |
+|---|---|---|---|---|
+| searching | from the release of RST_N until DONE, DETEN high | on, 0.53 mA from VDDA | the comparator's decision | about 7.5 mA |
+| calibrated | after DONE, DETEN low | off, under 1 µA | held low | see the results |
+
+After calibration STROBE stays low and the detector is off, and VTUNE is free to move over its whole
+range with the code held. Turning the detector off moves the swing by less than 0.1% (detector_off).
 
 ## Results
 

@@ -4,13 +4,13 @@ The amplitude search asks one question per step: has the swing on TP and TN reac
 
 ## Peak detector
 
-Two npn13G2 followers (Nx = 2) are AC-coupled to TP and TN through 300 fF MIM capacitors, with their bases biased at VREF (0.85 V) through 45 kΩ rhigh resistors. Their emitters share the hold node, a 0.1 pF capacitor with a 160 µA bleed, so each follower carries 80 µA on average and charges the hold at its own crest. The bleed slews the hold at 1.6 V/ns, so the hold sags by about 0.15 V between crests and follows a falling swing within a few periods. The replica follower (Nx = 3) sits on VTGT through a resistor of a fifth of the value and carries the sink's 400 µA (345 µA at tt), five times a follower's current at 3.3 times its density. A 186 Ω rppd resistor between the replica's emitter and its sink lowers the replica level by a fixed drop. Both outputs pass equal RC filters (22 kΩ, 0.38 pF) to DETP (followers) and DETM (replica below its drop).
+Two npn13G2 followers (Nx = 2) are AC-coupled to TP and TN through 300 fF MIM capacitors, with their bases biased at VREF (0.85 V) through 45 kΩ rhigh resistors. Their emitters share the hold node, a 0.1 pF capacitor with a 160 µA bleed, so each follower carries 80 µA on average and charges the hold at its own crest. The bleed slews the hold at 1.6 V/ns, so the hold sags by about 0.15 V between crests and follows a falling swing within a few periods. The replica follower (Nx = 3) sits on VTGT through a resistor of a fifth of the value and carries the sink's 400 µA (345 µA at tt), five times a follower's current at 3.3 times its density. A 167 Ω rppd resistor between the replica's emitter and its sink lowers the replica level by a fixed drop. Both outputs pass equal RC filters (22 kΩ, 0.38 pF) to DETP (followers) and DETM (replica below its drop).
 
 ### Trip level
 
-The detector trips about 9% below the target on a pure sine, on purpose. The calibrate bench reads the calibrated swing as half the peak-to-peak of each collector, and the Colpitts collector's even harmonics depress its crest against that reading. A follower holds the crest, so a detector that tripped on 300 mV of pure sine left the calibrated swing 7.4% high at tt, 7.6% at slow, 9.5% at fast and 50 C and 12.0% at fast and −20 C. The trip error of −9% ± 1% at tt that we aim for, and within 1.5 points of −9% at the other corners, takes most of that back. VTGT and VREF keep their values.
+The detector trips about 7% below the target on a pure sine, on purpose. The calibrate bench reads the calibrated swing as half the peak-to-peak of each collector, and the Colpitts collector's even harmonics depress its crest against that reading. A follower holds the crest, so a detector that tripped on 300 mV of pure sine left the calibrated swing 7.4% high at tt, 7.6% at slow, 9.5% at fast and 50 C and 12.0% at fast and −20 C. A first cut with a 186 Ω drop tripped 9.7% low at tt and left the calibrated swing 5.6% low there and 0.2% high at fast and −20 C (signoff sim of calibrate, 2026-12-26), so the drop went to 167 Ω, about 7% at tt, which centres the four calibrated runs within ±3% (see the note on the swing bias). VTGT and VREF keep their values.
 
-The replica's extra Vbe against the followers' crest loss is a Vt term, and so is any error left in it. With the replica at ten times the followers' density (Nx = 1) that error moved the trip by 4.8 points between −20 C and 85 C at fast. At Nx = 3 the Vt terms cancel to within a 2.8 mV span over the corners in short runs of the detector alone (see the note on the trip error against temperature), and the replica drop (replica_drop_mv below) carries the rest. The drop is the sink current, a mirror of IREF, in rppd. The rppd sheet has a temperature coefficient of 170 ppm/K and its contacts −950 ppm/K, so the drop barely moves with temperature. It follows the rppd corner, about 9% low at bcs and high at wcs, and the sink current partly makes up for that, because the mirror gives 10% less at slow and 7% more at fast (85 C). What is left shows at fast and −20 C, where the sink current is back near its tt value while rppd is still at bcs, and the trip error sits about 2 points above tt.
+The replica's extra Vbe against the followers' crest loss is a Vt term, and so is any error left in it. With the replica at ten times the followers' density (Nx = 1) that error moved the trip by 4.8 points between −20 C and 85 C at fast. At Nx = 3 the Vt terms cancel to within a 2.8 mV span over the corners in short runs of the detector alone (see the note on the trip error against temperature), and the replica drop (replica_drop_mv below) carries the rest. The drop is the sink current, a mirror of IREF, in rppd. The rppd sheet has a temperature coefficient of 170 ppm/K and its contacts −950 ppm/K, so the drop barely moves with temperature. It follows the rppd corner, about 9% low at bcs and high at wcs, and the sink current partly makes up for that, because the mirror gives 10% less at slow and 7% more at fast (85 C). What is left shows at fast and −20 C, where the sink current is back near its tt value while rppd is still at bcs, and the trip error sits about 2 points above tt. That is the case where the collector's crest is depressed most, so the two partly cancel.
 
 ### Enable
 
@@ -45,7 +45,7 @@ At slow the hv thresholds add up to more than VDDA, and a plain CMOS latch would
 The run has three parts:
 
 1. DETEN low for the first 100 ns, with one strobe.
-2. DETEN high at 100 ns and no strobe for 200 ns, with the swing steady at 258 mV. Then the swing ramps to 288 mV over eight strobes, 20 ns long and 140 ns apart. CMP is read 19.5 ns after each strobe starts.
+2. DETEN high at 100 ns and no strobe for 200 ns, with the swing steady at 265 mV. Then the swing ramps to 295 mV over eight strobes, 20 ns long and 140 ns apart. CMP is read 19.5 ns after each strobe starts.
 3. DETEN low 25 ns after the last ramp strobe, and one more strobe 115 ns later.
 
 The swing is the fundamental of (TP − TN)/2 over 20 periods, ending 10 ns (one filter constant) before each strobe. The strobes step the swing by 4.3 mV, so the trip is not taken from CMP alone. The bench reads DETP − DETM just before every strobe, finds the two strobes between which it changes sign, and interpolates the swing where it crosses zero. CMP must go from 0 to 1 once and stay there, and it must do so at one of those two strobes or the one after, because a difference within the comparator's offset of zero can land either way. A known-answer run of the swing and load arithmetic (a sine through 200 Ω into 10 fF) read 299.5 mV against 299.3 mV and 10.08 fF against 10 fF.
@@ -69,38 +69,38 @@ The figures are printed as `name = value`. Any measurement that fails ends the r
 
 ## Results
 
-Run through `signoff sim signoff/vco.toml detector_trip` on 2026-12-26, schematic and no mismatch: `--corner tt,slow,fast` (run det_final) and `--corner fast --at temp=-20,50` (run det_final_fat). `make detector` reruns the first three.
+Run through `signoff sim signoff/vco.toml detector_trip` on 2026-12-26, schematic and no mismatch, with the 167 Ω drop and the 265 to 295 mV ramp: `--corner tt,slow,fast` (run r3_det) and `--corner fast --at temp=-20,50` (run r3_det_fat). `make detector` reruns the first three.
 
 | figure | tt | slow | fast | fast, −20 C | fast, 50 C |
 |---|---|---|---|---|---|
-| trip_mv | 271.04 | 271.67 | 273.15 | 277.19 | 274.81 |
-| trip_error_pct | −9.65 | −9.45 | −8.95 | −7.60 | −8.40 |
-| replica_drop_mv | 64.3 | 62.8 | 63.1 | 59.4 | 61.9 |
-| cmp_delay_ns | 7.11 | 11.27 | 5.78 | 4.49 | 5.03 |
-| cmp_overdrive_mv | 3.28 | 2.87 | 0.38 | 2.03 | 3.66 |
-| input_cm_v | 0.287 | 0.237 | 0.354 | 0.257 | 0.320 |
-| vdda_current_ua | 529.2 | 475.1 | 567.7 | 540.3 | 558.8 |
-| vddd_current_ua | 0.37 | 0.31 | 0.45 | 0.44 | 0.45 |
-| tank_load_ff | 17.0 | 18.8 | 15.3 | 15.0 | 15.2 |
-| ready_ns | 73.6 | 113.4 | 48.0 | 63.0 | 51.6 |
+| trip_mv | 278.33 | 278.50 | 281.04 | 283.82 | 281.81 |
+| trip_error_pct | −7.22 | −7.17 | −6.32 | −5.39 | −6.06 |
+| replica_drop_mv | 57.7 | 56.3 | 56.6 | 53.4 | 55.5 |
+| cmp_delay_ns | 7.18 | 11.43 | 6.05 | 4.48 | 5.04 |
+| cmp_overdrive_mv | 2.90 | 2.61 | 0.06 | 2.29 | 3.53 |
+| input_cm_v | 0.294 | 0.244 | 0.360 | 0.263 | 0.327 |
+| vdda_current_ua | 530.0 | 476.3 | 568.4 | 541.2 | 559.6 |
+| vddd_current_ua | 0.38 | 0.31 | 0.45 | 0.44 | 0.44 |
+| tank_load_ff | 17.0 | 18.8 | 15.2 | 15.0 | 15.1 |
+| ready_ns | 73.2 | 112.8 | 47.7 | 62.7 | 51.2 |
 | nb_step_mv | 1.48 | 1.23 | 2.05 | 1.92 | 2.00 |
-| off_cmp_max_v | 0.014 | 0.010 | 0.016 | 0.014 | 0.010 |
+| off_cmp_max_v | 0.008 | 0.006 | 0.016 | 0.014 | 0.015 |
 | off_clkb_min_v | 1.400 | 1.300 | 1.500 | 1.500 | 1.500 |
 | off_vdda_current_ua | 0.43 | 0.49 | 0.41 | 0.30 | 0.37 |
 | off_vddd_current_ua | 0.017 | 0.014 | 0.017 | 0.018 | 0.017 |
 | off_current_ua | 0.45 | 0.50 | 0.42 | 0.32 | 0.39 |
 
-The trip error spans −7.6% to −9.7%, inside −9% ± 1.5 points at every run and −9.65% at tt. The −20 C run at fast is the high end, for the reason given under the trip level. Every decision came well inside the 20 ns strobe, and the detector was ready at most 113 ns after DETEN rose. With DETEN low, CMP stayed within 16 mV of VSS and CLKB at VDDA through a strobe, and the blocks drew 0.3 to 0.5 µA. That figure is the hold, the replica and their filter capacitors still charging toward their idle levels in the 100 ns after DETEN falls. An operating point with DETEN low and no swing gives 0.01 nA at tt, 2.7 nA at slow and 0.6 nA at fast (hand runs opoff_tt, opoff_slow and opoff_fast, 2026-12-26).
+The trip error spans −5.4% to −7.2%, and −7.2% at tt. The −20 C run at fast is the high end, for the reason given under the trip level. Every decision came well inside the 20 ns strobe, and the detector was ready at most 113 ns after DETEN rose, against the 300 ns that sar_cal waits before its first strobe. With DETEN low, CMP stayed within 16 mV of VSS and CLKB at VDDA through a strobe, and the blocks drew 0.3 to 0.5 µA. That figure is the hold, the replica and their filter capacitors still charging toward their idle levels in the 100 ns after DETEN falls. An operating point with DETEN low and no swing gives 0.01 nA at tt, 2.7 nA at slow and 0.6 nA at fast (hand runs opoff_tt, opoff_slow and opoff_fast, 2026-12-26, with the 186 Ω drop, which carries no current with DETEN low).
 
-While the search runs the blocks draw 475 to 568 µA from VDDA, against 519 µA at tt for the detector before DETEN. The local bias takes 50 µA of it, and the mirrors give the sink 345 µA at tt rather than the nominal 400 µA, because their drains sit at different voltages.
+While the search runs the blocks draw 476 to 568 µA from VDDA, against 519 µA at tt for the detector before DETEN. The local bias takes 50 µA of it, and the mirrors give the sink 345 µA at tt rather than the nominal 400 µA, because their drains sit at different voltages.
 
-DETP follows a 10 mV step of the swing with a time constant (63%) of 10.1 ns at tt and 15.2 ns at slow, against 19.8 ns and 28.1 ns for the detector with 45 kΩ filters (hand runs det_step of the detector and comparator alone, steps from 273 to 283 mV and back to 263 mV, 2026-12-26). The filter sets that time, since the hold follows within a few periods. The smaller filter resistor also lets the comparator's kickback die away twice as fast.
+DETP follows a 10 mV step of the swing with a time constant (63%) of 10.1 ns at tt and 15.2 ns at slow, against 19.8 ns and 28.1 ns for the detector with 45 kΩ filters (hand runs det_step of the detector and comparator alone, steps from 273 to 283 mV and back to 263 mV, 2026-12-26, with the 186 Ω drop). The filter sets that time, since the hold follows within a few periods. The smaller filter resistor also lets the comparator's kickback die away twice as fast.
 
-The detector before DETEN (ratio-10 replica, no drop, 45 kΩ filters) gave +0.86%, +1.54% and −0.24% at tt, slow and fast in the earlier version of this bench (hand runs det2_tt, det2_slow and det2_fast, 2026-12-25).
+The first gated cut with the 186 Ω drop gave −9.65%, −9.45% and −8.95% at tt, slow and fast, and −7.60% and −8.40% at fast and −20 C and 50 C (runs det_final and det_final_fat, 2026-12-26, on a 258 to 288 mV ramp, which no longer brackets the trip at fast and −20 C). The detector before DETEN (ratio-10 replica, no drop, 45 kΩ filters) gave +0.86%, +1.54% and −0.24% at tt, slow and fast in the earlier version of this bench (hand runs det2_tt, det2_slow and det2_fast, 2026-12-25).
 
 ## Input common mode at slow
 
-With the drop in the replica branch, DETM sits at 0.237 V at slow at the trip, against 0.261 V with the detector before the drop. We checked the pMOS pair's range with the comparator alone at slow, its inputs through 45 kΩ and 0.38 pF, with 1 mV between them (hand runs cmp_od and cmp_cmsweep, 2026-12-25).
+With the drop in the replica branch, DETM sits at 0.244 V at slow at the trip, against 0.261 V with the detector before the drop. We checked the pMOS pair's range with the comparator alone at slow, its inputs through 45 kΩ and 0.38 pF, with 1 mV between them (hand runs cmp_od and cmp_cmsweep, 2026-12-25).
 
 | input common mode (V) | decision time (ns) |
 |---|---|

@@ -16,12 +16,31 @@ Over 60 ns of steady oscillation, the tank noise source took 391 steps per ns ag
 
 ## What changed
 
-- The detector's filter went from 45 to 22 kΩ, so DETP follows the swing with 15 ns at slow instead of 28 ns, and a trial needs 4 clocks instead of 7 (see the note on the search's trial length).
-- The start-up delay went from 25 to 15 clocks, from the power-up measured at slow under mismatch (the same note).
-- The final code settles for 40 ns after DONE instead of 90 ns. Its step is one code, and the detector turning off moves the swing by less than 0.1% (detector_off).
+- The start-up delay went from 25 to 15 clocks, from the power-up measured at slow under mismatch (see the note on the search's trial length).
 - A 0.3 ns kick across the tank replaces the noise source. The run starts from its operating point, so the noise only seeded the oscillation, and the startup and search_ramp benches still build up from noise.
-- sar_io keeps kit cells on CODE, STROBE and DETEN, which drive the macro, and on CMP, which the macro drives. CLK, RST_N, DONE and MISS connect to the bridges directly.
+- sar_io drives CODE, STROBE and DETEN from the bridges through the pull-down resistance of the kit buffer that each pin had (68 Ω to 1.08 kΩ, measured at tt), loads CMP with 5 fF, and takes CLK, RST_N, DONE and MISS straight from the bridges.
+- The fast corner's calibrate runs, at 50 C and at −20 C, moved to signoff/vco_fast.toml with the other fast stand-ins, which runs beside signoff/vco.toml on two of the cores. In one configuration they started only after every run of the locked rows had been handed out.
 
-The run now simulates 1185 ns. The solver settings (reltol 1e-4, 5 ps steps at most) did not change.
+The trial stays at 7 clocks. The detector's faster filter lets DETP settle in 4, but the search at slow then ended one code lower (below). The run now simulates 1595 ns instead of 1795 ns. The solver settings (reltol 1e-4, 5 ps steps at most) did not change.
 
 ## Check against the old timing
+
+Each candidate ran calibrate on the same circuit (the extracted core with Rct 52 Ω and the 167 Ω replica drop) at tt and slow, against the old timing (25 clocks of start-up delay, 7 clocks a trial, 90 ns after DONE, the tank noise source and the kit logic cells). All runs are signoff sim of 2026-12-26, several side by side on the 8 cores.
+
+| timing | corner | code | swing (mV) | f_low (GHz) | f_high (GHz) | peak VCE (V) | minutes |
+|---|---|---|---|---|---|---|---|
+| old | tt | 26 | 297.92 | 5.2684 | 5.6699 | 1.2984 | about 35 |
+| start-up 15, trial 7, kick, no kit cells | tt | 26 | 299.11 | 5.2682 | 5.6712 | 1.2990 | 18.0 |
+| the same, trial 6 | tt | 26 | 299.48 | 5.2682 | 5.6725 | 1.2992 | 17.0 |
+| the same, trial 5 | tt | 26 | 299.87 | 5.2687 | 5.6734 | 1.2994 | 15.5 |
+| the same, trial 4, 40 ns after DONE | tt | 26 | 300.60 | 5.2693 | 5.6757 | 1.2997 | 15.6 |
+| old | slow | 36 | 296.24 | 5.1610 | 5.5227 | 1.1757 | about 39 |
+| start-up 15, trial 7, kick, no kit cells | slow | 36 | 297.15 | 5.1610 | 5.5240 | 1.1763 | 20.2 |
+| the same with the tank noise source | slow | 36 | 296.86 | 5.1616 | 5.5246 | 1.1760 | 21.9 |
+| the same, trial 6 | slow | 35 | 291.78 | 5.1592 | 5.5233 | 1.1761 | 18.1 |
+| the same, trial 5 | slow | 35 | 292.35 | 5.1600 | 5.5252 | 1.1764 | 17.0 |
+| the same, trial 4, 40 ns after DONE | slow | 35 | 293.16 | 5.1608 | 5.5279 | 1.1769 | 16.7 |
+
+The timing that was taken, start-up 15 and trial 7, keeps the code at both corners and moves the swing by +0.40% at tt and +0.31% at slow, the band ends by at most +0.024% and the peak VCE by at most 0.6 mV, inside the 0.5%, 0.1% and 5 mV that we accept for a change of a bench's timing. Shorter trials moved the code at slow, and with it the swing by 1.5%.
+
+The swing and the top of the band also read lower the later they are read, because the macro drifts from its operating point for microseconds. At tt, with a 4-clock trial and 90 ns after DONE, they read 300.38 mV and 5.6747 GHz (signoff sim, 2026-12-26), against 299.11 mV and 5.6712 GHz with a 7-clock trial, whose reading comes 360 ns later. Part of the gap between the old and the new timing is that drift, which the shorter run reads earlier.

@@ -6,4 +6,4 @@ The follower holds the crest of each collector above its mean, while calibrate r
 
 The swing also drifted with temperature through the replica. Its density ratio of ten gave a trip offset of Vt·ln 10, which grows by 28% from −20 C to 85 C, while the crest loss that it stood for grows more slowly. At fast the trip moved by 4.8 points over that range.
 
-The fix is in the detector. The replica now runs at 3.3 times the followers' density, where the Vt terms of follower and replica cancel to within 1.4 mV, and a 186 Ω rppd in its emitter lowers the replica level by 64 mV at tt. That drop barely moves with temperature, so the detector trips 9% below a pure sine at every corner (−9.65%, −9.45% and −8.95% at tt, slow and fast, −7.60% and −8.40% at fast and −20 C and 50 C, detector_trip in the runs named in doc/detector_trip.md). Neither VTGT nor the bench's reading changed.
+The fix is in the detector. The replica now runs at 3.3 times the followers' density, where the Vt terms of follower and replica cancel to within a few millivolts, and an rppd resistor in its emitter lowers the replica level by a drop that barely moves with temperature. A first cut with 186 Ω (64 mV at tt) tripped 9.7% below a pure sine at tt and overshot: calibrate read −5.6% at tt (code 24), −4.5% at slow, 0.0% at fast and 50 C and +0.2% at fast and −20 C (signoff sim, 2026-12-26, Rct 47 Ω). The drop is now 167 Ω (58 mV at tt), and the detector trips 7.2%, 7.2%, 6.3%, 5.4% and 6.1% below a pure sine at tt, slow, fast, fast and −20 C and fast and 50 C (the detector document, Results). Neither VTGT nor the bench's reading changed.
