@@ -70,8 +70,9 @@ supply-split: build
 
 # the datasheet's plots from a signoff run that holds the model bench; needs matplotlib
 SPEC_RUN ?= build/signoff/vco/spec
+FAST_SPEC_RUN ?= build/signoff/vco_fast/spec
 plots:
-	$(PYTHON) doc/datasheet_plots.py $(SPEC_RUN)
+	$(PYTHON) doc/datasheet_plots.py $(SPEC_RUN) $(FAST_SPEC_RUN)
 
 layout-png: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/plot_core.py build/layout/vco_core.gds doc/vco_core_layout.png

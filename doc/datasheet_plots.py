@@ -14,8 +14,9 @@ sys.path.insert(0, ROOT)
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 
-# The kit's varactor runs no transient above 52.47 C, so calibrate's fast points are at 50 C.
-CALIBRATE_RUNS = {"tt": ("tt", None), "slow": ("slow", None), "fast": ("fast_temp_50", 50)}
+# The kit's varactor runs no transient above 52.47 C, so calibrate's fast points are at 50 C, in the
+# signoff/vco_fast.toml run.
+CALIBRATE_RUNS = {"tt": (False, "tt", None), "slow": (False, "slow", None), "fast": (True, "fast_temp_50", 50)}
 
 POINT_FIGURES = ("vtune_v", "model_f_ghz", "loaded_q", "tank_power_mw", "noise_factor_db",
                  "flicker_corner_hz", "phase_noise_dbc", "phase_noise_open_dbc")
@@ -108,9 +109,9 @@ def model_points(spec_dir, corner):
     return path, [{name: columns[name][index] for name in POINT_FIGURES} for index in range(count)]
 
 
-def transistor_points(spec_dir, corner, vdd):
-    run, _ = CALIBRATE_RUNS[corner]
-    path = bench_log(spec_dir, "calibrate", run)
+def transistor_points(spec_dir, fast_spec_dir, corner, vdd):
+    in_fast, run, _ = CALIBRATE_RUNS[corner]
+    path = bench_log(fast_spec_dir if in_fast else spec_dir, "calibrate", run)
     figures = read_figures(path)
     low = need(figures, "f_low_ghz", path, 1)[0]
     high = need(figures, "f_high_ghz", path, 1)[0]
@@ -165,9 +166,10 @@ def import_leeson():
     return phase_noise_dbc
 
 
-def tuning_curve(spec_dir, corners, output):
+def tuning_curve(spec_dir, fast_spec_dir, corners, output):
     sweeps = {corner: model_sweep(spec_dir, corner) for corner in CORNERS}
-    points = {corner: transistor_points(spec_dir, corner, corners[corner]["vdd"]) for corner in CORNERS}
+    points = {corner: transistor_points(spec_dir, fast_spec_dir, corner, corners[corner]["vdd"])
+              for corner in CORNERS}
 
     pyplot = import_pyplot()
     figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI)
@@ -176,7 +178,7 @@ def tuning_curve(spec_dir, corners, output):
         vtune, frequency = sweeps[corner]
         temp = corners[corner]["temp"]
         axes.plot(vtune, frequency, color=COLOURS[corner], label=f"{corner}, model ({temp:g} C)")
-        _, transistor_temp = CALIBRATE_RUNS[corner]
+        _, _, transistor_temp = CALIBRATE_RUNS[corner]
         temp = transistor_temp if transistor_temp is not None else temp
         axes.plot(*points[corner], "o", color=COLOURS[corner],
                   label=f"{corner}, transistors ({temp:g} C)")
@@ -235,12 +237,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec_dir", nargs="?", default=os.path.join(ROOT, "build", "signoff", "vco", "spec"),
                         help="the spec folder of a signoff run of signoff/vco.toml")
+    parser.add_argument("fast_spec_dir", nargs="?",
+                        default=os.path.join(ROOT, "build", "signoff", "vco_fast", "spec"),
+                        help="the spec folder of a signoff run of signoff/vco_fast.toml")
     parser.add_argument("--limits", default=os.path.join(ROOT, "signoff", "vco.limits.toml"))
     parser.add_argument("--out-dir", default=os.path.join(ROOT, "doc"))
     args = parser.parse_args()
     try:
         corners, limit_dbc = read_corners(args.limits)
-        tuning_curve(args.spec_dir, corners, os.path.join(args.out_dir, "tuning_curve.png"))
+        tuning_curve(args.spec_dir, args.fast_spec_dir, corners, os.path.join(args.out_dir, "tuning_curve.png"))
         corner, point = phase_noise(args.spec_dir, corners, limit_dbc,
                                     os.path.join(args.out_dir, "phase_noise.png"))
     except PlotError as error:

@@ -15,12 +15,12 @@ the tank, drives the output into 50 Ω pull-ups.
 
 ![drawn CCNF core](vco_core_layout.png)
 
-The drawn core (above) measures 200.8 µm by 104.1 µm, the bounding box of the GDS that `make build`
-writes, read with KLayout on 2026-12-25.
+The drawn core (above) measures 200.8 µm by 106.5 µm, the bounding box of the GDS that `make build`
+writes, read with KLayout on 2026-12-26.
 The N side is drawn and the P side is its mirror image. It is DRC clean, and LVS matches its 25
-devices and 12 ports. Extraction, which takes capacitance only, finds 238.6 fF of wiring. Our
+devices and 12 ports. Extraction, which takes capacitance only, finds 243.2 fF of wiring. Our
 own checks of the kit's LU.b and wide-line spacing rules find no violation (CI run of
-`signoff/core.toml` on commit 36a179f).
+`signoff/core.toml` on commit be532d2).
 
 ## Pins
 
@@ -97,8 +97,8 @@ the code holds until the next reset.
 
 | mode | when | detector and comparator | CMP | supply current at tt |
 |---|---|---|---|---|
-| searching | from the release of RST_N until DONE, DETEN high | on, 0.53 mA from VDDA | the comparator's decision | about 7.5 mA |
-| calibrated | after DONE, DETEN low | off, under 1 µA | held low | see the results |
+| searching | from the release of RST_N until DONE, DETEN high | on, 0.48 to 0.57 mA from VDDA | the comparator's decision | 8.02 mA at code 32 |
+| calibrated | after DONE, DETEN low | off, under 1 µA | held low | 7.48 mA at code 32, 6.93 mA at the calibrated code 26 |
 
 After calibration STROBE stays low and the detector is off, and VTUNE is free to move over its whole
 range with the code held. Turning the detector off moves the swing by less than 0.1% (detector_off).
@@ -114,61 +114,72 @@ row says so. Its source is one of these:
 - model: the Python model of frequency, amplitude and noise
 - RTL and routed: `sar_cal` in Icarus Verilog, and after the OpenROAD flow
 
-Unless a row names another run, the figures come from the `signoff run` of CI on commit 36a179f
-(2026-12-25, a clean clone). The limits are the specification's unless a row says own.
+Unless a row names another run, the figures come from the `signoff run` of CI on commit be532d2
+(2026-12-26, a clean clone; `signoff/vco.toml` and `signoff/vco_fast.toml`). The limits are the
+specification's unless a row says own. The searching and calibrated currents in the modes table
+come from detector_off in that run, at tt and code 32 with DETEN falling.
 
 At fast, the kit's varactor model cannot run a transient in ngspice above 52.47 °C (kit issue
 "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1
 without TLEVC)"). Every figure in the fast columns of the first two tables therefore comes from a
 run at 50 °C with the fast models and supplies, except the flicker suppression, which comes from
-.op and .noise at 85 °C.
+.op and .noise at 85 °C, and the rows marked −20 °C, the cold crossing of fast process and 1.5 V.
 
 ### Calibration, swing and tuning
 
 | figure | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| calibrated code | | 29 | 41 | 23 | calibrate | extracted |
-| swing a side after calibration (mV) | | 322.1 | 322.8 | 328.5 | calibrate | extracted |
-| swing error against 300 mV (%) | ±20 | +7.4 | +7.6 | +9.5 | calibrate | extracted |
-| peak VCE of any RF npn over the calibrated run (V) | ≤ 1.6 | 1.469 | 1.356 | 1.597 | calibrate | extracted |
-| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.277 | 5.170 | 5.405 | calibrate | extracted |
-| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.675 | 5.524 | 5.857 | calibrate | extracted |
-| tuning span (MHz) | ≥ 130 | 398 | 354 | 452 | calibrate | extracted |
-| supply current after calibration, VDDA and VDDD (mA) | ≤ 9 at tt | 7.73 | 7.64 | 7.88 | calibrate | extracted |
-| swing at code 59, 16 mismatch samples (mV) | ≥ 305, own | | 397 to 455 | | swing_code | extracted |
+| calibrated code | | 26 | 36 | 20; 22 at −20 °C | calibrate | extracted |
+| swing a side after calibration (mV) | | 299.1 | 297.2 | 299.5; 308.2 at −20 °C | calibrate | extracted |
+| swing error against 300 mV (%) | ±20; ±5, own | −0.30 | −0.95 | −0.16; +2.72 at −20 °C | calibrate | extracted |
+| peak VCE of any RF npn over the calibrated run (V) | ≤ 1.6; ≤ 1.5, own | 1.299 | 1.176 | 1.435; 1.462 at −20 °C | calibrate | extracted |
+| largest base-collector forward voltage of Q1 (V) | ≤ 0.4 at slow, own | 0.257 | 0.381 | 0.140; 0.159 at −20 °C | calibrate | extracted |
+| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.268 | 5.161 | 5.391; 5.391 at −20 °C | calibrate | extracted |
+| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.671 | 5.524 | 5.845; 5.859 at −20 °C | calibrate | extracted |
+| tuning span (MHz) | ≥ 130 | 403 | 363 | 454; 468 at −20 °C | calibrate | extracted |
+| supply current after calibration, VDDA and VDDD (mA) | ≤ 9 at tt | 6.93 | 6.76 | 7.02; 6.69 at −20 °C | calibrate | extracted |
+| swing at code 59, 16 mismatch samples (mV) | ≥ 305, own | | 393 to 438 | | swing_code | extracted |
+| swing move when DETEN falls at code 32 (%) | ±2, own | −0.07 | −0.04 | −0.08 | detector_off | extracted |
 
-The fast corner's peak VCE of 1.597 V sits 3 mV under its limit. It is the peak of Q1 over the
-whole calibrated run, reached just after VTUNE steps to its high end.
+The peak VCE is the peak of Q1 over the whole calibrated run, reached after VTUNE steps to its high
+end, where the swing is largest. Rct (52 Ω) drops the collectors by about 0.23 V, which keeps it
+38 mV under 1.5 V at fast and −20 °C, and the lower collector leaves Q1 0.26 V short of the 0.66 V
+of base-collector forward voltage at which its base current starts to rise at slow.
 
 ### CCNF loop and start-up
 
 | figure | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| flicker suppression at 10 kHz, each side, codes 16, 32, 48 (dB) | ≥ 10 | 28.9 to 33.8 | 25.8 to 29.8 | 30.8 to 35.9 (85 °C) | ccnf_noise | extracted |
-| loop gain at low frequency, codes 16 to 48 (dB) | | 24.7 to 29.8 | 21.6 to 25.9 | 28.2 to 33.4 | ccnf_loop | extracted |
-| loop unity-gain frequency, at the operating point and oscillating (MHz) | | 20.3 to 25.6 | 17.6 to 21.5 | 24.2 to 31.1 | ccnf_loop | extracted |
-| loop phase margin, worst (°) | ≥ 45 | 68.7 | 70.2 | 67.2 | ccnf_loop | extracted |
-| loop settling to 1% after a code step from 32 to 48 (ns) | ≤ 140, own | 11.8 | 0 | 12.5 | ccnf_loop | extracted |
-| swing 500 ns after power-up at code 48 (mV) | ≥ 150 | 401 | 325 | 451 | startup | extracted |
-| the same, 16 mismatch samples (mV) | ≥ 150 | | 309 to 361 | | startup | extracted |
+| flicker suppression at 10 kHz, each side, codes 16, 32, 48 (dB) | ≥ 10 | 28.9 to 33.9 | 25.8 to 29.8 | 31.2 to 36.4 (85 °C) | ccnf_noise | extracted |
+| loop gain at low frequency, codes 16 to 48 (dB) | | 24.7 to 29.9 | 21.6 to 25.9 | 28.6 to 33.9 | ccnf_loop | extracted |
+| loop unity-gain frequency, at the operating point and oscillating (MHz) | | 20.4 to 25.9 | 17.7 to 21.6 | 24.3 to 32.0 | ccnf_loop | extracted |
+| loop phase margin, worst (°) | ≥ 45 | 68.8 | 70.4 | 66.5 | ccnf_loop | extracted |
+| collector current settling to 1% of the step from code 32 to 48 (ns) | ≤ 140, own | 22.4 | 14.7 | 21.6 | ccnf_loop | extracted |
+| swing 500 ns after power-up at code 48 (mV) | ≥ 150 | 417 | 335 | 475 | startup | extracted |
+| the same, 16 mismatch samples (mV) | ≥ 150 | | 319 to 361 | | startup | extracted |
+| end of the supply ramp to 90% of the swing at code 48 (ns) | | 205 | 243; 236 to 248 over 16 samples | 175 | startup | extracted |
 
-At slow the emitter set point never leaves its 1% band after the code step, which is why the
-settling reads 0 ns.
+The settling is that of both Q1 collector currents together, read through a 0 V source at the
+centre tap and averaged over whole tank periods, against 1% of the step's own size.
 
 ### Detector, comparator and output
 
 | figure | limit | tt | slow | fast | bench and run | source |
 |---|---|---|---|---|---|---|
-| detector trip error against 300 mV (%) | ±4, own | +0.86 | +1.54 | −0.24 | detector_trip, hand runs det2_tt, det2_slow, det2_fast, 2026-12-25 | schematic |
-| comparator delay, STROBE to CMP (ns) | ≤ 19.5, own | 6.12 | 9.88 | 4.73 | the same | schematic |
-| detector and comparator current from VDDA while strobing (µA) | | 518.8 | 504.9 | 533.6 | the same | schematic |
+| detector trip error against 300 mV of pure sine (%) | | −7.22 | −7.17 | −6.32 (85 °C); −5.39 at −20 °C, −6.06 at 50 °C | detector_trip, hand runs r3_det and r3_det_fat, 2026-12-26 | schematic |
+| comparator delay, STROBE to CMP (ns) | ≤ 19.5, own | 7.18 | 11.43 | 6.05 | the same | schematic |
+| detector and comparator current from VDDA while strobing (µA) | | 530.0 | 476.3 | 568.4 | the same | schematic |
+| the same with DETEN low (µA) | | 0.45 | 0.50 | 0.42 | the same | schematic |
+| DETEN rising to DETP and DETM within 1% (ns) | | 73.2 | 112.8 | 47.7 | the same | schematic |
 | differential output peak into the 50 Ω pull-ups, 300 mV a side on the tank (mV) | | not run | 130.1 | not run | out_buffer_check, `make crossings` on commit 07388ed, 2026-12-25 | schematic |
 | output buffer tail current (mA) | | not run | 1.909 | not run | the same | schematic |
 
+The detector trips about 7% below a pure sine on purpose: the collector's even harmonics depress its
+crest against half its peak-to-peak, which is what the swing rows read (see the detector document).
 The detector runs hold no mismatch, and detector_trip at fast runs at 85 °C because it has no
 varactor. The output figures come from the slow_cold crossing, which is the slow corner itself. The
-buffer has not been run alone at tt or fast. More detail on the detector and the comparator is in
-the detector document (doc/detector_trip.md).
+buffer has not been run alone at tt or fast, nor since this step. More detail on the detector and
+the comparator is in the detector document (doc/detector_trip.md).
 
 ### Search logic
 
@@ -176,8 +187,8 @@ the detector document (doc/detector_trip.md).
 |---|---|---|---|---|
 | failures of the self-checking bench | 0 | 0 | sar_bench | RTL |
 | unknown outputs after reset | 0 | 0 | sar_bench | RTL |
-| worst setup slack, slow and fast with 5% derate (ns) | ≥ 0 | 8.509 | sar_flow | routed |
-| worst hold slack, slow and fast with 5% derate (ns) | ≥ 0 | 0.137 | sar_flow | routed |
+| worst setup slack, slow and fast with 5% derate (ns) | ≥ 0 | 8.565 | sar_flow | routed |
+| worst hold slack, slow and fast with 5% derate (ns) | ≥ 0 | 0.129 | sar_flow | routed |
 | violations after detailed routing | 0 | 0 | sar_flow | routed |
 
 ### Model figures
@@ -189,67 +200,70 @@ where the model runs no transient.
 
 | figure | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| phase noise at 6 MHz offset, loop closed (dBc/Hz) | ≤ −116 at the worst corner, stretch −120 | −123.5, −124.6, −125.5 | −124.2, −124.9, −125.6 | −121.3, −123.8, −125.4 | model | model |
-| the same, 16 mismatch samples at slow, worst (dBc/Hz) | | | −123.9 | | model | model |
-| phase noise at 6 MHz offset, CCNF loop opened (dBc/Hz) | | −117.9, −118.9, −119.9 | −120.8, −121.4, −122.1 | −114.3, −116.8, −118.5 | model | model |
-| oscillation frequency (GHz) | | 5.262, 5.393, 5.707 | 5.152, 5.268, 5.546 | 5.382, 5.530, 5.883 | model | model |
-| model frequency against a kicked transient at mid VTUNE (%) | ±1 at tt | −0.04 | −0.10 | | model | model |
-| loaded Q | | 7.78, 7.81, 7.88 | 7.62, 7.66, 7.73 | 7.96, 7.98, 8.05 | model | model |
-| tank power (mW) | | 0.49, 0.68, 1.01 | 0.56, 0.71, 0.97 | 0.29, 0.56, 1.00 | model | model |
-| noise factor (dB) | | 8.93, 9.09, 9.45 | 9.57, 9.72, 10.08 | 8.15, 8.31, 8.69 | model | model |
-| flicker corner, loop closed and opened (kHz) | | 355 and 17300 | 361 and 8100 | 301 and 25400 | model | model |
-| detector trip error (%) | | +1.23 | +2.09, samples +0.54 to +5.54 | +0.23 | model | model |
-| calibrated code, 16 mismatch samples | 2 to 61 | | 36 to 44 | | model | model |
+| phase noise at 6 MHz offset, loop closed (dBc/Hz) | ≤ −116 at the worst corner, stretch −120 | −122.8, −124.0, −125.0 | −123.4, −124.2, −124.9 | −120.3, −123.4, −125.3 | model | model |
+| the same, 16 mismatch samples at slow, worst (dBc/Hz) | | | −123.1 | | model | model |
+| phase noise at 6 MHz offset, CCNF loop opened (dBc/Hz) | | −117.1, −118.2, −119.3 | −119.9, −120.7, −121.4 | −112.8, −115.8, −117.7 | model | model |
+| oscillation frequency (GHz) | | 5.257, 5.388, 5.703 | 5.146, 5.262, 5.540 | 5.377, 5.525, 5.879 | model | model |
+| model frequency against a kicked transient at mid VTUNE (%) | ±1 at tt | +0.59 | +0.36 | | model | model |
+| loaded Q | | 7.78, 7.82, 7.90 | 7.64, 7.67, 7.76 | 7.97, 8.00, 8.08 | model | model |
+| tank power (mW) | | 0.41, 0.57, 0.86 | 0.45, 0.58, 0.81 | 0.23, 0.50, 0.92 | model | model |
+| noise factor (dB) | | 8.84, 9.00, 9.35 | 9.43, 9.59, 9.94 | 8.02, 8.18, 8.56 | model | model |
+| flicker corner, loop closed and opened (kHz) | | 347 and 17800 | 352 and 8300 | 296 and 30000 | model | model |
+| detector trip error (%) | | −6.77 | −6.81, samples −9.59 to −4.70 | −5.90 | model | model |
+| swing error after the model's search (%) | | −1.14 | −2.70, samples −5.61 to +0.05 | | model | model |
+| calibrated code, 16 mismatch samples | 2 to 61 | | 33 to 39 | | model | model |
 
 The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. At 6 MHz
-the CCNF loop gains 5.6 dB at tt, 3.5 dB at slow and 7.0 dB at fast at that end of VTUNE, all of it
-through the flicker corner, because opening the loop moves the noise factor by less than 0.01 dB.
+the CCNF loop gains 5.7 dB at tt, 3.5 dB at slow and 7.6 dB at fast at that end of VTUNE, all of it
+through the flicker corner. The swing error is the model's fundamental of (TP − TN)/2 at its
+calibrated code against 300 mV; one of the 16 mismatch samples at slow (sample 5, whose detector
+trips 9.6% low) lands 5.6% under the target, outside the ±5% that the transistor rows hold without
+mismatch.
 
 ## Calibrated code at each corner
 
 | corner | transistors (calibrate) | model (model bench) |
 |---|---|---|
-| tt | 29 | 30 |
-| slow | 41 | 41 |
-| fast | 23 (at 50 °C) | 20 at 85 °C, from the compressed two-port alone |
+| tt | 26 | 28 |
+| slow | 36 | 37 |
+| fast | 20 at 50 °C, 22 at −20 °C | 18 at 85 °C, from the compressed two-port alone |
 
 The transistor codes are from the calibrate bench on the extracted core in the CI run on commit
-36a179f. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
+be532d2. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
 transient at the same corner. At fast, where no transient can run at 85 °C, the model's code comes
 from the compressed two-port alone, which reads about five codes below the fitted curve at tt and
-slow (25 and 35 there).
+slow (23 and 31 there).
 
 ## Supply current by block
 
-The split below is taken at tt at calibrate's code 29 with VTUNE at VDDA/2, while the macro
-oscillates. The bench `supply_split` runs a copy of the top level with a 0 V source in series with
-each block's supply and return pins, typed out by benches/supply_split_top.py, and it reads the
-last 40 ns of a 200 ns run that starts with a current kick across the tank. It was run by hand with
-`make supply-split` (`signoff sim signoff/vco.toml supply_split --corner tt`) on commit baeabf8 on
-2026-12-25, in 1.2 min on one thread. The source is extracted.
+The split below is taken at tt at calibrate's code 26 with VTUNE at VDDA/2 and DETEN low, as after
+the search, while the macro oscillates. The bench `supply_split` runs a copy of the top level with a
+0 V source in series with each block's supply and return pins, typed out by
+benches/supply_split_top.py, and it reads the last 40 ns of a 200 ns run that starts with a current
+kick across the tank. It was run by hand with `make supply-split` (`signoff sim signoff/vco.toml
+supply_split --corner tt`, run r2_split) on 2026-12-26, on the circuit of commit be532d2, in 1.1 min
+on one thread. The source is extracted.
 
 | block | what the current feeds | from | mA |
 |---|---|---|---|
-| core | Q1 collectors, both sides, through Rct | VDDA | 4.999 |
+| core | Q1 collectors, both sides, through Rct | VDDA | 4.721 |
 | loop feeds | hv pMOS feeds of B and Q3, carrying Q2, Q3 and the base current of Q1 | VDDA | 0.207 |
-| peak detector | followers and replica | VDDA | 0.522 |
+| peak detector | off with DETEN low, under 1 nA | VDDA, VDDD | 0.000 |
 | comparator | idle after the search, under 1 nA | VDDA, VDDD | 0.000 |
-| output buffer | tail current through the 50 Ω pull-ups | VDDA | 1.938 |
+| output buffer | tail current through the 50 Ω pull-ups | VDDA | 1.933 |
 | bias | mirror references, VBUF (with the buffer's base current), VCM divider | VDDA | 0.051 |
 | IREF | the reference current itself, drawn from VDDA by the bench's source | VDDA | 0.020 |
-| total | | VDDA and VDDD | 7.738 |
+| total | | VDDA and VDDD | 6.932 |
 
-The blocks add up to the supplies within 0.5 nA. The tail DAC draws nothing from a supply. It
-carries 5.044 mA to VSS, the emitter current of both Q1 plus about 20 µA from each Q3. The buffer's
-tail carries 1.942 mA, which is the pull-up current plus its base current through VBUF. VDDD feeds
-only the comparator's output stage and the gates of the DAC switches here, 0.2 nA in all.
+The blocks add up to the supplies within 1 nA. The tail DAC draws nothing from a supply. It carries
+4.765 mA to VSS, the emitter current of both Q1 plus about 20 µA from each Q3. The buffer's tail
+carries 1.937 mA, which is the pull-up current plus its base current through VBUF.
 
-The total agrees with calibrate's 7.732 mA at tt within 0.09% (6.7 µA). The emitter set point reads
-0.1400 V here against 0.1399 V in calibrate, and the core current follows it, which accounts for
-about 4 µA. The rest is within the drift that this run still shows, a 0.15% fall of the supply
-current between its last two 40 ns windows, while calibrate reads after more than a microsecond of
-oscillation. The swing reads 322.2 mV a side against 322.7 mV in calibrate (CI run on db143bf,
-before the search's start-up delay). The search logic's 0.4 µA from VDDD is in calibrate's figure and not in this bench.
+The total agrees with calibrate's 6.929 mA at tt in the CI run within 0.04%. The swing reads 296.9 mV
+a side here against 299.1 mV in calibrate, which reads after more than a microsecond of
+oscillation, and this run still shows a 0.25% fall of the swing between its last two 40 ns windows.
+Before this step the macro drew 7.74 mA at tt: the detector's 0.52 mA is now off after the search,
+and the lower code takes 0.28 mA less through the core.
 
 ## Tuning curve
 
@@ -257,8 +271,8 @@ before the search's start-up delay). The search logic's 0.4 µA from VDDD is in 
 
 The plot shows the model's frequency against VTUNE at tt, slow and fast, with the transistors' band
 ends from calibrate at 0.15 V and VDDA − 0.15 V marked (fast at 50 °C). It is drawn by
-`make plots` (doc/datasheet_plots.py) from the figures that the model and calibrate benches print
-in a signoff run.
+`make plots` (doc/datasheet_plots.py) from the figures that the model and calibrate benches printed
+in the CI run on commit be532d2, the fast points from its `signoff/vco_fast.toml` run.
 
 ## Phase noise
 
@@ -267,7 +281,7 @@ in a signoff run.
 The plot shows the Leeson estimate (model) from 100 kHz to 100 MHz offset at the worst corner's
 worst VTUNE point, with the CCNF loop closed and opened, and the limit of −116 dBc/Hz at 6 MHz. The
 parameters (loaded Q, tank power, noise factor, flicker corner) are those that the model prints for
-that point. ngspice has no periodic noise analysis, so the figure is a Leeson estimate built from
+that point, in the CI run on commit be532d2. ngspice has no periodic noise analysis, so the figure is a Leeson estimate built from
 .noise and not a simulated phase noise. The opened curve takes the flicker corner that reproduces
 the model's open-loop figure at 6 MHz. The plot is drawn by `make plots`.
 
@@ -277,4 +291,5 @@ the model's open-loop figure at 6 MHz. The plot is drawn by `make plots`.
   margin and settling) are not run, because of the kit issue above. They stand in signoff/pending
   as tool rows, with the 50 °C figures above in their place.
 - The supply split holds no mismatch and runs at tt alone.
-- The output buffer's swing has been simulated at the slow corner alone.
+- The output buffer's swing has been simulated at the slow corner alone, before this step.
+- The detector's trip under mismatch is known only from the model's 16 samples at slow.
