@@ -43,4 +43,6 @@ Each candidate ran calibrate on the same circuit (the extracted core with Rct 52
 
 The timing that was taken, start-up 15 and trial 7, keeps the code at both corners and moves the swing by +0.40% at tt and +0.31% at slow, the band ends by at most +0.024% and the peak VCE by at most 0.6 mV, inside the 0.5%, 0.1% and 5 mV that we accept for a change of a bench's timing. Shorter trials moved the code at slow, and with it the swing by 1.5%.
 
+`make search-ramp`, the search released 10 ns after a supply ramp at fast process and supply and 45 C, ended on code 21 with the swing 1.4% above the target under the new timing (signoff sim on be532d2, 2026-12-26).
+
 The swing and the top of the band also read lower the later they are read, because the macro drifts from its operating point for microseconds. At tt, with a 4-clock trial and 90 ns after DONE, they read 300.38 mV and 5.6747 GHz (signoff sim, 2026-12-26), against 299.11 mV and 5.6712 GHz with a 7-clock trial, whose reading comes 360 ns later. Part of the gap between the old and the new timing is that drift, which the shorter run reads earlier.
