@@ -123,7 +123,7 @@ Every figure here comes from ngspice with the kit's corner models, the drawn cor
 | emitter set point, oscillating against the operating point (own figure) | −2.5 mV (0.140 against 0.143 V) | −3.4 mV | −1.4 mV at 50 C, −0.7 mV at −20 C | calibrate | printed |
 | detector_off_swing (swing move when DETEN falls at code 32, ±2%, own rows) | −0.07% | −0.04% | −0.08% at 50 C | detector_off | met |
 | detector's share of the supply, DETEN high against low at code 32 (own figure) | 0.54 mA (8.02 to 7.48 mA) | 0.48 mA | 0.57 mA at 50 C | detector_off | printed |
-| search from a supply ramp (own run, no row) | | | code 21, +1.4% at 45 C, reset released 10 ns after the ramp (signoff sim on be532d2, 2026-12-26, 21.5 min alone) | search_ramp | met by hand |
+| search from a supply ramp (own run, no row) | | | code 21, +1.4% at 45 C, reset released 10 ns after the ramp (signoff sim on be532d2, 2026-12-26, 20.5 min alone) | search_ramp | met by hand |
 | detector trip error against a pure sine (own run, no row) | −7.2% | −7.2% | −6.3%; −5.4% at −20 C, −6.1% at 50 C | detector_trip | recorded in doc/detector_trip.md |
 | calibrated_code (2 to 61, 16 samples at slow, model) | | 33 to 39, highest in samples 8 and 16 | | model | met |
 | model swing error after its search (own figure, model) | −1.1% | −2.7%; −5.6% to +0.1% over the 16 samples | | model | printed |
