@@ -4,7 +4,6 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES := $(shell nproc)
-# vco_fast runs two long calibrate runs beside vco, so it takes two of the cores
 MAIN_CORES := $(shell n=$$(( $(CORES) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 CORNERS := tt slow fast
 
@@ -32,7 +31,8 @@ signoff: build
 	@echo "== signoff run signoff/core.toml"
 	@signoff run signoff/core.toml
 	@echo "== signoff run signoff/vco.toml and signoff/vco_fast.toml side by side"
-	@# vco_fast's two calibrate runs would otherwise start only after every run of vco's locked rows.
+	@# vco_fast's two calibrate runs would otherwise start only after every run of vco's locked rows,
+	@# so it runs beside vco on two of the cores.
 	@signoff run signoff/vco_fast.toml -j 2 > build/vco_fast.log 2>&1 & fast=$$!; \
 	  signoff run signoff/vco.toml -j $(MAIN_CORES); main=$$?; \
 	  wait $$fast; fast_status=$$?; \

@@ -3,8 +3,8 @@
 .subckt sar_io CLK RST_N CMP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 STROBE DONE MISS DETEN VDDD VSS
 
 * receivers
-* The logic's input cell loads CMP with about 5 fF. Kit cells in the pin paths cost about 2% of
-* calibrate's run time each, so the bridges take the pins directly.
+* 5 fF on CMP stands in for the logic's input cell, an estimate that was not simulated. Kit cells in
+* the pin paths cost about 2% of calibrate's run time each, so the bridges take the pins directly.
 CCMPIN CMP VSS 5f
 
 * Both thresholds sit at mid-supply, so a receiver output is never read as unknown.
