@@ -4,7 +4,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES := $(shell nproc)
-MAIN_CORES := $(shell n=$$(( $(CORES) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+# vco_fast's two calibrate runs take two cores beside vco; below four cores the two
+# configurations run one after the other on every core instead
+FAST_CORES := 2
+MAIN_CORES := $(shell echo $$(( $(CORES) - $(FAST_CORES) )))
+SIDE_BY_SIDE := $(shell [ $(CORES) -ge 4 ] && echo yes)
 CORNERS := tt slow fast
 
 .PHONY: all build test unit signoff calibrate detector model search-ramp trial-settle supply-split plots layout-png clean
@@ -30,14 +34,20 @@ signoff: build
 	  || { echo "signoff: configurations are $(CONFIGS), the Makefile runs core, vco and vco_fast"; exit 1; }
 	@echo "== signoff run signoff/core.toml"
 	@signoff run signoff/core.toml
+ifeq ($(SIDE_BY_SIDE),yes)
 	@echo "== signoff run signoff/vco.toml and signoff/vco_fast.toml side by side"
-	@# vco_fast's two calibrate runs would otherwise start only after every run of vco's locked rows,
-	@# so it runs beside vco on two of the cores.
-	@signoff run signoff/vco_fast.toml -j 2 > build/vco_fast.log 2>&1 & fast=$$!; \
+	@signoff run signoff/vco_fast.toml -j $(FAST_CORES) > build/vco_fast.log 2>&1 & fast=$$!; \
 	  signoff run signoff/vco.toml -j $(MAIN_CORES); main=$$?; \
 	  wait $$fast; fast_status=$$?; \
 	  echo "== signoff run signoff/vco_fast.toml"; cat build/vco_fast.log; \
 	  [ $$main -eq 0 ] && [ $$fast_status -eq 0 ]
+else
+	@echo "== signoff run signoff/vco.toml"
+	@signoff run signoff/vco.toml -j $(CORES); main=$$?; \
+	  echo "== signoff run signoff/vco_fast.toml"; \
+	  signoff run signoff/vco_fast.toml -j $(CORES); fast_status=$$?; \
+	  [ $$main -eq 0 ] && [ $$fast_status -eq 0 ]
+endif
 
 test: unit signoff
 	@echo "== signoff/pending"
