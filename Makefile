@@ -48,7 +48,9 @@ calibrate: build
 
 detector: build
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/vco.toml detector_trip --corner $$corner || exit 1; \
+	  for bench in detector_trip detector_enable; do \
+	    signoff sim signoff/vco.toml $$bench --corner $$corner || exit 1; \
+	  done; \
 	done
 
 # each of the model's rows at its own corners, without the mismatch samples

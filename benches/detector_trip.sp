@@ -1,20 +1,17 @@
-* detector_trip: peak detector and StrongARM, tank swing ramped through the trip point, DETEN cycled
+* detector_trip: peak detector and StrongARM, tank swing ramped through the trip point
 
 .param fosc=5.5g
 .param amp_start=0.265 amp_stop=0.295
 .param strobe_first=300n strobe_period=140n strobe_count=8
 .param enable_on={strobe_first - 200n} filter_lag=10n
 .param ramp_start={strobe_first} ramp_time={(strobe_count - 1)*strobe_period}
-.param enable_off={strobe_first + (strobe_count - 1)*strobe_period + 25n}
-.param tstop={strobe_first + strobe_count*strobe_period + 40n}
+.param tstop={strobe_first + (strobe_count - 1)*strobe_period + 25n}
 .csparam fosc={fosc}
 .csparam strobe_first={strobe_first}
 .csparam strobe_period={strobe_period}
 .csparam strobe_count={strobe_count}
 .csparam filter_lag={filter_lag}
 .csparam vddd_level={vddd}
-.csparam vdda_level={vdd}
-.csparam enable_off={enable_off}
 .csparam tstop={tstop}
 
 * supplies, the logic cells on their own
@@ -29,7 +26,7 @@ RREF vref_src vref 1k
 VTGTS vtgt_src 0 1.15
 RTGT vtgt_src vtgt 1k
 
-* NB and PB as the bias block makes them, PB's diodes on their own supply
+* NB as the bias block makes it, with its PB branch on its own supply
 IREF vbias iref 20u
 XMNR1 iref iref 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
 XMNR2 iref iref 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
@@ -49,18 +46,18 @@ RTN tn_src tn 200
 VSENSE tp tp_det 0
 
 * strobe and DETEN from kit buffers, as the search logic drives them
-* One strobe comes before DETEN rises and one after it falls again. None falls between DETEN
-* rising and the ramp, whose kickback would hide the time to ready.
+* The first 300 ns, with one strobe before DETEN rises, are those of detector_enable, so the ramp
+* starts from the state whose time to ready that bench reads.
 VSTB strobe_src strobe_ramp PULSE(0 {vddd} {enable_on - 80n} 150p 150p 20n 1 1)
 VSTR strobe_ramp 0 PULSE(0 {vddd} {strobe_first} 150p 150p 20n {strobe_period})
 RSTB strobe_src strobe_in 1k
 XSTB strobe strobe_in vlog 0 sg13g2_buf_2
-VEN deten_src 0 PWL(0 0 {enable_on} 0 {enable_on + 150p} {vddd} {enable_off} {vddd} {enable_off + 150p} 0)
+VEN deten_src 0 PWL(0 0 {enable_on} 0 {enable_on + 150p} {vddd})
 REN deten_src deten_in 1k
 XEN deten deten_in vlog 0 sg13g2_buf_2
 
 * blocks under test
-XDET tp_det tn vref vtgt detp detm nb pb deten vdda vddd 0 peak_detector
+XDET tp_det tn vref vtgt detp detm nb deten vdda vddd 0 peak_detector
 XCMP detp detm strobe deten cmp vdda vddd 0 strongarm
 
 * wire loads
@@ -78,7 +75,7 @@ XRX cmp_rx cmp vlog 0 sg13g2_buf_1
 .options method=gear
 
 .control
-save v(tp) v(tn) v(detp) v(detm) v(cmp) v(strobe) v(deten) v(nb) v(xcmp.clkb) v(xdet.repl) v(xdet.replo) i(VDDA) i(VDDD) i(VSENSE)
+save v(tp) v(tn) v(detp) v(detm) v(cmp) v(strobe) v(xdet.repl) v(xdet.replo) i(VDDA) i(VDDD) i(VSENSE)
 tran 10p $&tstop 0 10p
 
 let omega = 2*pi*fosc
@@ -246,102 +243,6 @@ end
 * with v = vs*sin + vc*cos, a capacitor draws i = omega*C*(vs*cos - vc*sin)
 let tank_load_ff = 1e15*(ic_sum*vs_sum - is_sum*vc_sum)/(omega*(vs_sum^2 + vc_sum^2))
 echo "tank_load_ff = $&tank_load_ff"
-* ready after DETEN rises, both outputs within 1% of their values just before the first ramp strobe
-let tsteady = strobe_first - 1n
-let ten = missing
-let detp_final = missing
-let detm_final = missing
-meas tran ten when v(deten)=$&half rise=1
-meas tran detp_final find v(detp) at=$&tsteady
-meas tran detm_final find v(detm) at=$&tsteady
-if ten >= missing or detp_final >= missing or detm_final >= missing
-  echo "error: DETEN edge or settled outputs not measured"
-  quit 1
-end
-let detp_error = abs(v(detp) - detp_final) - 0.01*detp_final
-let detm_error = abs(v(detm) - detm_final) - 0.01*detm_final
-let readyp = missing
-let readym = missing
-meas tran readyp when detp_error=0 cross=LAST from=$&ten to=$&tsteady
-meas tran readym when detm_error=0 cross=LAST from=$&ten to=$&tsteady
-if readyp >= missing or readym >= missing
-  echo "error: time to ready not measured"
-  quit 1
-end
-let ready_ns = 1e9*(max(readyp, readym) - ten)
-echo "ready_ns = $&ready_ns"
-
-* DETEN low, first before the ramp and again after it, each with a strobe
-let toff = missing
-meas tran toff when v(deten)=$&half fall=1
-if toff >= missing
-  echo "error: DETEN fall not measured"
-  quit 1
-end
-
-* NB across both DETEN edges
-let nb_step = vector(2)
-let edge = 0
-while edge < 2
-  let tedge_nb = ten
-  if edge > 0
-    let tedge_nb = toff
-  end
-  let tnb = tedge_nb - 1n
-  let tnb_end = tedge_nb + 50n
-  let nb_before = missing
-  let nb_high = missing
-  let nb_low = missing
-  meas tran nb_before find v(nb) at=$&tnb
-  meas tran nb_high max v(nb) from=$&tedge_nb to=$&tnb_end
-  meas tran nb_low min v(nb) from=$&tedge_nb to=$&tnb_end
-  if nb_before >= missing or nb_high >= missing or nb_low >= missing
-    echo "error: NB not measured"
-    quit 1
-  end
-  let nb_step[edge] = max(nb_high - nb_before, nb_before - nb_low)
-  let edge = edge + 1
-end
-let nb_step_mv = 1000*max(nb_step[0], nb_step[1])
-echo "nb_step_mv = $&nb_step_mv"
-let toff_settled = toff + 5n
-let tquiet = toff + 60n
-let cmp_before = missing
-let cmp_after = missing
-let clkb_before = missing
-let clkb_after = missing
-meas tran cmp_before max v(cmp) from=0 to=$&ten
-meas tran cmp_after max v(cmp) from=$&toff_settled to=$&tstop
-meas tran clkb_before min v(xcmp.clkb) from=0 to=$&ten
-meas tran clkb_after min v(xcmp.clkb) from=$&toff_settled to=$&tstop
-if cmp_before >= missing or cmp_after >= missing or clkb_before >= missing or clkb_after >= missing
-  echo "error: CMP or CLKB with DETEN low not measured"
-  quit 1
-end
-let off_cmp_max_v = max(cmp_before, cmp_after)
-let off_clkb_min_v = min(clkb_before, clkb_after)
-echo "off_cmp_max_v = $&off_cmp_max_v"
-echo "off_clkb_min_v = $&off_clkb_min_v"
-let off_strobe_max = missing
-meas tran off_strobe_max max v(strobe) from=$&toff_settled to=$&tstop
-if off_strobe_max < half
-  echo "error: no strobe while DETEN is low"
-  quit 1
-end
-let idda_off = missing
-let iddd_off = missing
-meas tran idda_off avg i(VDDA) from=$&tquiet to=$&tstop
-meas tran iddd_off avg i(VDDD) from=$&tquiet to=$&tstop
-if idda_off >= missing or iddd_off >= missing
-  echo "error: supply current with DETEN low not measured"
-  quit 1
-end
-let off_vdda_current_ua = -1e6*idda_off
-let off_vddd_current_ua = -1e6*iddd_off
-let off_current_ua = off_vdda_current_ua + off_vddd_current_ua
-echo "off_vdda_current_ua = $&off_vdda_current_ua"
-echo "off_vddd_current_ua = $&off_vddd_current_ua"
-echo "off_current_ua = $&off_current_ua"
 quit 0
 .endc
 

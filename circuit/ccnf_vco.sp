@@ -9,7 +9,7 @@ XL TP TN CT tank_inductor
 XVAR TP TN VTUNE VCM VSS varactor
 
 * amplitude detection
-XDET TP TN VREF VTGT DETP DETM NB PB DETEN VDDA VDDD VSS peak_detector
+XDET TP TN VREF VTGT DETP DETM NB DETEN VDDA VDDD VSS peak_detector
 XCMP DETP DETM STROBE DETEN CMP VDDA VDDD VSS strongarm
 
 * output and bias

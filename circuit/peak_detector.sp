@@ -1,6 +1,6 @@
 * peak_detector: full-wave follower peak detector with an offset VTGT replica, off while DETEN is low
 
-.subckt peak_detector TP TN VREF VTGT DETP DETM NB PB DETEN VDDA VDDD VSS
+.subckt peak_detector TP TN VREF VTGT DETP DETM NB DETEN VDDA VDDD VSS
 
 * enable complement on VDDD
 XMEN ENB DETEN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -10,15 +10,15 @@ XMEP ENB DETEN VDDD VDDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68
 * NB only ever sees the gate of XMNI, and the switch sits in its drain as a cascode, so the
 * gating neither loads NB nor steps it.
 XMNI NI NB VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    ; one unit, 10 uA, to keep the kick on NB small
-XMNS PD DETEN NI VSS sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMPD PD PD VDDA VDDA sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMPO NG PD VDDA VDDA sg13_hv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=41.4u pd=41.4u    ; 40 uA, charges NG's 300 um2 of gate in about 20 ns
+XMNS PG DETEN NI VSS sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMPD PG PG VDDA VDDA sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMPO NG PG VDDA VDDA sg13_hv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=41.4u pd=41.4u    ; 40 uA, charges NG's 300 um2 of gate in about 20 ns
 XMND NG NG VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=41.4u pd=41.4u    ; four units
 
-* off state, PD to VDDA and NG to VSS
+* off state, PG to VDDA and NG to VSS
 * XMPU's gate only reaches VDDD, 0.2 V below its source, so it is long and narrow to keep its leak
-* into PD far below the 10 uA there.
-XMPU PD DETEN VDDA VDDA sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* into PG far below the 10 uA there.
+XMPU PG DETEN VDDA VDDA sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNO NG ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input coupling, bottom plate on the tank side

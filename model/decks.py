@@ -266,7 +266,7 @@ def detector_deck(setup, target, frequency):
              "XSTB strobe strobe_in vlog 0 sg13g2_buf_2",
              "",
              "VEN deten 0 {vddd}",
-             "XDET tp tn vref vtgt detp detm nb pb deten vdda vddd 0 peak_detector",
+             "XDET tp tn vref vtgt detp detm nb deten vdda vddd 0 peak_detector",
              "XCMP detp detm strobe deten cmp vdda vddd 0 strongarm",
              "",
              "* wire loads and the CMP receiver",

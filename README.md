@@ -164,7 +164,7 @@ calibrate is the long pole. It now holds a 15-clock start-up delay instead of 25
 
     make test           # what CI runs: build, the project's own tests, signoff run on each configuration (vco and vco_fast side by side), signoff/pending
     make calibrate      # the calibrate bench at typical, through signoff sim, printing its figures
-    make detector       # the detector trip bench at tt, slow and fast
+    make detector       # the detector's trip and DETEN benches at tt, slow and fast
     make model          # the model of frequency, code and phase noise at tt, slow and fast (doc/model.md)
     make search-ramp    # a search released as soon as the supplies have ramped, fast at 45 C
     make trial-settle   # one search trial's code step and back, at slow and at fast at 50 C

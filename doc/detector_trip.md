@@ -14,11 +14,11 @@ The replica's extra Vbe against the followers' crest loss is a Vt term, and so i
 
 ### Enable
 
-NB and PB come from the bias block and also feed the core and the output buffer, so the detector must neither load them nor pull them when it switches. Its own bias starts from one 5u/1u nMOS unit on NB, 10 µA, with the DETEN switch in that unit's drain as a cascode. The current turns around in a pMOS diode (PD), is mirrored four times into a local nMOS diode (NG), and NG carries the bleed and the replica sink. With DETEN low the switch opens, a pMOS pulls PD to VDDA and an nMOS pulls NG to VSS, so the bleed, the sink and the local mirrors all carry no current. PB is not used.
+NB comes from the bias block, which also feeds the output buffer from it and mirrors it into PB for the core, so the detector must neither load NB nor pull it when it switches. Its own bias starts from one 5u/1u nMOS unit on NB, 10 µA, with the DETEN switch in that unit's drain as a cascode. The current turns around in a pMOS diode (PG), is mirrored four times into a local nMOS diode (NG), and NG carries the bleed and the replica sink. With DETEN low the switch opens, a pMOS pulls PG to VDDA and an nMOS pulls NG to VSS, so the bleed, the sink and the local mirrors all carry no current.
 
-The pull-up on PD has its gate on DETEN, a VDDD signal, so with DETEN high its gate sits only 0.2 V below its source on VDDA. It is a long, narrow device, so that this weak leak stays far below the 10 µA in PD. NB moves by at most 2.1 mV at either DETEN edge.
+The pull-up on PG has its gate on DETEN, a VDDD signal, so with DETEN high its gate sits only 0.2 V below its source on VDDA. It is a long, narrow device, so that this weak leak stays far below the 10 µA in PG. NB moves by at most 2.1 mV at either DETEN edge.
 
-When DETEN rises, NG reaches its level in about 20 ns, the hold falls from its idle level at once, and DETP and DETM settle through their filters. Both are within 1% of their final values 113 ns after DETEN rises at slow, well inside the 500 ns that sar_cal waits before its first strobe. With DETEN low the hold and the replica rise to their idle levels, near the crest and VTGT less a small Vbe, and the outputs follow.
+When DETEN rises, NG reaches its level in about 20 ns, the hold falls from its idle level at once, and DETP and DETM settle through their filters. Both are within 1% of their final values 113 ns after DETEN rises at slow, well inside the 21 clocks (420 ns) from DETEN rising to sar_cal's first strobe. With DETEN low the hold and the replica rise to their idle levels, near the crest and VTGT less a small Vbe, and the outputs follow.
 
 ## Comparator
 
@@ -31,45 +31,42 @@ At slow the hv thresholds add up to more than VDDA, and a plain CMOS latch would
 | TP, TN | peak_detector | tank nodes, through the coupling capacitors |
 | VREF, VTGT | peak_detector | follower bias and target |
 | NB | peak_detector | bias tree's nMOS diode gate, one 10 µA unit taken, no DC load |
-| PB | peak_detector | bias tree's pMOS diode gate, not used |
 | DETEN | both | VDDD logic, high while the search runs |
 | DETP, DETM | both | filtered follower and replica levels |
 | STROBE | strongarm | VDDD logic, evaluates while high and DETEN is high |
 | CMP | strongarm | VDDD logic, held until the next strobe, low while DETEN is low |
 | VDDA, VDDD, VSS | both | supplies |
 
-## Testbench
+## Testbenches
 
-`benches/detector_trip.sp` drives TP and TN with a 5.5 GHz differential sine on VDDA − 0.06 V through 200 Ω each. NB and PB are built as the bias block builds them, from 20 µA into two unit diodes with 1 pF. STROBE and DETEN come from PULSE and PWL sources through 1 kΩ and sg13g2_buf_2 cells on their own VDDD supply, as the search logic drives them, and CMP is loaded by an sg13g2_buf_1.
+The detector and comparator have two plain decks, `benches/detector_trip.sp` for the trip and `benches/detector_enable.sp` for the DETEN checks. Both drive TP and TN with a 5.5 GHz differential sine on VDDA − 0.06 V through 200 Ω each. NB is built as the bias block builds it, from 20 µA into two unit diodes with 1 pF, and its PB branch hangs from the bench's own bias supply, so VDDA carries the detector and comparator alone. STROBE and DETEN come from PULSE and PWL sources through 1 kΩ and sg13g2_buf_2 cells on their own VDDD supply, as the search logic drives them, and CMP is loaded by an sg13g2_buf_1.
 
-The run has three parts:
+The two decks start alike. DETEN is low for the first 100 ns, with one strobe. DETEN then rises, and no strobe comes for 200 ns while the swing stays at 265 mV, below the trip.
 
-1. DETEN low for the first 100 ns, with one strobe.
-2. DETEN high at 100 ns and no strobe for 200 ns, with the swing steady at 265 mV. Then the swing ramps to 295 mV over eight strobes, 20 ns long and 140 ns apart. CMP is read 19.5 ns after each strobe starts.
-3. DETEN low 25 ns after the last ramp strobe, and one more strobe 115 ns later.
+In `detector_trip` the swing then ramps to 295 mV over eight strobes, 20 ns long and 140 ns apart, and the run ends 25 ns into the last one. CMP is read 19.5 ns after each strobe starts. The swing is the fundamental of (TP − TN)/2 over 20 periods, ending 10 ns (one filter constant) before each strobe. The strobes step the swing by 4.3 mV, so the trip is not taken from CMP alone. The bench reads DETP − DETM just before every strobe, finds the two strobes between which it changes sign, and interpolates the swing where it crosses zero. CMP must go from 0 to 1 once and stay there, and it must do so at one of those two strobes or the one after, because a difference within the comparator's offset of zero can land either way. A known-answer run of the swing and load arithmetic (a sine through 200 Ω into 10 fF) read 299.5 mV against 299.3 mV and 10.08 fF against 10 fF.
 
-The swing is the fundamental of (TP − TN)/2 over 20 periods, ending 10 ns (one filter constant) before each strobe. The strobes step the swing by 4.3 mV, so the trip is not taken from CMP alone. The bench reads DETP − DETM just before every strobe, finds the two strobes between which it changes sign, and interpolates the swing where it crosses zero. CMP must go from 0 to 1 once and stay there, and it must do so at one of those two strobes or the one after, because a difference within the comparator's offset of zero can land either way. A known-answer run of the swing and load arithmetic (a sine through 200 Ω into 10 fF) read 299.5 mV against 299.3 mV and 10.08 fF against 10 fF.
+In `detector_enable` the outputs just before 300 ns set the reference for the time to ready. The swing then rises to 295 mV within 20 ns, and the strobe at 440 ns latches CMP at 1. DETEN falls 25 ns into that strobe, one more strobe comes 115 ns later, and the run ends at 620 ns. The run stops with an error if CMP did not read 1 at the strobe before DETEN fell, since CMP held low would then prove nothing. TP reaches the detector through the same unread 0 V sense source as in `detector_trip`, because CMP's reading at the rising DETEN edge depends on the time steps there.
 
-The figures are printed as `name = value`. Any measurement that fails ends the run with an error.
+Each deck runs through signoff at one corner, for example `signoff sim signoff/vco.toml detector_enable --corner slow`, and `make detector` runs both at tt, slow and fast. The figures are printed as `name = value`, and any measurement that fails ends the run with an error.
 
-| figure | meaning |
-|---|---|
-| trip_mv | swing per side at which DETP crosses DETM |
-| trip_error_pct | trip_mv against 300 mV |
-| cmp_delay_ns | STROBE rising to CMP rising at the strobe where CMP first reads 1 |
-| replica_drop_mv | drop across the replica's rppd over the strobe period before that |
-| cmp_overdrive_mv | DETP − DETM at that strobe |
-| input_cm_v | DETM at that strobe, the input common mode of the pMOS pair |
-| vdda_current_ua, vddd_current_ua | detector and comparator with DETEN high, averaged over seven strobe periods |
-| tank_load_ff | capacitance seen from TP, including the 5 fF wire load |
-| ready_ns | DETEN rising to the last time DETP or DETM is more than 1% from its value just before the first ramp strobe |
-| nb_step_mv | largest move of NB within 50 ns of either DETEN edge |
-| off_cmp_max_v, off_clkb_min_v | highest CMP and lowest CLKB while DETEN is low, each part with a strobe |
-| off_vdda_current_ua, off_vddd_current_ua, off_current_ua | detector and comparator from 60 ns after DETEN falls to the end, a strobe included |
+| figure | deck | meaning |
+|---|---|---|
+| trip_mv | detector_trip | swing per side at which DETP crosses DETM |
+| trip_error_pct | detector_trip | trip_mv against 300 mV |
+| cmp_delay_ns | detector_trip | STROBE rising to CMP rising at the strobe where CMP first reads 1 |
+| replica_drop_mv | detector_trip | drop across the replica's rppd over the strobe period before that |
+| cmp_overdrive_mv | detector_trip | DETP − DETM at that strobe |
+| input_cm_v | detector_trip | DETM at that strobe, the input common mode of the pMOS pair |
+| vdda_current_ua, vddd_current_ua | detector_trip | detector and comparator with DETEN high, averaged over seven strobe periods |
+| tank_load_ff | detector_trip | capacitance seen from TP, including the 5 fF wire load |
+| ready_ns | detector_enable | DETEN rising to the last time DETP or DETM is more than 1% from its value at 299 ns |
+| nb_step_mv | detector_enable | largest move of NB within 50 ns of either DETEN edge |
+| off_cmp_max_v, off_clkb_min_v | detector_enable | highest CMP and lowest CLKB while DETEN is low, before it rises and after it falls, each time with a strobe |
+| off_vdda_current_ua, off_vddd_current_ua, off_current_ua | detector_enable | detector and comparator from 60 ns after DETEN falls to the end, a strobe included |
 
 ## Results
 
-Run through `signoff sim signoff/vco.toml detector_trip` on 2026-12-26, schematic and no mismatch, with the 167 Ω drop and the 265 to 295 mV ramp: `--corner tt,slow,fast` (run r3_det) and `--corner fast --at temp=-20,50` (run r3_det_fat). `make detector` reruns the first three.
+Run through `signoff sim signoff/vco.toml detector_trip` on 2026-12-26, schematic and no mismatch, with the 167 Ω drop and the 265 to 295 mV ramp: `--corner tt,slow,fast` (run r3_det) and `--corner fast --at temp=-20,50` (run r3_det_fat). These runs used the single bench that both decks come from, which ramped the swing and then turned DETEN off after the last strobe.
 
 | figure | tt | slow | fast | fast, −20 C | fast, 50 C |
 |---|---|---|---|---|---|
@@ -90,7 +87,9 @@ Run through `signoff sim signoff/vco.toml detector_trip` on 2026-12-26, schemati
 | off_vddd_current_ua | 0.017 | 0.014 | 0.017 | 0.018 | 0.017 |
 | off_current_ua | 0.45 | 0.50 | 0.42 | 0.32 | 0.39 |
 
-The trip error spans −5.4% to −7.2%, and −7.2% at tt. The −20 C run at fast is the high end, for the reason given under the trip level. Every decision came well inside the 20 ns strobe, and the detector was ready at most 113 ns after DETEN rose, against the 300 ns that sar_cal waits before its first strobe. With DETEN low, CMP stayed within 16 mV of VSS and CLKB at VDDA through a strobe, and the blocks drew 0.3 to 0.5 µA. That figure is the hold, the replica and their filter capacitors still charging toward their idle levels in the 100 ns after DETEN falls. An operating point with DETEN low and no swing gives 0.01 nA at tt, 2.7 nA at slow and 0.6 nA at fast (hand runs opoff_tt, opoff_slow and opoff_fast, 2026-12-26, with the 186 Ω drop, which carries no current with DETEN low).
+The two decks give the tt and slow columns to the digits shown (signoff sim of each deck at tt and slow, 2026-12-26, runs trip_tt2, enable_tt2, trip_slow and enable_slow). At tt every `detector_trip` figure matched the single bench to all printed digits, and so did nb_step_mv, off_cmp_max_v, off_clkb_min_v and off_vddd_current_ua. ready_ns came out 0.6 ps shorter (73.1843 ns against 73.1849 ns), because the single bench had its first ramp strobe 1 ns after the ready reference, and that edge changed the time steps just before it. off_vdda_current_ua read 0.4338 µA against 0.4335 µA, because DETEN now falls after 145 ns at 295 mV rather than at the end of the slow ramp. The fast columns have not been rerun with the two decks.
+
+The trip error spans −5.4% to −7.2%, and −7.2% at tt. The −20 C run at fast is the high end, for the reason given under the trip level. Every decision came well inside the 20 ns strobe, and the detector was ready at most 113 ns after DETEN rose, well before sar_cal's first strobe. With DETEN low, CMP stayed within 16 mV of VSS and CLKB at VDDA through a strobe, and the blocks drew 0.3 to 0.5 µA. That figure is the hold, the replica and their filter capacitors still charging toward their idle levels in the 100 ns after DETEN falls. An operating point with DETEN low and no swing gives 0.01 nA at tt, 2.7 nA at slow and 0.6 nA at fast (hand runs opoff_tt, opoff_slow and opoff_fast, 2026-12-26, with the 186 Ω drop, which carries no current with DETEN low).
 
 While the search runs the blocks draw 476 to 568 µA from VDDA, against 519 µA at tt for the detector before DETEN. The local bias takes 50 µA of it, and the mirrors give the sink 345 µA at tt rather than the nominal 400 µA, because their drains sit at different voltages.
 
@@ -113,4 +112,4 @@ At 0.33 V and 0.1 mV the decision took 11.5 ns. The range for a decision inside 
 
 ## Not covered
 
-This run holds no mismatch. The follower and replica Vbe mismatch and the comparator offset are budgeted separately and need a fixed-seed mismatch run. The bench has no tank reactance at TP and TN, so the detector's small harmonic currents reach the tank nodes through 200 Ω, where a real tank would short them. The idle levels of the hold and the replica after a long time with DETEN low are higher than after the 100 ns of the bench, so a detector enabled after a long pause settles a few nanoseconds later than ready_ns (each doubling of the step adds 0.7 filter constants, about 7 ns at tt). Every run prints a single warning from the HBT self-heating model ("temperature limiting function received NaN") during the operating point, with no visible effect on the results.
+These runs hold no mismatch. The follower and replica Vbe mismatch and the comparator offset are budgeted separately and need a fixed-seed mismatch run. The decks have no tank reactance at TP and TN, so the detector's small harmonic currents reach the tank nodes through 200 Ω, where a real tank would short them. The idle levels of the hold and the replica after a long time with DETEN low are higher than after the first 100 ns of `detector_enable`, so a detector enabled after a long pause settles a few nanoseconds later than ready_ns (each doubling of the step adds 0.7 filter constants, about 7 ns at tt). Every run prints a single warning from the HBT self-heating model ("temperature limiting function received NaN") during the operating point, with no visible effect on the results.
