@@ -170,8 +170,8 @@ figures in the README.
        switched bias (bleed and replica sink gates to VSS) and holds CMP low. NB only ever sees
        one mirror gate, so the gating does not move the rest of the macro's bias.
      - ``detector_off`` (detector_off_swing at tt and slow, detector_off_swing_50c, with the
-       supply before and after), ``detector_trip`` (off current, time to ready), ``sar_bench``
-       (DETEN on every clock of every case, and in the reset test)
+       supply before and after), ``detector_enable`` (off current, time to ready, CMP held low),
+       ``sar_bench`` (DETEN on every clock of every case, and in the reset test)
    * - One calibrate run took 33 to 35 min and CI 52 min, against the 30 min that the
        specification aims at. The search held a 500 ns start-up delay and 7 clocks a trial, set by
        a detector filter that followed the swing with 28 ns at slow.
