@@ -1,4 +1,4 @@
-# Calibrate's run time
+# Run time of the benches
 
 One calibrate run simulated 1795 ns in 33 to 35 min, about 720 000 steps at 2.8 ms each, and its three corners set CI's wall time of 52 min. The run time is the simulated time, times the steps per nanosecond, times the cost of a step, and each of the three moved.
 
@@ -46,3 +46,24 @@ The timing that was taken, start-up 15 and trial 7, keeps the code at both corne
 `make search-ramp`, the search released 10 ns after a supply ramp at fast process and supply and 45 C, ended on code 21 with the swing 1.4% above the target under the new timing (signoff sim on be532d2, 2026-12-26).
 
 The swing and the top of the band also read lower the later they are read, because the macro drifts from its operating point for microseconds. At tt, with a 4-clock trial and 90 ns after DONE, they read 300.38 mV and 5.6747 GHz (signoff sim, 2026-12-26), against 299.11 mV and 5.6712 GHz with a 7-clock trial, whose reading comes 360 ns later. Part of the gap between the old and the new timing is that drift, which the shorter run reads earlier.
+
+## TRTOL with the logic in the loop
+
+Any XSPICE instance makes ngspice cut the truncation-error tolerance TRTOL from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log). That is why one adc_bridge alone raised the steps per nanosecond above. `set xtrtol=7` before `tran` keeps the default, and the steps then sit at the maximum step for the whole run. The trapezoidal rule lowers a simulated oscillator's frequency by about (ω·Δt)²/12, so the longer steps show first in the band ends: with the 5 ps maximum step the band ends fell by 0.09 to 0.125% against the TRTOL 1 run. We held xtrtol at 7 and tried shorter maximum steps on whole calibrate runs at tt and slow, against the TRTOL 1 run of CI on be532d2 (the same circuit and timing). All runs are signoff sim of 2026-12-26 on main at 9c364dc with the deck's `tran` line changed, seven of them side by side with other work on the 8 cores, so their minutes are longer than alone; the time points and Newton iterations are exact.
+
+| setting | corner | code | swing (mV) | supply (mA) | peak VCE (V) | f_low (GHz) | f_high (GHz) | time points (rejected) | iterations | minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| TRTOL 1, 5 ps | tt | 26 | 299.11 | 6.929 | 1.2990 | 5.26815 | 5.67118 | 682 597 (176 770) | 2 243 043 | 45.4 |
+| xtrtol 7, 3 ps | tt | 26 | 299.15 | 6.929 | 1.2991 | 5.27065 (+0.047%) | 5.67279 (+0.028%) | 532 635 (0) | 1 704 619 | 38.0 |
+| xtrtol 7, 3.5 ps | tt | 26 | 299.15 | 6.929 | 1.2991 | 5.26898 (+0.016%) | 5.67086 (−0.006%) | 456 873 (0) | 1 494 373 | 34.4 |
+| xtrtol 7, 4 ps | tt | 26 | 299.15 | 6.929 | 1.2991 | 5.26732 (−0.016%) | 5.66829 (−0.051%) | 399 785 (2) | 1 338 690 | 31.4 |
+| TRTOL 1, 5 ps (CI on be532d2) | slow | 36 | 297.16 | 6.755 | 1.1764 | 5.16102 | 5.52395 | | | 19.8 |
+| xtrtol 7, 3 ps | slow | 36 | 297.29 | 6.756 | 1.1764 | 5.16369 (+0.052%) | 5.52608 (+0.039%) | 532 635 (0) | 1 860 756 | 41.2 |
+| xtrtol 7, 3.5 ps | slow | 36 | 297.27 | 6.755 | 1.1764 | 5.16209 (+0.021%) | 5.52425 (+0.005%) | 456 873 (0) | 1 658 835 | 37.7 |
+| xtrtol 7, 4 ps | slow | 36 | 297.27 | 6.755 | 1.1764 | 5.16049 (−0.010%) | 5.52181 (−0.039%) | 399 773 (0) | 1 533 064 | 35.8 |
+
+The TRTOL 1 run at tt repeated CI's figures to the last digit. Its own steps carry a phase error too, which is why 3 ps reads the band higher than it. We took xtrtol 7 with a 4 ps maximum step for calibrate and search_ramp: the code stays, the swing moves by +0.01% (tt) and +0.04% (slow), the peak VCE by less than 0.1 mV and the supply by less than 1 µA, and the band ends by at most 0.051%, inside the 0.5%, 5 mV and 0.1% that we accept. It takes 41% fewer time points and 40% fewer Newton iterations than TRTOL 1 at tt. 3.5 ps sits closer still but costs 14% more points.
+
+`make search-ramp` (fast process and supply, 45 C) with the new setting ended on code 21 with the swing 1.60% above the target, against code 21 and +1.4% before (signoff sim on 8002087, 2026-12-26, 20.0 min beside other work). sar_io_check, the only other deck with XSPICE instances, checks logic levels and edges on a 100 ps step and keeps ngspice's TRTOL 1.
+
+The same trade does not pay where the step is already set by the truncation error. ccnf_loop and detector_off have no XSPICE instance, so TRTOL is 7 there, and at tt their steps average 5.0 and 4.7 ps against the 5 ps maximum. A 10 ps maximum step gave ccnf_loop 15% fewer time points but a quarter of them rejected (267 against 290 s, phase margin 68.59 against 68.75°, settling 22.6 against 22.4 ns), and detector_off 8% more time points with 28% rejected (250 against 216 s). Both stay at 5 ps.
