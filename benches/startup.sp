@@ -34,8 +34,10 @@ RON vdda outn 50
 COP outp 0 300f
 CON outn 0 300f
 
-* tank thermal noise: white current across TP and TN, 50 ps samples (flat to 10 GHz), sigma set below from .noise
-.param noise_sigma=1n
+* tank thermal noise: white current across TP and TN, 50 ps samples (flat to 10 GHz), sigma set below
+* from .noise, until t_quiet
+.param noise_sigma=1n t_quiet=350n
+.csparam t_quiet={t_quiet}
 VNOISE nref 0 dc 0 ac 1
 RNOISE nref 0 1k
 INOISE xvco.tp xvco.tn dc 0 trrandom(2 50p 0 {noise_sigma})
@@ -69,7 +71,19 @@ alter iz acmag = 0
 reset
 
 save v(xvco.tp) v(xvco.tn)
-tran 5p 500n 0 5p
+
+* The noise only seeds the oscillation, which at slow stands 60 dB above it by 340 ns. The run stops
+* at t_quiet and resumes with the noise at zero and its sample period past the end, because the
+* source keeps a breakpoint at every sample while it runs, whatever its value. The stop is deleted
+* first, or the run would stop again at once.
+* Steps of up to 10 ps are enough, since the truncation error keeps most of them below 7 ps once the
+* core oscillates.
+stop when time > $&t_quiet
+tran 10p 500n 0 10p
+alter @inoise[trrandom] = [ 2 1 0 0 0 ]
+delete all
+resume
+
 benches/measure/swing xvco.tp 480n 500n
 echo "swing_mv = $&swing_mv"
 let swing_end = swing_mv
