@@ -181,7 +181,7 @@ figures in the README.
        instead of the cells; the fast corner's calibrate runs in a configuration of their own
        beside the main one. The trial stays at 7 clocks, because shorter trials moved the code at
        slow. Each change of timing was checked against the old timing at tt and slow (see the
-       note on calibrate's run time).
+       note on run time).
      - CI's run-time table in the README, ``startup`` (powerup_ns over 16 mismatch samples at
        slow), ``make search-ramp``
    * - ccnf_settling followed the regulated emitter node against 1% of its own value, so at slow

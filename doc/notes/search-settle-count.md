@@ -10,6 +10,6 @@ With that band, fast at 50 C settled in 51 and 45 ns, and slow (code 32 to 48 an
 
 Most of those 104 ns were the detector's output filter, not the loop. The collector current settles within 1% of its step in 16 ns at slow (ccnf_loop), and the tank's swing within about 10 ns. DETP followed with a time constant of 28 ns at slow, because its 45 kΩ rhigh filter is slower in the cold. With the filter at 22 kΩ, DETP follows with 15 ns at slow, and trial_settle gave 74.3 ns for the step from 32 to 48 and 82.6 ns back (signoff sim, slow, 2026-12-26).
 
-That did not make a shorter trial safe. After a code step the swing still creeps by about 1% over some hundreds of nanoseconds, and the whole run drifts slowly from its operating point (see the note on calibrate's run time). With 4, 5 and 6 clocks a trial the search at slow ended on code 35, with 7 clocks, as with the old timing, on 36: its last trial sits within a fraction of a percent of the trip, and the creep decides it. SETTLE stays at 7 clocks, 140 ns.
+That did not make a shorter trial safe. After a code step the swing still creeps by about 1% over some hundreds of nanoseconds, and the whole run drifts slowly from its operating point (see the note on run time). With 4, 5 and 6 clocks a trial the search at slow ended on code 35, with 7 clocks, as with the old timing, on 36: its last trial sits within a fraction of a percent of the trip, and the creep decides it. SETTLE stays at 7 clocks, 140 ns.
 
 The start-up delay follows the power-up at slow. From the end of the supply ramp, NB reaches its mirror threshold after about 130 ns, PB and B follow, and the swing at code 32 is full about 295 ns after the ramp (a startup run at slow with code 32 and the waveform written out, 2026-12-26). The startup bench now prints powerup_ns, the time from the end of the ramp to 90% of the swing at code 48: 243 ns at slow and 236 to 249 ns over its 16 mismatch samples there (signoff sim, 2026-12-26). Code 32 builds up more slowly than code 48, which the 295 ns above already counts. STARTUP is now 15 clocks, so the first STROBE comes 24 clocks (480 ns) after RST_N rises, and DETP has more than 100 ns to settle after the swing is full.
