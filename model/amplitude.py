@@ -114,12 +114,19 @@ def amplitude_at(curve, current):
 def search(swing_at, trip):
     """The search of sar_cal on a swing curve: bits 5 to 0, a bit kept while the swing stays
     below the trip level, the result plus one, saturating at 63."""
-    code = 0
+    return search_together([swing_at], trip)[0]
+
+
+def search_together(curves, trip, prepare=None):
+    """The search above on several swing curves side by side. Before each bit, PREPARE gets
+    the trial codes of all curves, in the order of CURVES, so they can be simulated together."""
+    codes = [0] * len(curves)
     for bit in range(5, -1, -1):
-        trial = code | (1 << bit)
-        if swing_at(trial) < trip:
-            code = trial
-    return min(code + 1, 63)
+        trials = [code | (1 << bit) for code in codes]
+        if prepare is not None:
+            prepare(trials)
+        codes = [trial if swing_at(trial) < trip else code for swing_at, trial, code in zip(curves, trials, codes)]
+    return [min(code + 1, 63) for code in codes]
 
 
 def detector_trip(time, tp, tn, detp, detm, cmp, frequency, ramp, strobes, logic_high):

@@ -123,11 +123,12 @@ def transient_deck(setup, codes):
 
 
 def small_signal_deck(setup, top, subckt, prefix, points):
-    """The macro at its operating point, for each point an .op, .ac with a differential unit
-    current into TP/TN and then into EP/EN, and the noise that the point asks for.
+    """The macro at its operating point, for each point its .op values, and unless the point
+    asks for the .op alone (ac False) an .ac with a differential unit current into TP/TN and
+    then into EP/EN, and the noise that the point asks for.
 
-    POINTS are dicts with index, code, vtune and the flags rf_noise and lf_noise. The files of
-    a point are named PREFIX, its index and what they hold."""
+    POINTS are dicts with index, code, vtune and the flags ac, rf_noise and lf_noise. The files
+    of a point are named PREFIX, its index and what they hold."""
     first = points[0]
     sources = [f"VC{bit} c{bit}s 0 dc {number(setup.vddd * level)}" for bit, level in enumerate(code_bits(first["code"]))]
     lines = ["* model: the macro's small-signal admittance and noise at its operating point",
@@ -139,25 +140,36 @@ def small_signal_deck(setup, top, subckt, prefix, points):
              "VNOISE nref 0 dc 0 ac 1",
              "RNOISE nref 0 1k",
              "",
+             # Every .ac and .noise solves its own operating point. The plain Newton run from
+             # the junction guesses never converges on the macro, and at tt the last step of
+             # gmin stepping can take several hundred iterations, so we start with gmin stepping
+             # and give that step 1000. The .ac keeps its operating point as a plot for the values.
+             ".options noopiter itl1=1000 keepopinfo",
+             "",
              ".control",
              "set noaskquit"]
     sweep = f"lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}"
+    values = ["let op_ep = v(xvco.ep)",
+              "let op_en = v(xvco.en)",
+              "let op_icp = -i(l.xvco.xl.l1)",
+              "let op_icn = i(l.xvco.xl.l2)",
+              "let op_vcm = v(xvco.vcm)",
+              "let op_idd = -i(vdda)"]
     for point in points:
         tag = f"{prefix}{point['index']}"
+        echo = f'echo "{tag} ep=$&op_ep en=$&op_en icp=$&op_icp icn=$&op_icn vcm=$&op_vcm idd=$&op_idd"'
         lines += ["", f"* point {point['index']}: code {point['code']}, VTUNE {point['vtune']:.4f} V",
                   f"alter vtunes dc = {number(point['vtune'])}"]
         lines += [f"alter vc{bit} dc = {number(setup.vddd * level)}" for bit, level in enumerate(code_bits(point["code"]))]
-        lines += ["op",
-                  "let op_ep = v(xvco.ep)",
-                  "let op_en = v(xvco.en)",
-                  "let op_icp = -i(l.xvco.xl.l1)",
-                  "let op_icn = i(l.xvco.xl.l2)",
-                  "let op_vcm = v(xvco.vcm)",
-                  "let op_idd = -i(vdda)",
-                  f'echo "{tag} ep=$&op_ep en=$&op_en icp=$&op_icp icn=$&op_icn vcm=$&op_vcm idd=$&op_idd"',
-                  "alter iz acmag = 1",
+        if not point.get("ac", True):
+            lines += ["op", *values, echo]
+            continue
+        lines += ["alter iz acmag = 1",
                   f"ac {sweep}",
                   f"wrdata {tag}_c.txt v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en)",
+                  "setplot previous",
+                  *values,
+                  echo,
                   "alter iz acmag = 0",
                   "alter ie acmag = 1",
                   f"ac {sweep}",
@@ -215,6 +227,10 @@ DETECTOR_SLOPE = 150e-9
 DETECTOR_LOW = 0.85
 DETECTOR_HIGH = 1.2
 DETECTOR_STROBE = 20e-9
+
+# The trip reading averages over two periods either side of each step of the ramp, and
+# nothing reads the run beyond that.
+DETECTOR_TAIL = 1e-9
 
 
 def detector_times():
@@ -282,7 +298,7 @@ def detector_deck(setup, target, frequency):
              ".control",
              "set noaskquit",
              "save v(tp) v(tn) v(detp) v(detm) v(cmp)",
-             f"tran 10p {number(stop + 5e-9)} 0 10p",
+             f"tran 10p {number(stop + DETECTOR_TAIL)} 0 10p",
              "wrdata detector.txt v(tp) v(tn) v(detp) v(detm) v(cmp)",
              f'echo "{DONE_MARK}"',
              "quit 0",

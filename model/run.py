@@ -87,6 +87,9 @@ class Macro:
             tag = f"{prefix}{point['index']}"
             path = lambda kind: os.path.join(self.setup.folder, f"{tag}_{kind}.txt")
             result = dict(point, op=read_values(output, tag, OP_VALUES, log))
+            if not point.get("ac", True):
+                results.append(result)
+                continue
             result["frequency"], result["admittance"] = tank.two_port(path("c"), path("e"))
             if point.get("rf_noise"):
                 noise_frequency, (density,) = read_real(path("rf"), 1)
@@ -200,28 +203,36 @@ class Model:
                 self.emit("window_f_ghz", measured["frequency"] / 1e9)
         return windows
 
-    # the macro at mid VTUNE, one run for each code that the model asks about
-    def at_mid(self, *codes):
-        missing = [code for code in dict.fromkeys(codes) if code not in self.mid_runs]
-        if missing:
-            results = self.closed.run([{"code": code, "vtune": self.mid} for code in missing])
-            if self.setup.hot and self.varactor is None:
-                self.varactor = Varactor(self.setup, results[0]["op"]["vcm"],
-                                         self.vtunes + tuning_points(self.setup.vdd))
-            self.mid_runs.update(zip(missing, results))
-        return [self.mid_runs[code] for code in codes]
+    # the macro at mid VTUNE, one run for the codes that the model asks about together
+    def fetch(self, op_codes=(), ac_codes=()):
+        """Runs the codes at mid VTUNE that are not known yet, OP_CODES for their DC currents
+        alone and AC_CODES for their two-port as well."""
+        wanted = {code: False for code in op_codes if code not in self.mid_runs}
+        wanted.update((code, True) for code in ac_codes
+                      if code not in self.mid_runs or "admittance" not in self.mid_runs[code])
+        if not wanted:
+            return
+        results = self.closed.run([{"code": code, "vtune": self.mid, "ac": ac} for code, ac in wanted.items()])
+        if self.setup.hot and self.varactor is None:
+            self.varactor = Varactor(self.setup, results[0]["op"]["vcm"],
+                                     self.vtunes + tuning_points(self.setup.vdd))
+        self.mid_runs.update((result["code"], result) for result in results)
+
+    def at_mid(self, code):
+        self.fetch(ac_codes=[code])
+        return self.mid_runs[code]
 
     def current(self, code):
         """DC collector current of Q1, the mean of the two sides."""
-        (result,) = self.at_mid(code)
-        return (result["op"]["icp"] + result["op"]["icn"]) / 2
+        self.fetch(op_codes=[code])
+        values = self.mid_runs[code]["op"]
+        return (values["icp"] + values["icn"]) / 2
 
     # swing of the describing-function model at mid VTUNE, for the search without a transient
     def balance_swing(self, code):
         if code not in self.balance_points:
-            (result,) = self.at_mid(code)
             try:
-                self.balance_points[code] = self.point(result, self.mid)
+                self.balance_points[code] = self.point(self.at_mid(code), self.mid)
             except tank.NoOscillation:
                 self.balance_points[code] = {"amplitude": 0.0}
         return self.balance_points[code]["amplitude"]
@@ -244,7 +255,7 @@ class Model:
         windows = None
         if not setup.hot:
             windows = self.transient()
-            self.at_mid(*WINDOW_CODES)
+            self.fetch(op_codes=WINDOW_CODES, ac_codes=[63])
             for window in windows:
                 self.emit("window_current_ma", 1e3 * self.current(window["code"]))
 
@@ -255,35 +266,42 @@ class Model:
         self.emit("trip_mv", 1e3 * trip)
         self.emit("trip_error_pct", 100 * (trip - TARGET) / TARGET)
 
-        balance_code = amplitude.search(self.balance_swing, trip)
-        self.emit("balance_code", balance_code)
+        if windows is None:
+            balance_code = amplitude.search(self.balance_swing, trip)
+            self.emit("balance_code", balance_code)
 
-        if windows is not None:
+            # No transient: the search is taken to land on the trip level, or below it where
+            # even code 63 falls short, and the crest stands in for the fundamental.
+            code = balance_code
+            swing_mid = min(trip, self.balance_swing(code))
+            check_code = None
+        else:
             # swing against the DC current of each window, searched through the current of
             # each trial code, so the search sees the DAC as it is
             oscillating = [window for window in windows if window["frequency"] is not None]
             currents = [self.current(window["code"]) for window in oscillating]
             crest_fit, crest_rms = amplitude.fit_square(currents, [window["crest"] for window in oscillating])
             swing_fit, swing_rms = amplitude.fit_square(currents, [window["swing"] for window in oscillating])
+
+            # Both searches go bit by bit side by side, so each bit's two trials share one run.
+            # The fitted curve needs only the trial's DC current.
+            balance_code, code = amplitude.search_together(
+                [self.balance_swing, lambda trial: amplitude.amplitude_at(crest_fit, self.current(trial))], trip,
+                lambda trials: self.fetch(op_codes=trials[1:], ac_codes=trials[:1]))
+            self.emit("balance_code", balance_code)
             for name, fit, rms in (("crest", crest_fit, crest_rms), ("swing", swing_fit, swing_rms)):
                 c0, c1, c2 = fit["coefficients"]
                 self.emit(f"{name}_fit_c0_mv2", 1e6 * c0)
                 self.emit(f"{name}_fit_c1_mv2_per_ma", 1e3 * c1)
                 self.emit(f"{name}_fit_c2_mv2_per_ma2", c2)
                 self.emit(f"{name}_fit_rms_mv", 1e3 * rms)
-            code = amplitude.search(lambda trial: amplitude.amplitude_at(crest_fit, self.current(trial)), trip)
+            check_code = nearest_window([window["code"] for window in oscillating], code)
+            self.fetch(op_codes=[code], ac_codes=[check_code])
             self.emit("code", code)
             self.emit("code_current_ma", 1e3 * self.current(code))
             self.emit("crest_mv", 1e3 * amplitude.amplitude_at(crest_fit, self.current(code)))
             swing_mid = amplitude.amplitude_at(swing_fit, self.current(code))
             self.emit("swing_error_pct", 100 * (swing_mid - TARGET) / TARGET)
-            check_code = nearest_window([window["code"] for window in oscillating], code)
-        else:
-            # No transient: the search is taken to land on the trip level, or below it where
-            # even code 63 falls short, and the crest stands in for the fundamental.
-            code = balance_code
-            swing_mid = min(trip, self.balance_swing(code))
-            check_code = None
         self.emit("noise_code", code)
 
         # the calibrated macro, loops closed and opened
@@ -292,7 +310,9 @@ class Model:
         else:
             closed_points = [{"code": code, "vtune": vtune, "rf_noise": True, "lf_noise": True}
                              for vtune in self.vtunes]
-            closed_points += [{"code": code, "vtune": vtune} for vtune in tuning_points(setup.vdd)]
+            # the tuning curve reads the noise runs where its VTUNE is one of theirs
+            closed_points += [{"code": code, "vtune": vtune} for vtune in tuning_points(setup.vdd)
+                              if not any(abs(vtune - noise) < 1e-9 for noise in self.vtunes)]
         closed = self.closed.run(closed_points)
         opened = self.open.run([dict(point, rf_noise=True, lf_noise=True) for point in closed_points
                                 if point.get("rf_noise")])
@@ -313,7 +333,7 @@ class Model:
         # frequency against the transient at the window code next to the calibrated one
         if check_code is not None:
             window = next(window for window in windows if window["code"] == check_code)
-            modelled = self.point(self.at_mid(check_code)[0], self.mid, swing=False)["frequency"]
+            modelled = self.point(self.at_mid(check_code), self.mid, swing=False)["frequency"]
             self.emit("frequency_check_code", check_code)
             self.emit("transient_f_ghz", window["frequency"] / 1e9)
             self.emit("frequency_error_pct", 100 * (modelled - window["frequency"]) / window["frequency"])

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import types
 import unittest
 
 import numpy
@@ -276,6 +277,26 @@ class CurveAndSearch(unittest.TestCase):
         self.assertEqual(amplitude.search(lambda code: 0.29 if code < 63 else 0.31, 0.3), 63)
         self.assertEqual(amplitude.search(lambda code: 0.29 if code < 62 else 0.31, 0.3), 62)
 
+    def test_searches_side_by_side(self):
+        generator = numpy.random.default_rng(11)
+        for _ in range(100):
+            curves = [numpy.cumsum(generator.uniform(0.001, 0.01, 64)) for _ in range(2)]
+            trip = generator.uniform(0.01, 0.5)
+            prepared, read = [], []
+
+            def swing_at(curve, index):
+                def at(code):
+                    read.append((index, code))
+                    return curve[code]
+                return at
+
+            codes = amplitude.search_together([swing_at(curve, index) for index, curve in enumerate(curves)], trip,
+                                              lambda trials: prepared.append(list(trials)))
+            self.assertEqual(codes, [amplitude.search(lambda code: curve[code], trip) for curve in curves])
+            # each bit's trials are handed over before either curve is read at them
+            self.assertEqual(len(prepared), 6)
+            self.assertEqual(read, [(index, trials[index]) for trials in prepared for index in (0, 1)])
+
     def test_frequency_check_window_either_way(self):
         self.assertEqual(nearest_window([52, 42, 34, 26], 30), 34)
         self.assertEqual(nearest_window([26, 34, 42, 52], 30), 34)
@@ -344,6 +365,25 @@ class BadOutputs(unittest.TestCase):
         check_log("Note: Starting dynamic gmin stepping\n" + DONE_MARK + "\n", "clean.log")
         with self.assertRaises(ModelError):
             check_log("Note: Starting dynamic gmin stepping\n", "cut.log")
+
+    def test_small_signal_points_with_and_without_the_two_port(self):
+        setup = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.4, vddd=1.2)
+        points = [{"index": 0, "code": 26, "vtune": 0.7, "ac": False},
+                  {"index": 1, "code": 63, "vtune": 0.7},
+                  {"index": 2, "code": 30, "vtune": 0.15, "rf_noise": True, "lf_noise": True}]
+        lines = decks.small_signal_deck(setup, "top.sp", "ccnf_vco_closed", "closed1_", points).splitlines()
+        # the .op values of a two-port point come from the operating point that its first .ac keeps
+        self.assertEqual(lines.count("op"), 1)
+        self.assertEqual(sum(line.startswith("ac ") for line in lines), 4)
+        self.assertEqual(sum(line.startswith("noise ") for line in lines), 3)
+        self.assertIn(".options noopiter itl1=1000 keepopinfo", lines)
+        for index in range(3):
+            echo = next(number for number, line in enumerate(lines) if line.startswith(f'echo "closed1_{index} '))
+            self.assertIn("let op_idd = -i(vdda)", lines[echo - 6:echo])
+        first_ac = next(number for number, line in enumerate(lines) if line.startswith("ac "))
+        self.assertTrue(lines[first_ac + 1].startswith("wrdata closed1_1_c.txt "))
+        self.assertEqual(lines[first_ac + 2], "setplot previous")
+        self.assertFalse(any("closed1_0_c.txt" in line for line in lines))
 
     def test_loop_rewrite_needs_the_core_line(self):
         with open(os.path.join(ROOT, "circuit", "ccnf_vco.sp")) as handle:

@@ -15,12 +15,16 @@ A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the 
 | run | circuit | what it gives |
 |---|---|---|
 | transient | the whole macro (`circuit/ccnf_vco.sp` as it is), mid VTUNE, kicked across the tank, code 52, 42, 34, 26 for 40, 30, 30 and 30 ns | swing, crest and frequency over the last 10 ns of each window |
-| small-signal | the whole macro at its operating point, for each code asked about | .op (collector currents, V(E), VCM), .ac with a unit differential current into TP/TN and then into EP/EN, 4.5 to 6.5 GHz |
-| detector | peak_detector and strongarm driven by a sine through 200 Ω, swing ramped from 0.85 to 1.2 times the target and back in 300 ns | trip level and the detector's lag |
-| calibrated, closed | the whole macro at the calibrated code, VTUNE at 0.15 V, VDDA/2 and VDDA − 0.15 V | .ac as above, .noise across TP–TN at RF, .noise at EP and EN from 1 kHz to 10 MHz, and .ac at every 0.1 V of VTUNE for the tuning curve |
-| calibrated, open | the same with the CCNF loops opened at F as in `ccnf_noise` (1 kH from LS to LF, 1 F from LF to VSS) | .noise as above |
+| small-signal | the whole macro at its operating point at mid VTUNE, the window codes and code 63 | .op (collector currents, V(E), VCM) at the window codes, and at code 63 .ac with a unit differential current into TP/TN and then into EP/EN, 4.5 to 6.5 GHz |
+| detector | peak_detector and strongarm driven by a sine through 200 Ω, swing ramped from 0.85 to 1.2 times the target and back in 300 ns, and 1 ns more | trip level and the detector's lag |
+| small-signal, one for each bit of the searches | the same, at the trial code of each search | .ac as above for the search on the two-port, .op alone for the search on the fitted curve |
+| small-signal | the same, at the calibrated code and the window code next to it, where not run yet | .op at the first and .ac at the second |
+| calibrated, closed | the whole macro at the calibrated code, VTUNE at 0.15 V, VDDA/2 and VDDA − 0.15 V | .ac as above, .noise across TP–TN at RF, .noise at EP and EN from 1 kHz to 10 MHz, and .ac at every 0.1 V of VTUNE for the tuning curve, except where that meets one of the three points |
+| calibrated, open | the same with the CCNF loops opened at F as in `ccnf_noise` (1 kH from LS to LF, 1 F from LF to VSS) | .ac and .noise as above |
 
-The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). A run takes about 1.8 min at tt and slow and 0.8 min at fast, on one thread.
+The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). Every .ac and .noise solves its own operating point, which costs far more than its sweep, so a run asks for no more operating points than its figures read. A point with an .ac takes its .op values from the operating point that the first .ac keeps (option keepopinfo), a code whose DC current is all that is read gets an .op alone, and the two searches try their bits side by side, one run for each bit. The plain Newton run from the junction guesses did not converge on the macro at any corner, so these decks go straight to gmin stepping (noopiter) and give its last step up to 1000 iterations (itl1). With the default of 100 that step failed at tt, and each operating point went on through true gmin and source stepping.
+
+A run took 3.3 to 3.7 min at tt, 3.9 to 4.2 min at slow and in a mismatch sample, and 1.7 min at fast, on one thread of a machine shared with other runs (signoff sim, 2026-12-26). Most of it goes to the transient and the detector run, one to two minutes each, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. In scratch runs of the tt decks (2026-12-26), a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step, and a 7 ps step limit in the detector run raised the trip by 0.5%.
 
 ## Frequency
 
@@ -131,4 +135,4 @@ The comparator's offset is not in the trip level, and under mismatch the detecto
 
 `tests/test_model.py` runs with `make unit`. Its known-answer tank (`tests/cases/model_tank.sp`, each side L ∥ Ct ∥ Rp with C1, C2 and RE to an ideal transconductance) checks the frequency, g*, k, loss and loaded Q against a hand solution and its stored energy to 0.1%, and a noise factor of 1 for a noiseless core. It also checks Leeson against a hand value, the search against a brute-force answer on random curves, the fit, the trip and lag of a detector with a known delay, the flicker corner of W·(1 + fc/f), and each choice of root, side and window in both orders. A NaN file from an 85 C run, a cut file, a failed operating point and a run without its corner must all fail.
 
-The planted fault `dac_msb_width` (tests/faults/dac_msb_width.patch) writes the MSB leg of the tail DAC 3.2 µm wide instead of 32 µm, so it carries about a ninth of its share. Its [[fault]] entry fails model_code_tt, which costs one model run at tt, about 1.9 min. On a copy with the patch applied, `signoff sim signoff/vco.toml model --corner tt --samples 0` gave code 56 against that row's 27 to 31, and `--corner slow --samples 2 -j 3` gave code 63 without mismatch and 61 and 63 in the two samples, past calibrated_code's 61 as well (2026-12-25). The phase noise moved by less than 1 dB under it. The tank inductor with its Q halved, the first candidate, stops the oscillation at every corner instead (see the note on the model's planted fault).
+The planted fault `dac_msb_width` (tests/faults/dac_msb_width.patch) writes the MSB leg of the tail DAC 3.2 µm wide instead of 32 µm, so it carries about a ninth of its share. Its [[fault]] entry fails model_code_tt, which costs one model run at tt, about 3.4 min. On a copy with the patch applied, `signoff sim signoff/vco.toml model --corner tt --samples 0` gave code 51 against that row's 24 to 28 (2026-12-26). An earlier run on 2026-12-25 gave code 56 at tt, and `--corner slow --samples 2 -j 3` gave code 63 without mismatch and 61 and 63 in the two samples, past calibrated_code's 61 as well. The phase noise moved by less than 1 dB under it. The tank inductor with its Q halved, the first candidate, stops the oscillation at every corner instead (see the note on the model's planted fault).
