@@ -191,3 +191,30 @@ figures in the README.
        of the step from code 32 to 48. The measure fails on a signal that never settles, a step
        lost in the ripple or a garbled file (see the note on the settling band).
      - ``ccnf_loop`` (ccnf_settling, ccnf_settling_50c), ``tests/test_loop_margin.py``
+   * - Any XSPICE instance made ngspice cut TRTOL from 7 to 1 for the whole circuit, so calibrate
+       took 683 000 time points at tt where 400 000 do. Keeping TRTOL at 7 with the 5 ps maximum
+       step lowered both band ends by 0.09 to 0.125%, the trapezoidal rule's phase error at the
+       longer steps.
+     - serious
+     - calibrate and search_ramp set xtrtol to 7 and hold the step to 4 ps, which keeps the code,
+       the swing within 0.04%, the peak VCE within 0.1 mV and the band ends within 0.051% of the
+       TRTOL 1 run at tt and slow. sar_io_check, which reads only logic levels, keeps TRTOL 1.
+     - the note on run time (whole calibrate runs at tt and slow at 3, 3.5 and 4 ps against
+       TRTOL 1), ``make search-ramp``
+   * - CI took 51.0 min and 348 CPU-min on an 8-core machine of the project. A 2-core machine would
+       need about three hours, past CI's 120 min, and the coarse bands and sleep add benches.
+     - serious
+     - CI's CPU time is budgeted at 140 min and its wall time at 20 min on 8 cores, with every row,
+       corner, sample, fault and configuration kept. The benches' settings were cut where their
+       figures allow (calibrate's TRTOL, startup's noise source, step and reltol, swing_code's
+       step and reltol, the model's operating points), each checked against the figures that it
+       must not move; the Makefile runs the two configurations one after the other below four
+       cores. What is left over the budget stands in signoff/pending.
+     - ``time`` of ``.ci/run`` in the README's run-time table, the note on run time
+   * - The peak detector named an internal node PD, the name of the sleep pin that a later step
+       adds to every block it gates, and carried a PB pin that nothing inside it used.
+     - minor
+     - PB is gone from the detector's pins and every instance, and the node is PG, beside the
+       NG that it drives. The trip bench split into the trip ramp (detector_trip) and the DETEN
+       checks (detector_enable), with the same figures.
+     - reading ``circuit/peak_detector.sp``, ``make detector``

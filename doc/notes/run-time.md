@@ -67,3 +67,39 @@ The TRTOL 1 run at tt repeated CI's figures to the last digit. Its own steps car
 `make search-ramp` (fast process and supply, 45 C) with the new setting ended on code 21 with the swing 1.60% above the target, against code 21 and +1.4% before (signoff sim on 8002087, 2026-12-26, 20.0 min beside other work). sar_io_check, the only other deck with XSPICE instances, checks logic levels and edges on a 100 ps step and keeps ngspice's TRTOL 1.
 
 The same trade does not pay where the step is already set by the truncation error. ccnf_loop and detector_off have no XSPICE instance, so TRTOL is 7 there, and at tt their steps average 5.0 and 4.7 ps against the 5 ps maximum. A 10 ps maximum step gave ccnf_loop 15% fewer time points but a quarter of them rejected (267 against 290 s, phase margin 68.59 against 68.75°, settling 22.6 against 22.4 ns), and detector_off 8% more time points with 28% rejected (250 against 216 s). Both stay at 5 ps.
+
+## Start-up and swing against code
+
+The startup bench spent most of its steps before the core oscillates, on the tank noise source. A trrandom source sets a breakpoint at every 50 ps sample for as long as the run lasts, and ngspice shortens the step after each one, whatever the source's value. At slow the swing stands 60 dB above the noise (0.17 mV differential) by 340 ns, in the nominal run and in the samples that we looked at, so the run now stops at 350 ns and resumes with the noise at zero and its sample period past the end of the run. Until then the noise is the same, sample for sample. If a core had not started by 350 ns its tank would decay, so ending the noise can make a late start fail but never pass. The maximum step went from 5 to 10 ps, which lengthens the steps between noise samples; once the core oscillates, the truncation error keeps most steps below 7 ps. reltol went from 1e-4 to 5e-4 in the deck.
+
+swing_code runs at reltol 1e-3 and at most 5.8 ps. The trapezoidal rule's frequency error sets how far its step can go, since the bench also prints f_mid_ghz. A 5.8 ps step alone saved only 2% of the iterations, because the rejected steps tripled; at reltol 1e-3 none was rejected.
+
+All runs are signoff sim of 2026-12-26, one thread each, with other work beside them, so the iterations are the measure of cost. Each figure is compared with the bench as it was (reltol 1e-4, 5 ps, noise for the whole run).
+
+| bench, run | setting | iterations | swing (mV) | power-up (ns) |
+|---|---|---|---|---|
+| startup, tt | as it was | 367 982 | 416.51, 416.53 | 205.01 |
+| startup, tt | noise ends, 10 ps | 303 680 | 416.50, 416.50 | 205.46 |
+| startup, tt | the same at reltol 1e-3 | 186 226 | 418.06, 418.07 (+0.37%) | 205.48 |
+| startup, slow | as it was | 360 768 | 334.92, 334.93 | 242.55 |
+| startup, slow | noise ends, 5 ps | 337 375 | 335.83, 335.82 | 242.55 |
+| startup, slow | noise ends, 10 ps | 283 223 | 335.26, 335.26 | 243.22 |
+| startup, slow | the same at reltol 1e-3 | 198 441 | 336.18, 336.17 (+0.38%) | 243.23 |
+| startup, fast at 50 C | as it was | 409 169 | 474.80, 474.79 | 175.35 |
+| startup, fast at 50 C | noise ends, 10 ps | 348 787 | 476.25, 476.19 (+0.31%) | 176.15 |
+| startup, fast at 50 C | the same at reltol 1e-3 | 201 751 | 475.40, 476.29 (+0.32%) | 176.35 |
+
+Over four mismatch samples at slow, the same deck at reltol 1e-3 moved the swing by +0.38 to +0.52%, past the 0.5% that we accept, and at 5e-4 by +0.19 to +0.34% with the power-up 0.66 to 1.82 ns later, for 201 000 to 215 000 iterations a sample against about 360 000 before. We took 5e-4.
+
+| swing_code at slow | iterations | swing at codes 59, 48, 40, 32 (mV) | f_mid (GHz) |
+|---|---|---|---|
+| as it was | 114 894 | 410.43, 352.52, 306.22, 256.28 | 5.31271 |
+| 5.8 ps | 112 352 | 410.38 at code 59 | 5.30993 (−0.052%) |
+| reltol 1e-3 | 103 098 | 410.63 at code 59 | 5.31228 |
+| reltol 1e-3 and 5.8 ps (taken) | 94 394 | 410.57, 352.76, 306.55, 256.61 (at most +0.16%) | 5.30800 (−0.089%) |
+
+## The model
+
+A model run at tt spent half its time in the small-signal decks, although their sweeps take milliseconds. Every .ac and .noise in ngspice solves its own operating point, and on the macro each one failed the plain Newton run and the last step of gmin stepping, and went on through true gmin and source stepping, about 740 iterations a point. The small-signal decks now start with gmin stepping and give its last step 1000 iterations (noopiter, itl1), take the .op values from the operating point that the first .ac keeps (keepopinfo), give a code an .op alone where only its DC current is read, run the two searches a bit at a time in one deck, and never repeat a noise point as a tuning point. The detector run ends 1 ns after its ramp instead of 5 ns. The small-signal decks went from 126 to 30 s at tt and from 26 to 33 s to 18 to 20 s at slow and in the samples. Every figure that the model prints stayed the same to six digits at tt, slow and fast; in one mismatch sample the detector's lag moved by 0.09% and the trip by 0.002%, because code 63's frequency, which drives the detector run, moved in its tenth digit (signoff sim, 2026-12-26). The planted DAC slip still ends on code 51, outside model_code_tt.
+
+The transient and the detector run, now 85 to 90% of a run at slow and in every sample, keep their steps and lengths. The transient reads its frequency 0.07% higher at 4 ps than at 5 ps, its swing is still moving at the end of each window, and a 7 ps limit on the detector run moves its trip by 0.5%.
