@@ -89,7 +89,7 @@ All runs are signoff sim of 2026-12-26, one thread each, with other work beside 
 | startup, fast at 50 C | noise ends, 10 ps | 348 787 | 476.25, 476.19 (+0.31%) | 176.15 |
 | startup, fast at 50 C | the same at reltol 1e-3 | 201 751 | 475.40, 476.29 (+0.32%) | 176.35 |
 
-Over four mismatch samples at slow, the same deck at reltol 1e-3 moved the swing by +0.38 to +0.52%, past the 0.5% that we accept, and at 5e-4 by +0.19 to +0.34% with the power-up 0.66 to 1.82 ns later, for 201 000 to 215 000 iterations a sample against about 360 000 before. We took 5e-4.
+The deck as taken (noise ends at 350 ns, 10 ps, reltol 5e-4) read 417.32 mV and 205.48 ns at tt (+0.19%, +0.47 ns), 335.94 mV and 243.23 ns at slow (+0.31%, +0.69 ns) and 476.27 and 476.31 mV and 176.35 ns at fast and 50 C (+0.31%, +0.99 ns), in signoff sim of 2026-12-26 on the merged tree. Over four mismatch samples at slow, the same deck at reltol 1e-3 moved the swing by +0.38 to +0.52%, past the 0.5% that we accept, and at 5e-4 by +0.19 to +0.34% with the power-up 0.66 to 1.82 ns later, for 201 000 to 215 000 iterations a sample against about 360 000 before. We took 5e-4.
 
 | swing_code at slow | iterations | swing at codes 59, 48, 40, 32 (mV) | f_mid (GHz) |
 |---|---|---|---|
