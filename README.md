@@ -101,29 +101,29 @@ restarts the search from the start-up delay.
 
 ## Results
 
-Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. Model figures come from the Python model (doc/model.md), and its phase noise is a Leeson estimate built from .noise. Every figure of the table comes from the `signoff run` of CI on commit be532d2 (2026-12-26, a clean clone, `signoff/vco.toml` and `signoff/vco_fast.toml`), except the detector trip, from the hand runs recorded in doc/detector_trip.md, and the ramp search, from the hand run named in its row. The datasheet (doc/datasheet.md) holds the same results with the supply current by block and the plots.
+Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. Model figures come from the Python model (doc/model.md), and its phase noise is a Leeson estimate built from .noise. Every figure of the table comes from the `signoff run` of CI on commit c1ea5c8 (2026-12-26, a clean clone, `signoff/vco.toml` and `signoff/vco_fast.toml`), except the detector trip, from the hand runs recorded in doc/detector_trip.md, and the ramp search, from the hand run named in its row. The datasheet (doc/datasheet.md) holds the same results with the supply current by block and the plots.
 
 | row (limit) | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|
 | flicker_suppression (≥ 10 dB, each side, codes 16, 32, 48) | 28.9 to 33.9 dB | 25.8 to 29.8 dB | 31.2 to 36.4 dB | ccnf_noise | met |
 | ccnf_stability (≥ 45°, at the operating point and oscillating) | 68.8° | 70.4° | 85 C not run (tool row); 66.5° at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
 | ccnf_settling (≤ 140 ns, both Q1 collector currents within 1% of the step from code 32 to 48, own row) | 22.4 ns | 14.7 ns | 85 C not run (tool row); 21.6 ns at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
-| startup_corners (≥ 150 mV at 500 ns, code 48) | 417 mV | 335 mV | 85 C not run (tool row); 475 mV at 50 C | startup | met at tt, slow and the 50 C stand-in |
-| startup_mismatch (≥ 150 mV, 16 samples at slow) | | 319 to 361 mV, worst in sample 8 | | startup | met |
-| power-up, end of the supply ramp to 90% of the swing at code 48 (own figure) | 205 ns | 243 ns; 236 to 248 ns over the 16 samples | 175 ns at 50 C | startup | printed |
-| swing_code59 (≥ 305 mV at code 59, 16 samples at slow, own row) | | 393 to 438 mV, worst in sample 8 | | swing_code | met |
-| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.268, 5.671 GHz | 5.161, 5.524 GHz | 5.391, 5.845 GHz at 50 C | calibrate | met at tt |
-| tuning_span (≥ 130 MHz) | 403 MHz | 363 MHz | 85 C not run (tool row); 454 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| startup_corners (≥ 150 mV at 500 ns, code 48) | 417 mV | 336 mV | 85 C not run (tool row); 476 mV at 50 C | startup | met at tt, slow and the 50 C stand-in |
+| startup_mismatch (≥ 150 mV, 16 samples at slow) | | 320 to 362 mV, worst in sample 8 | | startup | met |
+| power-up, end of the supply ramp to 90% of the swing at code 48 (own figure) | 205 ns | 243 ns; 237 to 250 ns over the 16 samples | 176 ns at 50 C | startup | printed |
+| swing_code59 (≥ 305 mV at code 59, 16 samples at slow, own row) | | 394 to 438 mV, worst in sample 8 | | swing_code | met |
+| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.267, 5.668 GHz | 5.160, 5.522 GHz | 5.390, 5.841 GHz at 50 C | calibrate | met at tt |
+| tuning_span (≥ 130 MHz) | 401 MHz | 361 MHz | 85 C not run (tool row); 451 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
 | supply_current (≤ 9 mA at tt, after calibration with the detector off) | 6.93 mA | 6.76 mA | 7.02 mA at 50 C | calibrate | met |
 | vce_peak (≤ 1.6 V, over the whole calibrated run) | 1.299 V | 1.176 V | 85 C not run (tool row); 1.435 V at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
 | vce_margin (≤ 1.5 V, own rows) | 1.299 V | 1.176 V | 1.435 V at 50 C, 1.462 V at −20 C | calibrate | met |
-| q1_out_of_saturation (base-collector forward ≤ 0.4 V at slow, own row) | 0.257 V | 0.381 V | 0.140 V at 50 C, 0.159 V at −20 C | calibrate | met at slow, printed elsewhere |
-| calibration_tt, calibrated_swing (±20%) | code 26, −0.30% | code 36, −0.95% | 85 C not run (tool row); code 20, −0.16% at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
-| swing_centred (±5%, own rows) | −0.30% | −0.95% | −0.16% at 50 C; code 22, +2.72% at −20 C | calibrate | met |
+| q1_out_of_saturation (base-collector forward ≤ 0.4 V at slow, own row) | 0.256 V | 0.381 V | 0.140 V at 50 C, 0.159 V at −20 C | calibrate | met at slow, printed elsewhere |
+| calibration_tt, calibrated_swing (±20%) | code 26, −0.28% | code 36, −0.91% | 85 C not run (tool row); code 20, −0.12% at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| swing_centred (±5%, own rows) | −0.28% | −0.91% | −0.12% at 50 C; code 22, +2.75% at −20 C | calibrate | met |
 | emitter set point, oscillating against the operating point (own figure) | −2.5 mV (0.140 against 0.143 V) | −3.4 mV | −1.4 mV at 50 C, −0.7 mV at −20 C | calibrate | printed |
 | detector_off_swing (swing move when DETEN falls at code 32, ±2%, own rows) | −0.07% | −0.04% | −0.08% at 50 C | detector_off | met |
 | detector's share of the supply, DETEN high against low at code 32 (own figure) | 0.54 mA (8.02 to 7.48 mA) | 0.48 mA | 0.57 mA at 50 C | detector_off | printed |
-| search from a supply ramp (own run, no row) | | | code 21, +1.4% at 45 C, reset released 10 ns after the ramp (signoff sim on be532d2, 2026-12-26, 20.5 min alone) | search_ramp | met by hand |
+| search from a supply ramp (own run, no row) | | | code 21, +1.6% at 45 C, reset released 10 ns after the ramp (signoff sim on 8002087, 2026-12-26, 20.0 min beside other work) | search_ramp | met by hand |
 | detector trip error against a pure sine (own run, no row) | −7.2% | −7.2% | −6.3%; −5.4% at −20 C, −6.1% at 50 C | detector_trip | recorded in doc/detector_trip.md |
 | calibrated_code (2 to 61, 16 samples at slow, model) | | 33 to 39, highest in samples 8 and 16 | | model | met |
 | model swing error after its search (own figure, model) | −1.1% | −2.7%; −5.6% to +0.1% over the 16 samples | | model | printed |
@@ -141,24 +141,24 @@ detector_off's operating point converged only through ngspice's transient fallba
 
 ### Run times
 
-Minutes a run on one thread, from the CI run on commit be532d2 (2026-12-26, a clean clone, nothing else running), read from the first and last files of each run's folder with the runs sharing the 8 cores, and that run's wall time:
+Minutes a run on one thread, from the CI run on commit c1ea5c8 (2026-12-26, `time bash .ci/run` with CI=true and no HOME on a clean clone, nothing else running), read from the oldest and newest file of each run's folder by `doc/run_times.py`, with the runs sharing the 8 cores:
 
-| bench | runs in CI | minutes a run |
-|---|---|---|
-| calibrate | tt, slow (vco.toml); fast at 50 C and at −20 C (vco_fast.toml); fast at 85 C stops at once | 18.3, 19.8; 19.0, 22.1 |
-| startup | tt, slow, 16 mismatch samples at slow; fast at 50 C | 3.0, 3.0, 2.8 to 3.1; 3.4 |
-| swing_code | 16 mismatch samples at slow | 0.9 to 1.0 |
-| ccnf_loop | tt, slow; fast at 50 C | 2.9 |
-| detector_off | tt, slow; fast at 50 C | 2.0 to 2.1 |
-| ccnf_noise | tt, slow, fast, and again under the planted CCNF slip | a few seconds |
-| sar_bench | once, and again under the planted start-up slip | a few seconds |
-| model | tt, slow, fast, 16 mismatch samples at slow, and again at tt under the planted DAC slip | 3.2, 2.4, 1.0, 2.2 to 2.5, 2.9 |
-| sar_flow | once, on two threads | 1.0 |
-| signoff/core.toml | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip | under 15 s in all |
+| bench | runs in CI | minutes a run | core-minutes |
+|---|---|---|---|
+| calibrate | tt, slow (vco.toml); fast at 50 C and at −20 C (vco_fast.toml); fast at 85 C stops at once | 21.6, 25.0; 21.9, 25.0 | 93.5 |
+| model | tt, slow, fast, 16 mismatch samples at slow | 4.1, 4.2, 1.7, 3.9 to 4.6 | 76.9 |
+| startup | tt, slow, 16 mismatch samples at slow, fast at 85 C stops at once; fast at 50 C | 3.2, 3.6, 3.3 to 3.8; 3.6 | 67.2 |
+| swing_code | 16 mismatch samples at slow | 1.2 to 1.7 | 23.2 |
+| ccnf_loop | tt, slow, fast at 85 C (its AC half); fast at 50 C | 5.1, 5.2; 5.4 | 15.8 |
+| detector_off | tt, slow; fast at 50 C | 3.9, 3.8; 4.4 | 12.1 |
+| planted faults | the CCNF slip (ccnf_noise at three corners), the start-up slip (sar_bench), the DAC slip (model at tt) | seconds, seconds, 3.2 | 3.3 |
+| sar_flow | once, on two threads | 1.5 | 1.5 |
+| ccnf_noise, sar_bench | tt, slow, fast; once | seconds | 0.1 |
+| signoff/core.toml, unit tests | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip; tests/ and the flow script's test | under a minute in all | |
 
-The whole of `.ci/run` took 30.6 min (1836 s) on 8 cores. vco.toml ran on six cores and vco_fast.toml beside it on two; vco's runs took 27.2 min and its three planted faults 2.9 min after them, and vco_fast's 24.6 min. That is 0.6 min over the 30 min that the specification aims at, and the calibrate run at fast and −20 C is 0.1 min over the 22 min a corner that this step aimed at; both stand in signoff/pending. Before this step CI took 52.2 min, with calibrate at 33 to 35 min a corner (CI run on c86f29a). search_ramp is not run in CI; it takes about as long as a calibrate run.
+The runs add up to 293.5 core-minutes. `time` gave 42.9 min of wall time (2575 s), 292.2 min of user and 2.4 min of system time, so CI's CPU time is 294.6 min. vco.toml ran on six cores for 39.0 min and its three planted faults for 3.2 min after them, and vco_fast.toml beside it on two cores for 30.4 min. On a 2-core machine the Makefile runs the two configurations one after the other on both cores, which means about 147 min, past the 120 min after which CI is stopped.
 
-calibrate is the long pole. It now holds a 15-clock start-up delay instead of 25, seeds the oscillation with a kick instead of the tank noise source, and drives the macro's logic pins through resistors instead of kit cells, while the trial stays at 7 clocks, because 4, 5 and 6 clocks moved the code at slow. The note on calibrate's run time has the check of each change against the old timing at tt and slow, and what the remaining time is spent on.
+This misses the 140 CPU-min and 20 min on 8 cores that the plan budgets for CI, and the 30 min that the specification aims at; both stand in signoff/pending. CI on 9c364dc, before this step, took 51.0 min and 348 CPU-min on an 8-core machine of the project that runs these benches at the speed of this one (its swing_code averaged 1.5 min a run, and the old swing_code deck took 1.51 min alone here). The README's earlier 30.6 min came from a faster machine. The cut so far is 15% of the CPU time: calibrate keeps ngspice's TRTOL at 7 with a 4 ps step, startup ends its noise source once the oscillation has grown out of it and runs at a 10 ps step and reltol 5e-4, swing_code at 5.8 ps and reltol 1e-3, and the model's small-signal runs no longer solve each operating point from scratch. The note on run time has the check of each change and where the rest of the time goes. search_ramp is not run in CI; it takes about as long as a calibrate run.
 
 ## Commands
 

@@ -103,3 +103,9 @@ The deck as taken (noise ends at 350 ns, 10 ps, reltol 5e-4) read 417.32 mV and 
 A model run at tt spent half its time in the small-signal decks, although their sweeps take milliseconds. Every .ac and .noise in ngspice solves its own operating point, and on the macro each one failed the plain Newton run and the last step of gmin stepping, and went on through true gmin and source stepping, about 740 iterations a point. The small-signal decks now start with gmin stepping and give its last step 1000 iterations (noopiter, itl1), take the .op values from the operating point that the first .ac keeps (keepopinfo), give a code an .op alone where only its DC current is read, run the two searches a bit at a time in one deck, and never repeat a noise point as a tuning point. The detector run ends 1 ns after its ramp instead of 5 ns. The small-signal decks went from 126 to 30 s at tt and from 26 to 33 s to 18 to 20 s at slow and in the samples. Every figure that the model prints stayed the same to six digits at tt, slow and fast; in one mismatch sample the detector's lag moved by 0.09% and the trip by 0.002%, because code 63's frequency, which drives the detector run, moved in its tenth digit (signoff sim, 2026-12-26). The planted DAC slip still ends on code 51, outside model_code_tt.
 
 The transient and the detector run, now 85 to 90% of a run at slow and in every sample, keep their steps and lengths. The transient reads its frequency 0.07% higher at 4 ps than at 5 ps, its swing is still moving at the end of each window, and a 7 ps limit on the detector run moves its trip by 0.5%.
+
+## Where CI's time goes now
+
+CI on c1ea5c8 (2026-12-26, a clean clone, 8 cores) took 42.9 min and 294.6 CPU-min, against 51.0 min and 348 CPU-min on 9c364dc on a machine of the same speed. By bench: calibrate 93.5 core-minutes (four runs of 21.6 to 25.0 min), the model 80.1 (20 runs), startup 67.2 (20 runs of about 3.5 min), swing_code 23.2, ccnf_loop 15.8, detector_off 12.1, the rest a few minutes. The budget of 140 CPU-min and 20 min on 8 cores is not met. Runs on this machine are also 10 to 20% slower when all 8 cores are busy than with a few, which is why the CI minutes are longer than the hand runs above.
+
+Most of a run is the evaluation of the kit's device models: in startup at slow 79% of ngspice's time is the matrix load, 10% the factoring. The comparator's 45 transistors are a large share of it, although nothing strobes the comparator in startup, swing_code, ccnf_loop or the model's transient. A probe on a copy of the macro with the StrongARM taken out and CMP tied to VSS through 1 MΩ ran startup at slow in 88.5 s against 154.3 s for the macro as it is, with the same 202 600 iterations and the swing within 0.01% (plain ngspice through signoff sim, side by side, 2026-12-26). A bench that leaves out a block it never exercises is a change of what the bench simulates rather than of its settings, and it was not made here. Together with fewer transient windows in the model's mismatch samples, it is the largest lever left.
