@@ -108,4 +108,4 @@ The transient and the detector run, now 85 to 90% of a run at slow and in every 
 
 CI on c1ea5c8 (2026-12-26, a clean clone, 8 cores) took 42.9 min and 294.6 CPU-min, against 51.0 min and 348 CPU-min on 9c364dc on a machine of the same speed. By bench: calibrate 93.5 core-minutes (four runs of 21.6 to 25.0 min), the model 80.1 (20 runs), startup 67.2 (20 runs of about 3.5 min), swing_code 23.2, ccnf_loop 15.8, detector_off 12.1, the rest a few minutes. The budget of 140 CPU-min and 20 min on 8 cores is not met. Runs on this machine are also 10 to 20% slower when all 8 cores are busy than with a few, which is why the CI minutes are longer than the hand runs above.
 
-Most of a run is the evaluation of the kit's device models: in startup at slow 79% of ngspice's time is the matrix load, 10% the factoring. The comparator's 45 transistors are a large share of it, although nothing strobes the comparator in startup, swing_code, ccnf_loop or the model's transient. A probe on a copy of the macro with the StrongARM taken out and CMP tied to VSS through 1 MΩ ran startup at slow in 88.5 s against 154.3 s for the macro as it is, with the same 202 600 iterations and the swing within 0.01% (plain ngspice through signoff sim, side by side, 2026-12-26). A bench that leaves out a block it never exercises is a change of what the bench simulates rather than of its settings, and it was not made here. Together with fewer transient windows in the model's mismatch samples, it is the largest lever left.
+Most of a run is the evaluation of the kit's device models: in startup at slow 79% of ngspice's time is the matrix load, 10% the factoring. The comparator's 45 transistors are a large share of it, although nothing strobes the comparator in startup, swing_code, ccnf_loop or the model's transient. A probe on a copy of the macro with the StrongARM taken out and CMP tied to VSS through 1 MΩ ran startup at slow in 88.5 s against 154.3 s for the macro as it is, with the same 202 600 iterations and the swing within 0.01% (plain ngspice through signoff sim, side by side, 2026-12-26). A bench that leaves out a block it never exercises is a change of what the bench simulates rather than of its settings, and it was not made here. It is the largest lever that we found left.
