@@ -20,7 +20,7 @@ writes, read with KLayout on 2026-12-26.
 The N side is drawn and the P side is its mirror image. It is DRC clean, and LVS matches its 25
 devices and 12 ports. Extraction, which takes capacitance only, finds 243.2 fF of wiring. Our
 own checks of the kit's LU.b and wide-line spacing rules find no violation (CI run of
-`signoff/core.toml` on commit be532d2).
+`signoff/core.toml` on commit c1ea5c8).
 
 ## Pins
 
@@ -114,7 +114,7 @@ row says so. Its source is one of these:
 - model: the Python model of frequency, amplitude and noise
 - RTL and routed: `sar_cal` in Icarus Verilog, and after the OpenROAD flow
 
-Unless a row names another run, the figures come from the `signoff run` of CI on commit be532d2
+Unless a row names another run, the figures come from the `signoff run` of CI on commit c1ea5c8
 (2026-12-26, a clean clone; `signoff/vco.toml` and `signoff/vco_fast.toml`). The limits are the
 specification's unless a row says own. The searching and calibrated currents in the modes table
 come from detector_off in that run, at tt and code 32 with DETEN falling.
@@ -130,15 +130,15 @@ run at 50 °C with the fast models and supplies, except the flicker suppression,
 | figure | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
 | calibrated code | | 26 | 36 | 20; 22 at −20 °C | calibrate | extracted |
-| swing a side after calibration (mV) | | 299.1 | 297.2 | 299.5; 308.2 at −20 °C | calibrate | extracted |
-| swing error against 300 mV (%) | ±20; ±5, own | −0.30 | −0.95 | −0.16; +2.72 at −20 °C | calibrate | extracted |
+| swing a side after calibration (mV) | | 299.1 | 297.3 | 299.7; 308.2 at −20 °C | calibrate | extracted |
+| swing error against 300 mV (%) | ±20; ±5, own | −0.28 | −0.91 | −0.12; +2.75 at −20 °C | calibrate | extracted |
 | peak VCE of any RF npn over the calibrated run (V) | ≤ 1.6; ≤ 1.5, own | 1.299 | 1.176 | 1.435; 1.462 at −20 °C | calibrate | extracted |
-| largest base-collector forward voltage of Q1 (V) | ≤ 0.4 at slow, own | 0.257 | 0.381 | 0.140; 0.159 at −20 °C | calibrate | extracted |
-| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.268 | 5.161 | 5.391; 5.391 at −20 °C | calibrate | extracted |
-| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.671 | 5.524 | 5.845; 5.859 at −20 °C | calibrate | extracted |
-| tuning span (MHz) | ≥ 130 | 403 | 363 | 454; 468 at −20 °C | calibrate | extracted |
+| largest base-collector forward voltage of Q1 (V) | ≤ 0.4 at slow, own | 0.256 | 0.381 | 0.140; 0.159 at −20 °C | calibrate | extracted |
+| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.267 | 5.160 | 5.390; 5.390 at −20 °C | calibrate | extracted |
+| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.668 | 5.522 | 5.841; 5.855 at −20 °C | calibrate | extracted |
+| tuning span (MHz) | ≥ 130 | 401 | 361 | 451; 465 at −20 °C | calibrate | extracted |
 | supply current after calibration, VDDA and VDDD (mA) | ≤ 9 at tt | 6.93 | 6.76 | 7.02; 6.69 at −20 °C | calibrate | extracted |
-| swing at code 59, 16 mismatch samples (mV) | ≥ 305, own | | 393 to 438 | | swing_code | extracted |
+| swing at code 59, 16 mismatch samples (mV) | ≥ 305, own | | 394 to 438 | | swing_code | extracted |
 | swing move when DETEN falls at code 32 (%) | ±2, own | −0.07 | −0.04 | −0.08 | detector_off | extracted |
 
 The peak VCE is the peak of Q1 over the whole calibrated run, reached after VTUNE steps to its high
@@ -155,9 +155,9 @@ of base-collector forward voltage at which its base current starts to rise at sl
 | loop unity-gain frequency, at the operating point and oscillating (MHz) | | 20.4 to 25.9 | 17.7 to 21.6 | 24.3 to 32.0 | ccnf_loop | extracted |
 | loop phase margin, worst (°) | ≥ 45 | 68.8 | 70.4 | 66.5 | ccnf_loop | extracted |
 | collector current settling to 1% of the step from code 32 to 48 (ns) | ≤ 140, own | 22.4 | 14.7 | 21.6 | ccnf_loop | extracted |
-| swing 500 ns after power-up at code 48 (mV) | ≥ 150 | 417 | 335 | 475 | startup | extracted |
-| the same, 16 mismatch samples (mV) | ≥ 150 | | 319 to 361 | | startup | extracted |
-| end of the supply ramp to 90% of the swing at code 48 (ns) | | 205 | 243; 236 to 248 over 16 samples | 175 | startup | extracted |
+| swing 500 ns after power-up at code 48 (mV) | ≥ 150 | 417 | 336 | 476 | startup | extracted |
+| the same, 16 mismatch samples (mV) | ≥ 150 | | 320 to 362 | | startup | extracted |
+| end of the supply ramp to 90% of the swing at code 48 (ns) | | 205 | 243; 237 to 250 over 16 samples | 176 | startup | extracted |
 
 The settling is that of both Q1 collector currents together, read through a 0 V source at the
 centre tap and averaged over whole tank periods, against 1% of the step's own size.
@@ -176,7 +176,7 @@ centre tap and averaged over whole tank periods, against 1% of the step's own si
 
 The detector trips about 7% below a pure sine on purpose: the collector's even harmonics depress its
 crest against half its peak-to-peak, which is what the swing rows read (see the detector document).
-The detector runs hold no mismatch, and detector_trip at fast runs at 85 °C because it has no
+The DETEN figures are those of the detector bench before it was split; detector_enable, which carries them now, read the same to the digits shown at tt and slow (signoff sim, 2026-12-26). The detector runs hold no mismatch, and detector_trip at fast runs at 85 °C because it has no
 varactor. The output figures come from the slow_cold crossing, which is the slow corner itself. The
 buffer has not been run alone at tt or fast, nor since this step. More detail on the detector and
 the comparator is in the detector document (doc/detector_trip.md).
@@ -229,7 +229,7 @@ mismatch.
 | fast | 20 at 50 °C, 22 at −20 °C | 18 at 85 °C, from the compressed two-port alone |
 
 The transistor codes are from the calibrate bench on the extracted core in the CI run on commit
-be532d2. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
+c1ea5c8. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
 transient at the same corner. At fast, where no transient can run at 85 °C, the model's code comes
 from the compressed two-port alone, which reads about five codes below the fitted curve at tt and
 slow (23 and 31 there).
