@@ -162,7 +162,7 @@ This misses the 140 CPU-min and 20 min on 8 cores that the plan budgets for CI, 
 
 ## Commands
 
-    make test           # what CI runs: build, the project's own tests, signoff run on each configuration (vco and vco_fast side by side), signoff/pending
+    make test           # what CI runs: build, the project's own tests, signoff run on each configuration (vco and vco_fast side by side, or one after the other below four cores), signoff/pending
     make calibrate      # the calibrate bench at typical, through signoff sim, printing its figures
     make detector       # the detector's trip and DETEN benches at tt, slow and fast
     make model          # the model of frequency, code and phase noise at tt, slow and fast (doc/model.md)
@@ -172,6 +172,7 @@ This misses the 140 CPU-min and 20 min on 8 cores that the plan budgets for CI, 
     make supply-split   # supply current by block at tt, at calibrate's code 26, detector off
     make plots          # doc/tuning_curve.png and doc/phase_noise.png from build/signoff/vco/spec; needs matplotlib
     make layout-png     # the picture of the drawn core
+    python3 doc/run_times.py build/signoff/vco build/signoff/vco_fast   # minutes a run and core-minutes of each bench after make test
 
 CI runs `.ci/run`, which installs what it needs (make, patch, git, python3-venv from Debian and
 NumPy from PyPI into a venv under build/) and calls `make test`. It needs ngspice, Icarus Verilog, KLayout,
@@ -185,7 +186,7 @@ project's benches at the tt, slow and fast corners. Its last line is the verdict
 SIGNOFF PASS is signed off. There are three configurations: `signoff/core.toml` for the drawn core,
 `signoff/vco.toml` for the macro with the locked rows, and `signoff/vco_fast.toml` for the fast
 corner's own rows at 50 C and −20 C, which runs beside vco.toml so that its two long calibrate runs
-start at once. Rows that are not met yet, and parts that are not built yet, stand in
+start at once (after it, on every core, on a machine with fewer than four cores). Rows that are not met yet, and parts that are not built yet, stand in
 `signoff/pending` with their reasons and best figures. CI prints that list at the end of every run.
 
 The swing, frequency, code, logic-level, edge and peak-difference measurements of the transistor
