@@ -103,29 +103,29 @@ Every figure is printed as `name = value`. Names with one value per VTUNE point 
 
 ## Results
 
-The figures below come from one run of `signoff sim signoff/vco.toml model -j 3` on 2026-12-25 (the model of commit d077090, extracted core, every other block as its schematic). It ran tt, slow and fast once and slow again for the 16 fixed-seed mismatch samples. Where a figure has three values they are at VTUNE = 0.15 V, VDDA/2 and VDDA − 0.15 V.
+The figures below come from the CI run on commit c1ea5c8 (2026-12-26, `signoff/vco.toml`, extracted core, every other block as its schematic), which ran tt, slow and fast once and slow again for the 16 fixed-seed mismatch samples, one thread a run with the other benches on the 8 cores. Where a figure has three values they are at VTUNE = 0.15 V, VDDA/2 and VDDA − 0.15 V.
 
 | figure | tt | slow | fast (85 C) |
 |---|---|---|---|
-| code (calibrate, no mismatch) | 30 (29) | 41 (41) | no transient |
-| code, 16 mismatch samples | | 36 to 44, highest in sample 11 | |
-| balance_code | 25 | 35 | 20 |
-| trip_error_pct | +1.23 | +2.09, samples +0.54 to +5.54 | +0.23 |
-| frequency_error_pct (window code) | −0.04 (34) | −0.10 (42), samples −0.17 to +0.04 | no transient |
-| model_f_ghz | 5.262, 5.393, 5.707 | 5.152, 5.268, 5.546 | 5.382, 5.530, 5.883 |
-| loaded_q | 7.78, 7.81, 7.88 | 7.62, 7.66, 7.73 | 7.96, 7.98, 8.05 |
-| swing_mv | 270, 322, 407 | 283, 322, 391 | 212, 301, 416 |
-| tank_power_mw | 0.49, 0.68, 1.01 | 0.56, 0.71, 0.97 | 0.29, 0.56, 1.00 |
-| noise_factor_db | 8.93, 9.09, 9.45 | 9.57, 9.72, 10.08 | 8.15, 8.31, 8.69 |
-| flicker_corner_hz | 355 k | 361 k | 301 k |
-| phase_noise_dbc | −123.5, −124.6, −125.5 | −124.2, −124.9, −125.6, samples −123.9 at worst | −121.3, −123.8, −125.4 |
-| flicker_corner_open_hz | 17.3 M | 8.1 M | 25.4 M |
-| phase_noise_open_dbc | −117.9, −118.9, −119.9 | −120.8, −121.4, −122.1 | −114.3, −116.8, −118.5 |
-| minutes a run, one thread | 1.9 | 1.9, samples 1.8 to 2.3 | 0.75 |
+| code (calibrate, no mismatch) | 28 (26) | 37 (36) | no transient |
+| code, 16 mismatch samples | | 33 to 39, highest in samples 8 and 16 | |
+| balance_code | 23 | 31 | 18 |
+| trip_error_pct | −6.77 | −6.81, samples −9.59 to −4.70 | −5.90 |
+| frequency_error_pct (window code) | +0.59 (26) | +0.36 (34), samples +0.09 to +0.39 | no transient |
+| model_f_ghz | 5.257, 5.388, 5.703 | 5.146, 5.262, 5.540 | 5.377, 5.525, 5.879 |
+| loaded_q | 7.78, 7.82, 7.90 | 7.64, 7.67, 7.76 | 7.97, 8.00, 8.08 |
+| swing_mv | 245, 297, 377 | 254, 292, 357 | 187, 282, 401 |
+| tank_power_mw | 0.41, 0.57, 0.86 | 0.45, 0.58, 0.81 | 0.23, 0.50, 0.92 |
+| noise_factor_db | 8.84, 9.00, 9.35 | 9.43, 9.59, 9.94 | 8.02, 8.18, 8.56 |
+| flicker_corner_hz | 347 k | 352 k | 296 k |
+| phase_noise_dbc | −122.8, −124.0, −125.0 | −123.4, −124.2, −124.9, samples −123.1 at worst (sample 5) | −120.3, −123.4, −125.3 |
+| flicker_corner_open_hz | 17.8 M | 8.3 M | 30.0 M |
+| phase_noise_open_dbc | −117.1, −118.2, −119.3 | −119.9, −120.7, −121.4 | −112.8, −115.8, −117.7 |
+| minutes a run, one thread | 4.1 | 4.2, samples 3.9 to 4.6 | 1.7 |
 
-Every row is met, the stretch row included. The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. At 6 MHz the CCNF loop gains 5.6 dB at tt, 3.5 dB at slow and 7.0 dB at fast at that end of VTUNE, all of it through the flicker corner. The 19 runs took 12.9 min on three cores.
+Every row is met, the stretch row included. The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. At 6 MHz the CCNF loop gains 5.7 dB at tt, 3.5 dB at slow and 7.6 dB at fast at that end of VTUNE, all of it through the flicker corner.
 
-The tuning curve at tt runs from 5.262 to 5.707 GHz at code 30, where calibrate measured 5.278 and 5.677 GHz at code 29 (CI run on db143bf). Two kicked transients of the macro at code 30 with VTUNE at its ends (scratch runs, 2026-12-25) read 5.2625 and 5.7030 GHz and 272.8 and 422.2 mV a side, against the model's 5.2618 and 5.7074 GHz and 269.6 and 407.1 mV. The detector's trip error reads 0.4 to 0.6% higher than in doc/detector_trip.md at every corner (see the note on the trip reading).
+The table of an earlier run (model of commit d077090, 2026-12-25) had code 30 at tt against calibrate's 29, before the VCE margin and the centred swing moved the core and the detector. The tuning curve at tt runs from 5.262 to 5.707 GHz at code 30, where calibrate measured 5.278 and 5.677 GHz at code 29 (CI run on db143bf). Two kicked transients of the macro at code 30 with VTUNE at its ends (scratch runs, 2026-12-25) read 5.2625 and 5.7030 GHz and 272.8 and 422.2 mV a side, against the model's 5.2618 and 5.7074 GHz and 269.6 and 407.1 mV. The detector's trip error reads 0.4 to 0.6% higher than in doc/detector_trip.md at every corner (see the note on the trip reading).
 
 ## What the model leaves out
 
