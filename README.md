@@ -158,7 +158,7 @@ Minutes a run on one thread, from the CI run on commit c1ea5c8 (2026-12-26, `tim
 
 The runs add up to 293.5 core-minutes. `time` gave 42.9 min of wall time (2575 s), 292.2 min of user and 2.4 min of system time, so CI's CPU time is 294.6 min. vco.toml ran on six cores for 39.0 min and its three planted faults for 3.2 min after them, and vco_fast.toml beside it on two cores for 30.4 min. On a 2-core machine the Makefile runs the two configurations one after the other on both cores, which means about 147 min, past the 120 min after which CI is stopped.
 
-This misses the 140 CPU-min and 20 min on 8 cores that the plan budgets for CI, and the 30 min that the specification aims at; both stand in signoff/pending. CI on 9c364dc, before this step, took 51.0 min and 348 CPU-min on an 8-core machine of the project that runs these benches at the speed of this one (its swing_code averaged 1.5 min a run, and the old swing_code deck took 1.51 min alone here). The README's earlier 30.6 min came from a faster machine. The cut so far is 15% of the CPU time: calibrate keeps ngspice's TRTOL at 7 with a 4 ps step, startup ends its noise source once the oscillation has grown out of it and runs at a 10 ps step and reltol 5e-4, swing_code at 5.8 ps and reltol 1e-3, and the model's small-signal runs no longer solve each operating point from scratch. The note on run time has the check of each change and where the rest of the time goes. search_ramp is not run in CI; it takes about as long as a calibrate run.
+This misses the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: architecture" (section "Cost of the sign-off") sets for CI, and the 30 min that the specification aims at. Both stand in signoff/pending, with calibrate's 22 min a corner, which this machine also misses. CI on 9c364dc, before this step, took 51.0 min and 348 CPU-min on an 8-core machine of the project that runs these benches at the speed of this one (its swing_code averaged 1.5 min a run, and the old swing_code deck took 1.51 min alone here). The README's earlier 30.6 min came from a faster machine. The cut so far is 15% of the CPU time: calibrate keeps ngspice's TRTOL at 7 with a 4 ps step, startup ends its noise source once the oscillation has grown out of it and runs at a 10 ps step and reltol 5e-4, swing_code at 5.8 ps and reltol 1e-3, and the model's small-signal runs no longer solve each operating point from scratch. The note on run time has the check of each change and where the rest of the time goes. search_ramp is not run in CI; it takes about as long as a calibrate run.
 
 ## Commands
 
