@@ -65,8 +65,8 @@ save v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en) v(xvco.xcore.xsp_b) v(xvco.xcor
 + v(xvco.xbuf.tail) v(xvco.xdet.hold) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(done) v(miss) v(stb) v(cmp) i(vdda) i(vddd) i(l.xvco.xl.l1) i(l.xvco.xl.l2)
 * The XSPICE bridges would make ngspice cut TRTOL from 7 to 1 for the whole circuit, which
-* doubles the time points. TRTOL stays at 7 and the step is held to 4 ps instead, which keeps
-* the band ends within 0.05% of a TRTOL 1 run (note on run time).
+* takes 70% more time points. TRTOL stays at 7 and the step is held to 4 ps instead, which keeps
+* the band ends within 0.06% of a TRTOL 1 run at tt and slow (note on run time).
 set xtrtol=7
 tran 5p $&t_stop 0 4p
 

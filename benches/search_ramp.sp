@@ -55,9 +55,7 @@ INOISE xvco.tp xvco.tn dc 0 trrandom(2 50p 0 0.71u)
 .control
 set noaskquit
 save v(xvco.tp) v(xvco.tn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(miss)
-* The XSPICE bridges would make ngspice cut TRTOL from 7 to 1 for the whole circuit, which
-* doubles the time points. TRTOL stays at 7 and the step is held to 4 ps instead, which keeps
-* the band ends within 0.05% of a TRTOL 1 run (note on run time).
+* TRTOL and the step as in calibrate, whose bridges they share (note on run time).
 set xtrtol=7
 tran 5p $&t_stop 0 4p
 

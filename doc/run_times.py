@@ -38,7 +38,7 @@ def span_minutes(folder):
 
 def main(tops):
     if not tops:
-        raise SystemExit(__doc__.strip().splitlines()[2].strip())
+        raise SystemExit("usage: run_times.py SIGNOFF_FOLDER [SIGNOFF_FOLDER ...]")
     total = 0.0
     for top in tops:
         if not os.path.isdir(os.path.join(top, "spec")):

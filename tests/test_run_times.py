@@ -9,11 +9,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 import run_times  # noqa: E402
 
 
-def write(path, minute):
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write("x")
-    os.utime(path, (minute * 60, minute * 60))
+def write_run(folder, start, end):
+    """A run folder whose first file is written at minute START and its last at END."""
+    os.makedirs(folder, exist_ok=True)
+    for name, minute in (("run.sp", start), ("run.log", end)):
+        path = os.path.join(folder, name)
+        with open(path, "w") as handle:
+            handle.write("x")
+        os.utime(path, (minute * 60, minute * 60))
 
 
 class RunTimes(unittest.TestCase):
@@ -27,19 +30,15 @@ class RunTimes(unittest.TestCase):
         return out.getvalue()
 
     def test_span_of_each_run(self):
-        write(f"{self.top}/spec/calibrate/tt/run.sp", 100)
-        write(f"{self.top}/spec/calibrate/tt/run.log", 121.5)
-        write(f"{self.top}/spec/calibrate/slow/run.sp", 100)
-        write(f"{self.top}/spec/calibrate/slow/run.log", 125)
+        write_run(f"{self.top}/spec/calibrate/tt", 100, 121.5)
+        write_run(f"{self.top}/spec/calibrate/slow", 100, 125)
         text = self.printed()
         self.assertIn("| run | calibrate | 2 | 21.5 to 25.0 | 46.5 |", text)
         self.assertIn("summed over every run: 46.5 core-minutes", text)
 
     def test_faults_apart(self):
-        write(f"{self.top}/spec/model/tt/a.sp", 0)
-        write(f"{self.top}/spec/model/tt/a.log", 4)
-        write(f"{self.top}/faults/slip/run/spec/model/tt/a.sp", 10)
-        write(f"{self.top}/faults/slip/run/spec/model/tt/a.log", 13)
+        write_run(f"{self.top}/spec/model/tt", 0, 4)
+        write_run(f"{self.top}/faults/slip/run/spec/model/tt", 10, 13)
         text = self.printed()
         self.assertIn("| run | model | 1 | 4.0 to 4.0 | 4.0 |", text)
         self.assertIn("| fault | model | 1 | 3.0 to 3.0 | 3.0 |", text)

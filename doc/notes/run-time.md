@@ -21,7 +21,7 @@ Over 60 ns of steady oscillation, the tank noise source took 391 steps per ns ag
 - sar_io drives CODE, STROBE and DETEN from the bridges through the pull-down resistance of the kit buffer that each pin had (68 Ω to 1.08 kΩ, measured at tt), loads CMP with 5 fF, and takes CLK, RST_N, DONE and MISS straight from the bridges.
 - The fast corner's calibrate runs, at 50 C and at −20 C, moved to signoff/vco_fast.toml with the other fast stand-ins, which runs beside signoff/vco.toml on two of the cores. In one configuration they started only after every run of the locked rows had been handed out.
 
-The trial stays at 7 clocks. The detector's faster filter lets DETP settle in 4, but the search at slow then ended one code lower (below). The run now simulates 1595 ns instead of 1795 ns. The solver settings (reltol 1e-4, 5 ps steps at most) did not change.
+The trial stays at 7 clocks. The detector's faster filter lets DETP settle in 4, but the search at slow then ended one code lower (below). The run now simulates 1595 ns instead of 1795 ns. The solver settings (reltol 1e-4, 5 ps steps at most) did not change in that step; TRTOL and the step changed later (below).
 
 ## Check against the old timing
 
@@ -63,6 +63,8 @@ Any XSPICE instance makes ngspice cut the truncation-error tolerance TRTOL from 
 | xtrtol 7, 4 ps | slow | 36 | 297.27 | 6.755 | 1.1764 | 5.16049 (−0.010%) | 5.52181 (−0.039%) | 399 773 (0) | 1 533 064 | 35.8 |
 
 The TRTOL 1 run at tt repeated CI's figures to the last digit. Its own steps carry a phase error too, which is why 3 ps reads the band higher than it. We took xtrtol 7 with a 4 ps maximum step for calibrate and search_ramp: the code stays, the swing moves by +0.01% (tt) and +0.04% (slow), the peak VCE by less than 0.1 mV and the supply by less than 1 µA, and the band ends by at most 0.051%, inside the 0.5%, 5 mV and 0.1% that we accept. It takes 41% fewer time points and 40% fewer Newton iterations than TRTOL 1 at tt. 3.5 ps sits closer still but costs 14% more points.
+
+reltol 1e-3 in the deck on top of xtrtol 7 and 4 ps took only 6% fewer Newton iterations (1 260 620 at tt, 1 434 403 at slow, the time points unchanged) and ended the search at slow on code 35 instead of 36, with the swing at −2.72%. It was not taken.
 
 `make search-ramp` (fast process and supply, 45 C) with the new setting ended on code 21 with the swing 1.60% above the target, against code 21 and +1.4% before (signoff sim on 8002087, 2026-12-26, 20.0 min beside other work). sar_io_check, the only other deck with XSPICE instances, checks logic levels and edges on a 100 ps step and keeps ngspice's TRTOL 1.
 
