@@ -15,7 +15,7 @@ CORNERS := tt slow fast
 
 all: build
 
-build: build/rtl/sar_cal_cosim.vvp build/layout/vco_core.gds
+build: build/rtl/sar_cal_cosim.vvp build/layout/vco_core.gds build/extracted/vco_core_merged.spice
 
 build/rtl/sar_cal_cosim.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	mkdir -p build/rtl
@@ -24,6 +24,14 @@ build/rtl/sar_cal_cosim.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 build/layout/vco_core.gds: layout/vco_core.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
+
+# Magic's extraction of the drawn core (core.toml's own netlist left out, as it is made from this one),
+# then each transistor's fingers merged into one device: the netlist that every configuration simulates
+build/extracted/vco_core.spice: build/layout/vco_core.gds
+	signoff extract -D core_netlist= signoff/core.toml vco_core
+
+build/extracted/vco_core_merged.spice: build/extracted/vco_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 unit: build
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -1,6 +1,8 @@
 * startup: the whole macro from a supply ramp at code 48, tank noise from a seeded source
 
-.include circuit/ccnf_vco.sp
+* STROBE stays low for the whole run, so the comparator is held in reset: the macro's top level
+* with the comparator as its input pair's gate load (benches/held_top.py), which halves the run time
+.include benches/ccnf_vco_held.sp
 
 * supplies and references ramp together over 100 ns
 .param ramp=100n
@@ -25,7 +27,7 @@ RC0 0 c0 1k
 RSTB 0 stb 1k
 RDETEN vddd deten 1k
 
-XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco
+XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco_held
 
 * comparator output load, and the 50 ohm pull-ups with pad capacitance
 CCMP cmp 0 10f

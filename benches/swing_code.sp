@@ -1,6 +1,8 @@
 * swing_code: tank swing of the whole macro against the tail code, kicked from its operating point
 
-.include circuit/ccnf_vco.sp
+* STROBE stays low for the whole run, so the comparator is held in reset: the macro's top level
+* with the comparator as its input pair's gate load (benches/held_top.py), which halves the run time
+.include benches/ccnf_vco_held.sp
 
 * The code steps down 59, 48, 40, 32, one window each. The swing is read over the last 10 ns of a
 * window, after the oscillation has built up from the kick or relaxed from the code above.
@@ -45,7 +47,7 @@ RC0 c0s c0 1k
 RSTB 0 stb 1k
 RDETEN vddd deten 1k
 
-XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco
+XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco_held
 
 * comparator output load, and the 50 ohm pull-ups with pad capacitance
 CCMP cmp 0 10f

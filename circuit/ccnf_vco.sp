@@ -10,11 +10,14 @@ XVAR TP TN VTUNE VCM VSS varactor
 
 * amplitude detection
 XDET TP TN VREF VTGT DETP DETM NB DETEN VDDA VDDD VSS peak_detector
-XCMP DETP DETM STROBE DETEN CMP VDDA VDDD VSS strongarm
 
 * output and bias
 XBUF TP TN VBUF NB OUTP OUTN VSS out_buffer
 XBIAS IREF NB PB VCM VBUF VDDA VSS bias
+
+* comparator, the last block: the benches that never strobe it hold it in reset as its gate load
+* (benches/held_top.py), and with it last every other block draws the same mismatch sample there
+XCMP DETP DETM STROBE DETEN CMP VDDA VDDD VSS strongarm
 
 * wire loads, estimated from the floorplan
 XWTP TP VSS cparasitic c=25f             ; tank bus to the inductor ports, detector and buffer taps

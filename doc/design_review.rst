@@ -208,9 +208,31 @@ figures in the README.
        corner, sample, fault and configuration kept. The benches' settings were cut where their
        figures allow (calibrate's TRTOL, startup's noise source, step and reltol, swing_code's
        step and reltol, the model's operating points), each checked against the figures that it
-       must not move; the Makefile runs the two configurations one after the other below four
-       cores. What is left over the budget stands in signoff/pending.
+       must not move; the drawn core's fingers are merged and the benches that never strobe the
+       comparator hold it as its load (the two rows below); the Makefile runs the two
+       configurations one after the other below four cores. What is left over the budget stands
+       in signoff/pending.
      - ``time`` of ``.ci/run`` in the README's run-time table, the note on run time
+   * - Magic wrote each finger of the drawn core's pMOS feeds as its own transistor, 22 PSP
+       evaluations at every Newton iteration where the schematic has 4, about a third of the time
+       of every bench of the whole macro.
+     - serious
+     - ``layout/merge_fingers.py`` merges the parallel fingers of each transistor into one device
+       with the schematic's sizes and keeps every net, wiring capacitance and other device as
+       extracted; every configuration simulates that netlist, and the planted CCNF slip, which
+       changes the drawn core, builds it again. Figures moved by at most 0.006% at tt and slow.
+     - ``signoff/core.toml`` (pex and lvs of the merged netlist against the schematic and the GDS),
+       ``tests/test_merge_fingers.py``, the note on run time
+   * - The comparator's 45 transistors took about half of every run that never strobes it
+       (startup, swing_code, the model's transient).
+     - serious
+     - Those benches take ``benches/ccnf_vco_held.sp``, the top level with the comparator held in
+       reset as its input pair's gate load (16 fF a side, read from the comparator at tt and slow);
+       every bench that strobes it or reads CMP or the supply keeps the whole macro. The comparator
+       is the top level's last block, so that every other block draws the same mismatch in the
+       held copy and the whole macro.
+     - ``tests/test_held_top.py``, the note on run time (whole runs at tt, slow and fast at 50 C
+       against CI)
    * - The peak detector named an internal node PD, the name of the sleep pin that a later step
        adds to every block it gates, and carried a PB pin that nothing inside it used.
      - minor

@@ -93,7 +93,8 @@ def macro_lines(setup, top, subckt, vtune, code_sources):
 
 
 def transient_deck(setup, codes):
-    """Kicked macro at mid VTUNE, the code stepped down through CODES, one window each."""
+    """Kicked macro at mid VTUNE, the code stepped down through CODES, one window each. STROBE
+    stays low, so the macro runs with its comparator held in reset as its gate load."""
     ends = [FIRST_WINDOW + WINDOW * index for index in range(len(codes))]
     sources = []
     for bit in range(6):
@@ -105,7 +106,7 @@ def transient_deck(setup, codes):
         wave = " ".join(f"{time:.6g} {number(setup.vddd * level)}" for time, level in points)
         sources.append(f"VC{bit} c{bit}s 0 pwl({wave})")
     lines = ["* model: macro swing and frequency against code, kicked from its operating point",
-             *macro_lines(setup, setup.top, "ccnf_vco", setup.vdd / 2, sources),
+             *macro_lines(setup, setup.held, "ccnf_vco_held", setup.vdd / 2, sources),
              "",
              "* kick: 0.3 ns of 1 mA across the tank",
              "IKICK xvco.tn xvco.tp pulse(0 1m 1n 100p 100p 300p 1)",

@@ -47,6 +47,9 @@ class Setup:
             if not os.path.exists(path):
                 raise ModelError(f"{path} does not exist")
         self.top = os.path.join(root, "circuit", "ccnf_vco.sp")
+        # the same top level with the comparator held in reset as its gate load, for the transient,
+        # which never strobes it (benches/held_top.py)
+        self.held = os.path.join(root, "benches", "ccnf_vco_held.sp")
         with open(self.top) as handle:
             text = handle.read()
         # Small-signal runs close the loop through a 1 pH break as well. With the loop nets

@@ -108,8 +108,10 @@ range with the code held. Turning the detector off moves the swing by less than 
 Every circuit figure comes from ngspice with the kit's corner models and no mismatch unless the
 row says so. Its source is one of these:
 
-- extracted: the drawn core extracted by Magic (wiring capacitance, no resistance), every other
-  block as its transistor schematic, and the top level's estimated wire loads
+- extracted: the drawn core extracted by Magic (wiring capacitance, no resistance) with each
+  transistor's fingers merged into one device, every other block as its transistor schematic, and
+  the top level's estimated wire loads; startup, swing_code and the model's transient hold the
+  comparator, which they never strobe, as its input pair's gate load
 - schematic: transistor schematics only
 - model: the Python model of frequency, amplitude and noise
 - RTL and routed: `sar_cal` in Icarus Verilog, and after the OpenROAD flow

@@ -14,7 +14,7 @@ A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the 
 
 | run | circuit | what it gives |
 |---|---|---|
-| transient | the whole macro (`circuit/ccnf_vco.sp` as it is), mid VTUNE, kicked across the tank, code 52, 42, 34, 26 for 40, 30, 30 and 30 ns | swing, crest and frequency over the last 10 ns of each window |
+| transient | the whole macro with its comparator held in reset as its gate load (`benches/ccnf_vco_held.sp`, since STROBE stays low), mid VTUNE, kicked across the tank, code 52, 42, 34, 26 for 40, 30, 30 and 30 ns | swing, crest and frequency over the last 10 ns of each window |
 | small-signal | the whole macro at its operating point at mid VTUNE, the window codes and code 63 | .op (collector currents, V(E), VCM) at the window codes, and at code 63 .ac with a unit differential current into TP/TN and then into EP/EN, 4.5 to 6.5 GHz |
 | detector | peak_detector and strongarm driven by a sine through 200 Ω, swing ramped from 0.85 to 1.2 times the target and back in 300 ns, and 1 ns more | trip level and the detector's lag |
 | small-signal, one for each bit of the searches | the same, at the trial code of each search | .ac as above for the search on the two-port, .op alone for the search on the fitted curve |
@@ -24,7 +24,7 @@ A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the 
 
 The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). Every .ac and .noise solves its own operating point, which costs far more than its sweep, so a run asks for no more operating points than its figures read. A point with an .ac takes its .op values from the operating point that the first .ac keeps (option keepopinfo), a code whose DC current is all that is read gets an .op alone, and the two searches try their bits side by side, one run for each bit. The plain Newton run from the junction guesses did not converge on the macro at any corner, so these decks go straight to gmin stepping (noopiter) and give its last step up to 1000 iterations (itl1). With the default of 100 that step failed at tt, and each operating point went on through true gmin and source stepping.
 
-A run took 3.3 to 3.7 min at tt, 3.9 to 4.2 min at slow and in a mismatch sample, and 1.7 min at fast, on one thread of a machine shared with other runs (signoff sim, 2026-12-26). Most of it goes to the transient and the detector run, one to two minutes each, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. In scratch runs of the tt decks (2026-12-26), a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step, and a 7 ps step limit in the detector run raised the trip by 0.5%.
+A run took 1.95 min at tt and 2.3 min at slow on one thread of a machine shared with other runs (signoff sim, 2026-12-26, with the drawn core's fingers merged and the transient's comparator held, see the note on run time); before those two changes it took 3.3 to 3.7 min at tt, 3.9 to 4.2 min at slow and in a mismatch sample, and 1.7 min at fast. Most of it now goes to the detector run, about 1.4 min at slow, against half a minute for the transient, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. In scratch runs of the tt decks (2026-12-26), a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step, and a 7 ps step limit in the detector run raised the trip by 0.5%.
 
 ## Frequency
 
@@ -76,7 +76,7 @@ Any NaN or infinity that still reaches a file stops the run with the file's name
 
 ## Mismatch
 
-The kit draws mismatch per device instance as subcircuits are expanded. Every macro deck of the model (transient, small-signal, calibrated) instantiates the macro first and alone, with the loop break of the small-signal decks written as plain L and C after every instance of `ccnf_vco`. So within one sample the transient, the swing curve, the frequency, the loss, the noise factor and the flicker corner all come from one draw. It is also the draw of that sample in the transistor benches that instantiate the macro first, such as `swing_code` and `startup`. The detector run instantiates its own peak detector and comparator, so the trip level of a sample comes from another draw of the same statistics, not from the macro's own detector. At fast the varactor block alone is a third draw, and the fast corner has no mismatch row.
+The kit draws mismatch per device instance as subcircuits are expanded. Every macro deck of the model (transient, small-signal, calibrated) instantiates the macro first and alone, with the loop break of the small-signal decks written as plain L and C after every instance of `ccnf_vco`. So within one sample the transient, the swing curve, the frequency, the loss, the noise factor and the flicker corner all come from one draw. It is also the draw of that sample in the transistor benches that instantiate the macro first, such as `swing_code` and `startup`. The transient and those two benches hold the comparator as its load; the comparator is the last block of the top level, so every other block draws the same in the held copy as in the whole macro of the small-signal decks. The detector run instantiates its own peak detector and comparator, so the trip level of a sample comes from another draw of the same statistics, not from the macro's own detector. At fast the varactor block alone is a third draw, and the fast corner has no mismatch row.
 
 ## Figures
 

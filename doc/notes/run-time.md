@@ -106,8 +106,57 @@ A model run at tt spent half its time in the small-signal decks, although their 
 
 The transient and the detector run, now 85 to 90% of a run at slow and in every sample, keep their steps and lengths. The transient reads its frequency 0.07% higher at 4 ps than at 5 ps, its swing is still moving at the end of each window, and a 7 ps limit on the detector run moves its trip by 0.5%.
 
-## Where CI's time goes now
+## Where CI's time went after the settings
 
 CI on c1ea5c8 (2026-12-26, a clean clone, 8 cores) took 42.9 min and 294.6 CPU-min, against 51.0 min and 348 CPU-min on 9c364dc on a machine of the same speed. By bench: calibrate 93.5 core-minutes (four runs of 21.6 to 25.0 min), the model 80.1 (20 runs), startup 67.2 (20 runs of about 3.5 min), swing_code 23.2, ccnf_loop 15.8, detector_off 12.1, the rest a few minutes. The budget of 140 CPU-min and 20 min on 8 cores is not met. Runs on this machine are also 10 to 20% slower when all 8 cores are busy than with a few, which is why the CI minutes are longer than the hand runs above.
 
-Most of a run is the evaluation of the kit's device models: in startup at slow 79% of ngspice's time is the matrix load, 10% the factoring. The comparator's 45 transistors are a large share of it, although nothing strobes the comparator in startup, swing_code, ccnf_loop or the model's transient. A probe on a copy of the macro with the StrongARM taken out and CMP tied to VSS through 1 MΩ ran startup at slow in 88.5 s against 154.3 s for the macro as it is, with the same 202 600 iterations and the swing within 0.01% (plain ngspice through signoff sim, side by side, 2026-12-26). A bench that leaves out a block it never exercises is a change of what the bench simulates rather than of its settings, and it was not made here. It is the largest lever that we found left.
+Most of a run is the evaluation of the kit's device models: in startup at slow 79% of ngspice's time is the matrix load, 10% the factoring. The comparator's 45 transistors are a large share of it, although nothing strobes the comparator in startup, swing_code, ccnf_loop or the model's transient. A probe on a copy of the macro with the StrongARM taken out and CMP tied to VSS through 1 MΩ ran startup at slow in 88.5 s against 154.3 s for the macro as it is, with the same 202 600 iterations and the swing within 0.01% (plain ngspice through signoff sim, side by side, 2026-12-26). A bench that leaves out a block it never exercises is a change of what the bench simulates rather than of its settings, so it was left for the next step, below, with its own check.
+
+## Fewer transistors to evaluate
+
+Two things set the count of kit transistors that ngspice evaluates at every Newton iteration, beside the circuit itself.
+
+Magic writes each finger of a transistor as its own device. The drawn core's four pMOS base and level-shift feeds (9 and 2 fingers of 5 µm a side) come out as 22 kit transistors, each with its own PSP evaluation, where the schematic has 4. `layout/merge_fingers.py` types out the extraction again with the fingers of each transistor merged, as an LVS tool merges them: fingers on the same gate, bulk, length and finger width, between the same two nets in either order, become one device with their widths, diffusion areas and perimeters added and ng counting them. Every net, the 243.2 fF of wiring, the resistors and the npn stay as Magic wrote them. The merged devices carry the schematic's own sizes (for the base feed w 45 µm, ng 9, as and ad 9.3 µm², ps and pd 53.72 µm). The kit's mismatch of a device scales as 1/√(w·l) of the whole device, which is what the average of its fingers' own draws has, so a sample of the merged device has the same spread, though not the same draws. Every configuration simulates the merged netlist (`extracted` of vco_core), and `signoff/core.toml` signs it off: its pex check takes it against the schematic and Magic's capacitance, and its lvs check still extracts the GDS itself. The planted CCNF slip, which changes the drawn core and its schematic alike, builds the merged netlist again, and the planted layout slip is still caught by lvs on the GDS, since Magic's own extraction refuses it before any merge.
+
+The comparator's 45 transistors cost about half of every run in which nothing strobes it. In startup, swing_code and the model's transient STROBE stays low and DETEN high, so the StrongARM's tail is off and its latch is reset, and the rest of the macro sees only the gate load of its input pair on DETP and DETM. `benches/held_top.py` types out `benches/ccnf_vco_held.sp`, the macro's top level with the comparator as that load: 16 fF on each input, against 16.4 fF at tt and 16.2 fF at slow read as the imaginary part of the input admittance at 100 MHz with both inputs at 0.25 V, and pA to nA of supply current in the same run. Those benches read neither CMP nor the supply current. calibrate, detector_off, search_ramp, trial_settle and supply_split, which strobe the comparator or read CMP or the supply, keep the whole macro. The comparator is now the last block of the top level: with the mismatch libraries ngspice draws each device's mismatch in netlist order, so with the comparator in the middle the held copy gave the bias tree and the buffer other draws than the whole macro in the same sample (PB 233.0 against 236.2 mV in the first sample at slow), and the model's transient would not have matched its own small-signal decks. With it last, an operating point of that sample gave the same node voltages in both to eight digits.
+
+Each step was checked on a probe: 40 ns of swing_code's deck at slow from its operating point, one thread each, four side by side (plain ngspice, 2026-12-26):
+
+| netlist | seconds | iterations | time points | TP at 35 to 40 ns, max and min (V) |
+|---|---|---|---|---|
+| the macro as it was | 25.9 | 29 149 | 6 917 | 1.321361, 0.500222 |
+| fingers merged | 17.6 | 29 148 | 6 917 | 1.321360, 0.500226 |
+| comparator held | 13.7 | 28 850 | 6 917 | 1.321360, 0.500208 |
+| both | 9.4 | 28 852 | 6 917 | 1.321360, 0.500212 |
+
+Whole runs with both, against CI on c1ea5c8 (signoff sim, one thread each, up to eight side by side, 2026-12-26):
+
+| bench, corner | minutes (CI) | figures (CI) |
+|---|---|---|
+| calibrate, tt (fingers merged only) | 11.8 (21.6) | code 26 (26), swing 299.14 (299.146) mV, supply 6.9295 (6.92947) mA, peak VCE 1.29905 (1.29907) V, band 5.26732 to 5.66861 (5.26732 to 5.66829) GHz |
+| calibrate, slow (fingers merged only) | 13.8 (25.0) | code 36 (36), swing 297.27 (297.269), supply 6.75515 (6.75515), peak VCE 1.1764 (1.17639), band 5.16049 to 5.52212 (5.16049 to 5.52181) |
+| ccnf_loop, tt (fingers merged only) | 2.4 (5.1) | phase margin 68.76 to 75.60° (68.75 to 75.60), settling 22.4 (22.4) ns |
+| startup, tt | 0.91 (3.2) | swing 417.32 (417.317) mV, power-up 205.48 (205.481) ns |
+| startup, slow | 0.91 (3.6) | swing 335.95, 335.97 (335.944), power-up 243.23 (243.234) |
+| startup, fast at 50 C | 1.16 (3.6) | swing 476.28, 476.32 (476.268, 476.306), power-up 176.34 (176.345) |
+| swing_code, slow | 0.37 (1.2 to 1.7 a sample) | 410.57, 352.75, 306.54, 256.58 mV at codes 59, 48, 40, 32 and f_mid 5.308 GHz, against 410.57, 352.76, 306.55, 256.61 and 5.30800 for the deck as taken above |
+| model, tt and slow (before the detector run's change below) | | window swings and crests within 0.004%, trip 279.576 (279.581) mV at slow |
+
+Every figure holds to 0.01%, and the band's top end to 0.006%; the rest of the minutes is the machine being less busy than in CI.
+
+## The model's detector run
+
+After these changes the detector run is the largest part of a model run, 86 of about 135 s at slow: the detector and the comparator, which it strobes twice, on a 361 ns ramp at gear and at most 10 ps, with a quarter of its time points rejected. Its own deck at slow, plain ngspice one thread each with the others side by side (2026-12-26):
+
+| method, maximum step | seconds | time points (rejected) | trip (mV) | lag (ns) |
+|---|---|---|---|---|
+| gear, 10 ps (as run) | 83.8 | 59 929 (15 941) | 279.577 | 14.988 |
+| gear, 20 ps | 87.4 | 65 326 (23 071) | 279.240 | 15.095 |
+| gear, 10 ps, reltol 1e-3 | 47.0 | 36 132 (0) | 281.308 | 15.058 |
+| trapezoidal, 10 ps | 59.5 | 39 258 (2 506) | 280.582 | 15.049 |
+| gear, 7 ps | 68.5 | 55 477 (3 015) | 280.647 | 15.046 |
+| trapezoidal, 7 ps | 76.8 | 51 605 (2) | 280.769 | 15.056 |
+| gear, 5 ps | 87.7 | 72 238 (4) | 280.853 | 15.056 |
+| trapezoidal, 5 ps | 83.5 | 72 232 (0) | 280.877 | 15.055 |
+
+The trip settles near 280.87 mV at 5 ps, so the run as it is reads it 0.46% low, and the trapezoidal rule at 10 ps would read it 0.10% low in 29% less time. With the trapezoidal rule the model's code at slow went from 37 to 38 (at tt it stayed at 28), which is the edge of model_code_slow, 36 ± 2 from the transistors. A cost step should not move a row's figure to its bound, so the run keeps gear at 10 ps, and the step error stands in signoff/pending with the model's other step error.
