@@ -41,7 +41,7 @@ BTN tn_src 0 V = {vdd - 0.06} - ({amp_low} + {(amp_high - amp_low)/swing_rise}*m
 RTP tp_src tp 200
 RTN tn_src tn 200
 * TP passes the same unread 0 V source as in detector_trip, which keeps both runs on nearly the
-* same time steps up to the swing step. CMP's reading at the DETEN edge depends on those steps.
+* same time steps up to the swing step. The readings near the DETEN edges depend on those steps.
 VSENSE tp tp_det 0
 
 * strobe and DETEN from kit buffers, as the search logic drives them
@@ -151,13 +151,22 @@ let nb_step_mv = 1000*max(nb_step[0], nb_step[1])
 echo "nb_step_mv = $&nb_step_mv"
 let toff_settled = toff + 5n
 let tquiet = toff + 60n
+* While DETEN is low: before it leaves a tenth of VDDD on its way up, since the output NOR starts to
+* release CMP as DETENB falls, and from 5 ns after it falls
+let tenth = vddd_level/10
+let ten_low = missing
+meas tran ten_low when v(deten)=$&tenth rise=1
+if ten_low >= missing
+  echo "error: DETEN leaving its low level not measured"
+  quit 1
+end
 let cmp_before = missing
 let cmp_after = missing
 let clkb_before = missing
 let clkb_after = missing
-meas tran cmp_before max v(cmp) from=0 to=$&ten
+meas tran cmp_before max v(cmp) from=0 to=$&ten_low
 meas tran cmp_after max v(cmp) from=$&toff_settled to=$&tstop
-meas tran clkb_before min v(xcmp.clkb) from=0 to=$&ten
+meas tran clkb_before min v(xcmp.clkb) from=0 to=$&ten_low
 meas tran clkb_after min v(xcmp.clkb) from=$&toff_settled to=$&tstop
 if cmp_before >= missing or cmp_after >= missing or clkb_before >= missing or clkb_after >= missing
   echo "error: CMP or CLKB with DETEN low not measured"

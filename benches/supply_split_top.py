@@ -125,13 +125,17 @@ def used_cells(top_text, top="ccnf_vco"):
     return cells
 
 
-def generate(circuit_dir):
+def read_top(circuit_dir):
     path = os.path.join(circuit_dir, "ccnf_vco.sp")
     try:
         with open(path) as handle:
-            top_text = handle.read()
+            return handle.read()
     except OSError as error:
         raise SplitError(f"{path}: {error.strerror}")
+
+
+def generate(circuit_dir):
+    top_text = read_top(circuit_dir)
     cells = [cell for cell in used_cells(top_text)
              if os.path.exists(os.path.join(circuit_dir, f"{cell}.sp"))]
     ports = {cell.lower(): pins for cell, pins in read_ports(circuit_dir, cells).items()}
@@ -140,18 +144,19 @@ def generate(circuit_dir):
     return header + split_top(top_text, ports)
 
 
-def main():
+def run_generator(name, output, make):
+    """Command line of a generator of a copy of the top level: MAKE(circuit folder) gives its text."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--circuit", default=os.path.join(ROOT, "circuit"))
-    parser.add_argument("--output", default=os.path.join(ROOT, "benches", "supply_split_top.sp"))
+    parser.add_argument("--output", default=os.path.join(ROOT, "benches", output))
     args = parser.parse_args()
     try:
-        text = generate(args.circuit)
+        text = make(args.circuit)
     except SplitError as error:
-        sys.exit(f"supply_split_top: {error}")
+        sys.exit(f"{name}: {error}")
     with open(args.output, "w") as handle:
         handle.write(text)
 
 
 if __name__ == "__main__":
-    main()
+    run_generator("supply_split_top", "supply_split_top.sp", generate)

@@ -28,7 +28,7 @@ XWEN EN VSS cparasitic c=15f
 XWDETP DETP VSS cparasitic c=5f
 XWDETM DETM VSS cparasitic c=5f
 XWNB NB VSS cparasitic c=20f             ; mirror gates across the macro
-XWPB PB VSS cparasitic c=20f
+XWPB PB VSS cparasitic c=20f             ; bias block to the core's base and level-shift feeds, its only loads
 XWVCM VCM VSS cparasitic c=5f
 XWVBUF VBUF VSS cparasitic c=5f
 XWC5 CODE5 VSS cparasitic c=10f          ; code bus from the logic edge

@@ -210,8 +210,8 @@ figures in the README.
        step and reltol, the model's operating points), each checked against the figures that it
        must not move; the drawn core's fingers are merged and the benches that never strobe the
        comparator hold it as its load (the two rows below); the Makefile runs the two
-       configurations one after the other below four cores. What is left over the budget stands
-       in signoff/pending.
+       configurations one after the other below four cores. CI on c334260 took 129.9 CPU-min and
+       18.5 min on 8 cores.
      - ``time`` of ``.ci/run`` in the README's run-time table, the note on run time
    * - Magic wrote each finger of the drawn core's pMOS feeds as its own transistor, 22 PSP
        evaluations at every Newton iteration where the schematic has 4, about a third of the time

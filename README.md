@@ -108,7 +108,7 @@ restarts the search from the start-up delay.
 
 ## Results
 
-Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. Model figures come from the Python model (doc/model.md), and its phase noise is a Leeson estimate built from .noise. Every figure of the table comes from the `signoff run` of CI on commit c1ea5c8 (2026-12-26, a clean clone, `signoff/vco.toml` and `signoff/vco_fast.toml`), except the detector trip, from the hand runs recorded in doc/detector_trip.md, and the ramp search, from the hand run named in its row. The datasheet (doc/datasheet.md) holds the same results with the supply current by block and the plots.
+Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. Model figures come from the Python model (doc/model.md), and its phase noise is a Leeson estimate built from .noise. Every figure of the table comes from the `signoff run` of CI on commit c334260 (2026-12-26, a clean clone, `signoff/vco.toml` and `signoff/vco_fast.toml`), except the detector trip, from the hand runs recorded in doc/detector_trip.md, and the ramp search, from the hand run named in its row. The datasheet (doc/datasheet.md) holds the same results with the supply current by block and the plots.
 
 | row (limit) | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|
@@ -116,11 +116,11 @@ Every figure here comes from ngspice with the kit's corner models, the drawn cor
 | ccnf_stability (≥ 45°, at the operating point and oscillating) | 68.8° | 70.4° | 85 C not run (tool row); 66.5° at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
 | ccnf_settling (≤ 140 ns, both Q1 collector currents within 1% of the step from code 32 to 48, own row) | 22.4 ns | 14.7 ns | 85 C not run (tool row); 21.6 ns at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
 | startup_corners (≥ 150 mV at 500 ns, code 48) | 417 mV | 336 mV | 85 C not run (tool row); 476 mV at 50 C | startup | met at tt, slow and the 50 C stand-in |
-| startup_mismatch (≥ 150 mV, 16 samples at slow) | | 320 to 362 mV, worst in sample 8 | | startup | met |
-| power-up, end of the supply ramp to 90% of the swing at code 48 (own figure) | 205 ns | 243 ns; 237 to 250 ns over the 16 samples | 176 ns at 50 C | startup | printed |
-| swing_code59 (≥ 305 mV at code 59, 16 samples at slow, own row) | | 394 to 438 mV, worst in sample 8 | | swing_code | met |
-| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.267, 5.668 GHz | 5.160, 5.522 GHz | 5.390, 5.841 GHz at 50 C | calibrate | met at tt |
-| tuning_span (≥ 130 MHz) | 401 MHz | 361 MHz | 85 C not run (tool row); 451 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| startup_mismatch (≥ 150 mV, 16 samples at slow) | | 298 to 357 mV, worst in sample 3 | | startup | met |
+| power-up, end of the supply ramp to 90% of the swing at code 48 (own figure) | 205 ns | 243 ns; 236 to 256 ns over the 16 samples | 176 ns at 50 C | startup | printed |
+| swing_code59 (≥ 305 mV at code 59, 16 samples at slow, own row) | | 372 to 432 mV, worst in sample 3 | | swing_code | met |
+| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.267, 5.669 GHz | 5.160, 5.522 GHz | 5.390, 5.841 GHz at 50 C | calibrate | met at tt |
+| tuning_span (≥ 130 MHz) | 401 MHz | 362 MHz | 85 C not run (tool row); 451 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
 | supply_current (≤ 9 mA at tt, after calibration with the detector off) | 6.93 mA | 6.76 mA | 7.02 mA at 50 C | calibrate | met |
 | vce_peak (≤ 1.6 V, over the whole calibrated run) | 1.299 V | 1.176 V | 85 C not run (tool row); 1.435 V at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
 | vce_margin (≤ 1.5 V, own rows) | 1.299 V | 1.176 V | 1.435 V at 50 C, 1.462 V at −20 C | calibrate | met |
@@ -132,10 +132,10 @@ Every figure here comes from ngspice with the kit's corner models, the drawn cor
 | detector's share of the supply, DETEN high against low at code 32 (own figure) | 0.54 mA (8.02 to 7.48 mA) | 0.48 mA | 0.57 mA at 50 C | detector_off | printed |
 | search from a supply ramp (own run, no row) | | | code 21, +1.6% at 45 C, reset released 10 ns after the ramp (signoff sim on 8002087, 2026-12-26, 20.0 min beside other work) | search_ramp | met by hand |
 | detector trip error against a pure sine (own run, no row) | −7.2% | −7.2% | −6.3%; −5.4% at −20 C, −6.1% at 50 C | detector_trip | recorded in doc/detector_trip.md |
-| calibrated_code (2 to 61, 16 samples at slow, model) | | 33 to 39, highest in samples 8 and 16 | | model | met |
-| model swing error after its search (own figure, model) | −1.1% | −2.7%; −5.6% to +0.1% over the 16 samples | | model | printed |
+| calibrated_code (2 to 61, 16 samples at slow, model) | | 34 to 43, highest in sample 3 | | model | met |
+| model swing error after its search (own figure, model) | −1.1% | −2.7%; −5.8% to +0.8% over the 16 samples | | model | printed |
 | model_code_tt, model_code_slow (within two codes of calibrate's 26 and 36, own rows, model) | 28 | 37 | | model | met |
-| phase_noise (≤ −116 dBc/Hz at 6 MHz, worst VTUNE point, Leeson estimate, model) | −122.8 | −123.4 (−123.1 worst sample) | −120.3 | model | met |
+| phase_noise (≤ −116 dBc/Hz at 6 MHz, worst VTUNE point, Leeson estimate, model) | −122.8 | −123.4 (−122.9 worst sample) | −120.3 | model | met |
 | phase_noise_stretch (≤ −120 dBc/Hz, model) | −122.8 | −123.4 | −120.3 | model | met |
 | phase noise with the CCNF loops opened (own figure, model) | −117.1 | −119.9 | −112.8 | model | printed |
 | model_frequency (±1% at tt, mid VTUNE, model against a kicked transient) | +0.59% | +0.36% | | model | met |
@@ -144,28 +144,28 @@ Every figure here comes from ngspice with the kit's corner models, the drawn cor
 
 The fast corner runs at 85 C, where no transient with the kit's varactor can run (the kit issue "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1 without TLEVC)"): every transient stops at its first steps. Those rows stand in `signoff/pending` with reasons that start with 'tool:', and own rows at fast process and supply and 50 C stand in for them, with calibrate also at −20 C, the cold crossing. They are in `signoff/vco_fast.toml`, which gave SIGNOFF PASS; `signoff/vco.toml` gave SIGNOFF OPEN with 21 of 27 items passed, the six open ones being the tool rows, and its three planted faults caught. The row model_code_slow was first set from a calibrate run at slow that ended on code 35 with a shorter trial; that CI run judged the model's 37 against 33 to 37, and the row now follows the 36 of calibrate in that run (34 to 38). Each block's shortest bench was also run once at the corner crossings, outside CI, with its results in doc/corner_crossings.md; those runs predate this step.
 
-detector_off's operating point converged only through ngspice's transient fallback, which signoff notes; its swing and supply figures are read 200 ns into a kicked run and agree with calibrate's at the same code.
+Every deck of that run found its operating point by Newton iteration or gmin stepping. Before the drawn core's fingers were merged and the held comparator came in, detector_off and the model's transient at tt reached theirs only through ngspice's transient fallback (CI on c1ea5c8).
 
 ### Run times
 
-Minutes a run on one thread, from the CI run on commit c1ea5c8 (2026-12-26, `time bash .ci/run` with CI=true and no HOME on a clean clone, nothing else running), read from the oldest and newest file of each run's folder by `doc/run_times.py`, with the runs sharing the 8 cores:
+Minutes a run on one thread, from the CI run on commit c334260 (2026-12-26, `time bash .ci/run` with CI=true and no HOME on a clean clone, nothing else running), read from the oldest and newest file of each run's folder by `doc/run_times.py`, with the runs sharing the 8 cores:
 
 | bench | runs in CI | minutes a run | core-minutes |
 |---|---|---|---|
-| calibrate | tt, slow (vco.toml); fast at 50 C and at −20 C (vco_fast.toml); fast at 85 C stops at once | 21.6, 25.0; 21.9, 25.0 | 93.5 |
-| model | tt, slow, fast, 16 mismatch samples at slow | 4.1, 4.2, 1.7, 3.9 to 4.6 | 76.9 |
-| startup | tt, slow, 16 mismatch samples at slow, fast at 85 C stops at once; fast at 50 C | 3.2, 3.6, 3.3 to 3.8; 3.6 | 67.2 |
-| swing_code | 16 mismatch samples at slow | 1.2 to 1.7 | 23.2 |
-| ccnf_loop | tt, slow, fast at 85 C (its AC half); fast at 50 C | 5.1, 5.2; 5.4 | 15.8 |
-| detector_off | tt, slow; fast at 50 C | 3.9, 3.8; 4.4 | 12.1 |
-| planted faults | the CCNF slip (ccnf_noise at three corners), the start-up slip (sar_bench), the DAC slip (model at tt) | seconds, seconds, 3.2 | 3.3 |
-| sar_flow | once, on two threads | 1.5 | 1.5 |
+| calibrate | tt, slow (vco.toml); fast at 50 C and at −20 C (vco_fast.toml); fast at 85 C stops at once | 11.2, 13.5; 11.4, 13.3 | 49.5 |
+| model | tt, slow, fast, 16 mismatch samples at slow | 1.85, 2.0, 1.0, 1.85 to 2.1 | 36.0 |
+| startup | tt, slow, 16 mismatch samples at slow, fast at 85 C stops at once; fast at 50 C | 0.94, 0.96, 0.89 to 1.5; 1.1 | 20.6 |
+| ccnf_loop | tt, slow, fast at 85 C (its AC half); fast at 50 C | 2.3, 2.3; 2.4 | 7.0 |
+| swing_code | 16 mismatch samples at slow | 0.39 to 0.46 | 6.6 |
+| detector_off | tt, slow; fast at 50 C | 2.0, 2.2; 2.4 | 6.6 |
+| planted faults | the CCNF slip (ccnf_noise at three corners), the start-up slip (sar_bench), the DAC slip (model at tt) | seconds, seconds, 1.55 | 1.6 |
+| sar_flow | once, on two threads | 1.0 | 1.0 |
 | ccnf_noise, sar_bench | tt, slow, fast; once | seconds | 0.1 |
 | signoff/core.toml, unit tests | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip; tests/ and the flow script's test | under a minute in all | |
 
-The runs add up to 293.5 core-minutes. `time` gave 42.9 min of wall time (2575 s), 292.2 min of user and 2.4 min of system time, so CI's CPU time is 294.6 min. vco.toml ran on six cores for 39.0 min and its three planted faults for 3.2 min after them, and vco_fast.toml beside it on two cores for 30.4 min. On a 2-core machine the Makefile runs the two configurations one after the other on both cores, which means about 147 min, past the 120 min after which CI is stopped.
+The runs add up to 128.9 core-minutes. `time` gave 18.5 min of wall time (1110 s), 128.8 min of user and 1.2 min of system time, so CI's CPU time is 129.9 min. vco.toml's runs took 16.3 min on six cores and its three planted faults 1.6 min after them, and vco_fast.toml's 15.7 min beside them on two cores. On a 2-core machine the Makefile runs the two configurations one after the other on both cores, which means about 65 min.
 
-This misses the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: architecture" (section "Cost of the sign-off") sets for CI, and the 30 min that the specification aims at. Both stand in signoff/pending, with calibrate's 22 min a corner, which this machine also misses. CI on 9c364dc, before this step, took 51.0 min and 348 CPU-min on an 8-core machine of the project that runs these benches at the speed of this one (its swing_code averaged 1.5 min a run, and the old swing_code deck took 1.51 min alone here). The README's earlier 30.6 min came from a faster machine. The cut so far is 15% of the CPU time: calibrate keeps ngspice's TRTOL at 7 with a 4 ps step, startup ends its noise source once the oscillation has grown out of it and runs at a 10 ps step and reltol 5e-4, swing_code at 5.8 ps and reltol 1e-3, and the model's small-signal runs no longer solve each operating point from scratch. The note on run time has the check of each change and where the rest of the time goes. search_ramp is not run in CI; it takes about as long as a calibrate run.
+This meets the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: architecture" (section "Cost of the sign-off") sets for CI, the specification's 30 min, and calibrate's 22 min a corner. CI on c1ea5c8 took 42.9 min and 294.6 CPU-min on this machine, and 51.0 min and 348 CPU-min on 9c364dc on a machine of the same speed. The cut came in two steps. First the benches' settings: calibrate keeps ngspice's TRTOL at 7 with a 4 ps step, startup ends its noise source once the oscillation has grown out of it and runs at a 10 ps step and reltol 5e-4, swing_code at 5.8 ps and reltol 1e-3, and the model's small-signal runs no longer solve each operating point from scratch. Then fewer transistors to evaluate: the drawn core's fingers are merged in the netlist that every configuration simulates, and startup, swing_code and the model's transient hold the comparator, which they never strobe, as its gate load. The note on run time has the check of each change. search_ramp is not run in CI; it takes about as long as a calibrate run.
 
 ## Commands
 

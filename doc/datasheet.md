@@ -20,7 +20,7 @@ writes, read with KLayout on 2026-12-26.
 The N side is drawn and the P side is its mirror image. It is DRC clean, and LVS matches its 25
 devices and 12 ports. Extraction, which takes capacitance only, finds 243.2 fF of wiring. Our
 own checks of the kit's LU.b and wide-line spacing rules find no violation (CI run of
-`signoff/core.toml` on commit c1ea5c8).
+`signoff/core.toml` on commit c334260).
 
 ## Pins
 
@@ -116,7 +116,7 @@ row says so. Its source is one of these:
 - model: the Python model of frequency, amplitude and noise
 - RTL and routed: `sar_cal` in Icarus Verilog, and after the OpenROAD flow
 
-Unless a row names another run, the figures come from the `signoff run` of CI on commit c1ea5c8
+Unless a row names another run, the figures come from the `signoff run` of CI on commit c334260
 (2026-12-26, a clean clone; `signoff/vco.toml` and `signoff/vco_fast.toml`). The limits are the
 specification's unless a row says own. The searching and calibrated currents in the modes table
 come from detector_off in that run, at tt and code 32 with DETEN falling.
@@ -136,11 +136,11 @@ run at 50 °C with the fast models and supplies, except the flicker suppression,
 | swing error against 300 mV (%) | ±20; ±5, own | −0.28 | −0.91 | −0.12; +2.75 at −20 °C | calibrate | extracted |
 | peak VCE of any RF npn over the calibrated run (V) | ≤ 1.6; ≤ 1.5, own | 1.299 | 1.176 | 1.435; 1.462 at −20 °C | calibrate | extracted |
 | largest base-collector forward voltage of Q1 (V) | ≤ 0.4 at slow, own | 0.256 | 0.381 | 0.140; 0.159 at −20 °C | calibrate | extracted |
-| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.267 | 5.160 | 5.390; 5.390 at −20 °C | calibrate | extracted |
-| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.668 | 5.522 | 5.841; 5.855 at −20 °C | calibrate | extracted |
-| tuning span (MHz) | ≥ 130 | 401 | 361 | 451; 465 at −20 °C | calibrate | extracted |
+| frequency at VTUNE 0.15 V (GHz) | ≤ 5.41 at tt | 5.267 | 5.160 | 5.390; 5.389 at −20 °C | calibrate | extracted |
+| frequency at VTUNE VDDA − 0.15 V (GHz) | ≥ 5.54 at tt | 5.669 | 5.522 | 5.841; 5.855 at −20 °C | calibrate | extracted |
+| tuning span (MHz) | ≥ 130 | 401 | 362 | 451; 466 at −20 °C | calibrate | extracted |
 | supply current after calibration, VDDA and VDDD (mA) | ≤ 9 at tt | 6.93 | 6.76 | 7.02; 6.69 at −20 °C | calibrate | extracted |
-| swing at code 59, 16 mismatch samples (mV) | ≥ 305, own | | 394 to 438 | | swing_code | extracted |
+| swing at code 59, 16 mismatch samples (mV) | ≥ 305, own | | 372 to 432 | | swing_code | extracted |
 | swing move when DETEN falls at code 32 (%) | ±2, own | −0.07 | −0.04 | −0.08 | detector_off | extracted |
 
 The peak VCE is the peak of Q1 over the whole calibrated run, reached after VTUNE steps to its high
@@ -158,8 +158,8 @@ of base-collector forward voltage at which its base current starts to rise at sl
 | loop phase margin, worst (°) | ≥ 45 | 68.8 | 70.4 | 66.5 | ccnf_loop | extracted |
 | collector current settling to 1% of the step from code 32 to 48 (ns) | ≤ 140, own | 22.4 | 14.7 | 21.6 | ccnf_loop | extracted |
 | swing 500 ns after power-up at code 48 (mV) | ≥ 150 | 417 | 336 | 476 | startup | extracted |
-| the same, 16 mismatch samples (mV) | ≥ 150 | | 320 to 362 | | startup | extracted |
-| end of the supply ramp to 90% of the swing at code 48 (ns) | | 205 | 243; 237 to 250 over 16 samples | 176 | startup | extracted |
+| the same, 16 mismatch samples (mV) | ≥ 150 | | 298 to 357 | | startup | extracted |
+| end of the supply ramp to 90% of the swing at code 48 (ns) | | 205 | 243; 236 to 256 over 16 samples | 176 | startup | extracted |
 
 The settling is that of both Q1 collector currents together, read through a 0 V source at the
 centre tap and averaged over whole tank periods, against 1% of the step's own size.
@@ -203,17 +203,17 @@ where the model runs no transient.
 | figure | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
 | phase noise at 6 MHz offset, loop closed (dBc/Hz) | ≤ −116 at the worst corner, stretch −120 | −122.8, −124.0, −125.0 | −123.4, −124.2, −124.9 | −120.3, −123.4, −125.3 | model | model |
-| the same, 16 mismatch samples at slow, worst (dBc/Hz) | | | −123.1 | | model | model |
+| the same, 16 mismatch samples at slow, worst (dBc/Hz) | | | −122.9 | | model | model |
 | phase noise at 6 MHz offset, CCNF loop opened (dBc/Hz) | | −117.1, −118.2, −119.3 | −119.9, −120.7, −121.4 | −112.8, −115.8, −117.7 | model | model |
 | oscillation frequency (GHz) | | 5.257, 5.388, 5.703 | 5.146, 5.262, 5.540 | 5.377, 5.525, 5.879 | model | model |
 | model frequency against a kicked transient at mid VTUNE (%) | ±1 at tt | +0.59 | +0.36 | | model | model |
 | loaded Q | | 7.78, 7.82, 7.90 | 7.64, 7.67, 7.76 | 7.97, 8.00, 8.08 | model | model |
 | tank power (mW) | | 0.41, 0.57, 0.86 | 0.45, 0.58, 0.81 | 0.23, 0.50, 0.92 | model | model |
 | noise factor (dB) | | 8.84, 9.00, 9.35 | 9.43, 9.59, 9.94 | 8.02, 8.18, 8.56 | model | model |
-| flicker corner, loop closed and opened (kHz) | | 347 and 17800 | 352 and 8300 | 296 and 30000 | model | model |
+| flicker corner, loop closed and opened (kHz) | | 344 and 17700 | 350 and 8260 | 294 and 29900 | model | model |
 | detector trip error (%) | | −6.77 | −6.81, samples −9.59 to −4.70 | −5.90 | model | model |
-| swing error after the model's search (%) | | −1.14 | −2.70, samples −5.61 to +0.05 | | model | model |
-| calibrated code, 16 mismatch samples | 2 to 61 | | 33 to 39 | | model | model |
+| swing error after the model's search (%) | | −1.14 | −2.70, samples −5.77 to +0.84 | | model | model |
+| calibrated code, 16 mismatch samples | 2 to 61 | | 34 to 43 | | model | model |
 
 The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. At 6 MHz
 the CCNF loop gains 5.7 dB at tt, 3.5 dB at slow and 7.6 dB at fast at that end of VTUNE, all of it
@@ -231,7 +231,7 @@ mismatch.
 | fast | 20 at 50 °C, 22 at −20 °C | 18 at 85 °C, from the compressed two-port alone |
 
 The transistor codes are from the calibrate bench on the extracted core in the CI run on commit
-c1ea5c8. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
+c334260. The model's code comes from its own search on its swing-against-code curve, fitted to a kicked
 transient at the same corner. At fast, where no transient can run at 85 °C, the model's code comes
 from the compressed two-port alone, which reads about five codes below the fitted curve at tt and
 slow (23 and 31 there).

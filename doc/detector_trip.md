@@ -61,7 +61,7 @@ Each deck runs through signoff at one corner, for example `signoff sim signoff/v
 | tank_load_ff | detector_trip | capacitance seen from TP, including the 5 fF wire load |
 | ready_ns | detector_enable | DETEN rising to the last time DETP or DETM is more than 1% from its value at 299 ns |
 | nb_step_mv | detector_enable | largest move of NB within 50 ns of either DETEN edge |
-| off_cmp_max_v, off_clkb_min_v | detector_enable | highest CMP and lowest CLKB while DETEN is low, before it rises and after it falls, each time with a strobe |
+| off_cmp_max_v, off_clkb_min_v | detector_enable | highest CMP and lowest CLKB while DETEN is low, before it leaves a tenth of VDDD on its way up and from 5 ns after it falls, each time with a strobe |
 | off_vdda_current_ua, off_vddd_current_ua, off_current_ua | detector_enable | detector and comparator from 60 ns after DETEN falls to the end, a strobe included |
 
 ## Results
@@ -81,15 +81,15 @@ Run through `signoff sim signoff/vco.toml detector_trip` on 2026-12-26, schemati
 | tank_load_ff | 17.0 | 18.8 | 15.2 | 15.0 | 15.1 |
 | ready_ns | 73.2 | 112.8 | 47.7 | 62.7 | 51.2 |
 | nb_step_mv | 1.48 | 1.23 | 2.05 | 1.92 | 2.00 |
-| off_cmp_max_v | 0.008 | 0.006 | 0.016 | 0.014 | 0.015 |
+| off_cmp_max_v | 0.0028 | 0.0030 | 0.0033 | 0.0028 | 0.0033 |
 | off_clkb_min_v | 1.400 | 1.300 | 1.500 | 1.500 | 1.500 |
 | off_vdda_current_ua | 0.43 | 0.49 | 0.41 | 0.30 | 0.37 |
 | off_vddd_current_ua | 0.017 | 0.014 | 0.017 | 0.018 | 0.017 |
 | off_current_ua | 0.45 | 0.50 | 0.42 | 0.32 | 0.39 |
 
-The two decks give the tt and slow columns to the digits shown (signoff sim of each deck at tt and slow, 2026-12-26, runs trip_tt2, enable_tt2, trip_slow and enable_slow). At tt every `detector_trip` figure matched the single bench to all printed digits, and so did nb_step_mv, off_cmp_max_v, off_clkb_min_v and off_vddd_current_ua. ready_ns came out 0.6 ps shorter (73.1843 ns against 73.1849 ns), because the single bench had its first ramp strobe 1 ns after the ready reference, and that edge changed the time steps just before it. off_vdda_current_ua read 0.4338 µA against 0.4335 µA, because DETEN now falls after 145 ns at 295 mV rather than at the end of the slow ramp. The fast columns have not been rerun with the two decks.
+The two decks give the tt and slow columns to the digits shown (signoff sim of each deck at tt and slow, 2026-12-26, runs trip_tt2, enable_tt2, trip_slow and enable_slow). At tt every `detector_trip` figure matched the single bench to all printed digits, and so did nb_step_mv, off_cmp_max_v, off_clkb_min_v and off_vddd_current_ua. ready_ns came out 0.6 ps shorter (73.1843 ns against 73.1849 ns), because the single bench had its first ramp strobe 1 ns after the ready reference, and that edge changed the time steps just before it. off_vdda_current_ua read 0.4338 µA against 0.4335 µA, because DETEN now falls after 145 ns at 295 mV rather than at the end of the slow ramp. The detector_trip fast columns have not been rerun with the two decks. The window of off_cmp_max_v used to end where DETEN crossed half of VDDD on its way up, where the output NOR has already begun to release CMP, so its reading followed the time steps (8.5 mV at tt, and 13.7 mV without the unread source on TP); it now ends where DETEN leaves a tenth of VDDD. detector_enable with that window was run at all five settings (signoff sim, 2026-12-26, runs den_tt, den_slow, den_fast, den_f-20 and den_f50): every other figure of it matched the table to the digits shown, and off_cmp_max_v fell to the 2.8 to 3.3 mV in the table.
 
-The trip error spans −5.4% to −7.2%, and −7.2% at tt. The −20 C run at fast is the high end, for the reason given under the trip level. Every decision came well inside the 20 ns strobe, and the detector was ready at most 113 ns after DETEN rose, well before sar_cal's first strobe. With DETEN low, CMP stayed within 16 mV of VSS and CLKB at VDDA through a strobe, and the blocks drew 0.3 to 0.5 µA. That figure is the hold, the replica and their filter capacitors still charging toward their idle levels in the 100 ns after DETEN falls. An operating point with DETEN low and no swing gives 0.01 nA at tt, 2.7 nA at slow and 0.6 nA at fast (hand runs opoff_tt, opoff_slow and opoff_fast, 2026-12-26, with the 186 Ω drop, which carries no current with DETEN low).
+The trip error spans −5.4% to −7.2%, and −7.2% at tt. The −20 C run at fast is the high end, for the reason given under the trip level. Every decision came well inside the 20 ns strobe, and the detector was ready at most 113 ns after DETEN rose, well before sar_cal's first strobe. With DETEN low, CMP stayed within 3.3 mV of VSS and CLKB at VDDA through a strobe, and the blocks drew 0.3 to 0.5 µA. That figure is the hold, the replica and their filter capacitors still charging toward their idle levels in the 100 ns after DETEN falls. An operating point with DETEN low and no swing gives 0.01 nA at tt, 2.7 nA at slow and 0.6 nA at fast (hand runs opoff_tt, opoff_slow and opoff_fast, 2026-12-26, with the 186 Ω drop, which carries no current with DETEN low).
 
 While the search runs the blocks draw 476 to 568 µA from VDDA, against 519 µA at tt for the detector before DETEN. The local bias takes 50 µA of it, and the mirrors give the sink 345 µA at tt rather than the nominal 400 µA, because their drains sit at different voltages.
 

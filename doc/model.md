@@ -103,25 +103,25 @@ Every figure is printed as `name = value`. Names with one value per VTUNE point 
 
 ## Results
 
-The figures below come from the CI run on commit c1ea5c8 (2026-12-26, `signoff/vco.toml`, extracted core, every other block as its schematic), which ran tt, slow and fast once and slow again for the 16 fixed-seed mismatch samples, one thread a run with the other benches on the 8 cores. Where a figure has three values they are at VTUNE = 0.15 V, VDDA/2 and VDDA − 0.15 V.
+The figures below come from the CI run on commit c334260 (2026-12-26, `signoff/vco.toml`, extracted core, every other block as its schematic), which ran tt, slow and fast once and slow again for the 16 fixed-seed mismatch samples, one thread a run with the other benches on the 8 cores. Where a figure has three values they are at VTUNE = 0.15 V, VDDA/2 and VDDA − 0.15 V.
 
 | figure | tt | slow | fast (85 C) |
 |---|---|---|---|
 | code (calibrate, no mismatch) | 28 (26) | 37 (36) | no transient |
-| code, 16 mismatch samples | | 33 to 39, highest in samples 8 and 16 | |
+| code, 16 mismatch samples | | 34 to 43, highest in sample 3 | |
 | balance_code | 23 | 31 | 18 |
 | trip_error_pct | −6.77 | −6.81, samples −9.59 to −4.70 | −5.90 |
-| frequency_error_pct (window code) | +0.59 (26) | +0.36 (34), samples +0.09 to +0.39 | no transient |
+| frequency_error_pct (window code) | +0.59 (26) | +0.36 (34), samples +0.09 to +0.38 | no transient |
 | model_f_ghz | 5.257, 5.388, 5.703 | 5.146, 5.262, 5.540 | 5.377, 5.525, 5.879 |
 | loaded_q | 7.78, 7.82, 7.90 | 7.64, 7.67, 7.76 | 7.97, 8.00, 8.08 |
 | swing_mv | 245, 297, 377 | 254, 292, 357 | 187, 282, 401 |
 | tank_power_mw | 0.41, 0.57, 0.86 | 0.45, 0.58, 0.81 | 0.23, 0.50, 0.92 |
 | noise_factor_db | 8.84, 9.00, 9.35 | 9.43, 9.59, 9.94 | 8.02, 8.18, 8.56 |
-| flicker_corner_hz | 347 k | 352 k | 296 k |
-| phase_noise_dbc | −122.8, −124.0, −125.0 | −123.4, −124.2, −124.9, samples −123.1 at worst (sample 5) | −120.3, −123.4, −125.3 |
-| flicker_corner_open_hz | 17.8 M | 8.3 M | 30.0 M |
+| flicker_corner_hz | 344 k | 350 k | 294 k |
+| phase_noise_dbc | −122.8, −124.0, −125.0 | −123.4, −124.2, −124.9, samples −122.9 at worst (sample 3) | −120.3, −123.4, −125.3 |
+| flicker_corner_open_hz | 17.7 M | 8.3 M | 29.9 M |
 | phase_noise_open_dbc | −117.1, −118.2, −119.3 | −119.9, −120.7, −121.4 | −112.8, −115.8, −117.7 |
-| minutes a run, one thread | 4.1 | 4.2, samples 3.9 to 4.6 | 1.7 |
+| minutes a run, one thread | 1.85 | 2.0, samples 1.85 to 2.1 | 1.0 |
 
 Every row is met, the stretch row included. The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. At 6 MHz the CCNF loop gains 5.7 dB at tt, 3.5 dB at slow and 7.6 dB at fast at that end of VTUNE, all of it through the flicker corner.
 

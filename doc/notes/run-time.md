@@ -116,7 +116,7 @@ Most of a run is the evaluation of the kit's device models: in startup at slow 7
 
 Two things set the count of kit transistors that ngspice evaluates at every Newton iteration, beside the circuit itself.
 
-Magic writes each finger of a transistor as its own device. The drawn core's four pMOS base and level-shift feeds (9 and 2 fingers of 5 µm a side) come out as 22 kit transistors, each with its own PSP evaluation, where the schematic has 4. `layout/merge_fingers.py` types out the extraction again with the fingers of each transistor merged, as an LVS tool merges them: fingers on the same gate, bulk, length and finger width, between the same two nets in either order, become one device with their widths, diffusion areas and perimeters added and ng counting them. Every net, the 243.2 fF of wiring, the resistors and the npn stay as Magic wrote them. The merged devices carry the schematic's own sizes (for the base feed w 45 µm, ng 9, as and ad 9.3 µm², ps and pd 53.72 µm). The kit's mismatch of a device scales as 1/√(w·l) of the whole device, which is what the average of its fingers' own draws has, so a sample of the merged device has the same spread, though not the same draws. Every configuration simulates the merged netlist (`extracted` of vco_core), and `signoff/core.toml` signs it off: its pex check takes it against the schematic and Magic's capacitance, and its lvs check still extracts the GDS itself. The planted CCNF slip, which changes the drawn core and its schematic alike, builds the merged netlist again, and the planted layout slip is still caught by lvs on the GDS, since Magic's own extraction refuses it before any merge.
+Magic writes each finger of a transistor as its own device. The drawn core's four pMOS base and level-shift feeds (9 and 2 fingers of 5 µm a side) come out as 22 kit transistors, each with its own PSP evaluation, where the schematic has 4. `layout/merge_fingers.py` types out the extraction again with the fingers of each transistor merged, as an LVS tool merges them: fingers on the same gate, bulk, length and finger width, between the same two nets in either order, become one device with their widths, diffusion areas and perimeters added and ng counting them. Every net, the 243.2 fF of wiring, the resistors and the npn stay as Magic wrote them. The merged devices carry the schematic's own sizes (for the base feed w 45 µm, ng 9, as and ad 9.3 µm², ps and pd 53.72 µm). The kit's threshold and mobility mismatch of a device scale as 1/√(w·l) of the whole device, which is what the average of its fingers' own draws has. Its width and length terms (3 nm a device) do not average: the merged base feed draws its length term once, 0.3% of its current where nine fingers would average it to 0.1%, as the schematic's own device does, against about 0.5% from its threshold. Every configuration simulates the merged netlist (`extracted` of vco_core), and `signoff/core.toml` signs it off: its pex check takes it against the schematic and Magic's capacitance, and its lvs check still extracts the GDS itself. The planted CCNF slip, which changes the drawn core and its schematic alike, builds the merged netlist again, and the planted layout slip is still caught by lvs on the GDS, since Magic's own extraction refuses it before any merge.
 
 The comparator's 45 transistors cost about half of every run in which nothing strobes it. In startup, swing_code and the model's transient STROBE stays low and DETEN high, so the StrongARM's tail is off and its latch is reset, and the rest of the macro sees only the gate load of its input pair on DETP and DETM. `benches/held_top.py` types out `benches/ccnf_vco_held.sp`, the macro's top level with the comparator as that load: 16 fF on each input, against 16.4 fF at tt and 16.2 fF at slow read as the imaginary part of the input admittance at 100 MHz with both inputs at 0.25 V, and pA to nA of supply current in the same run. Those benches read neither CMP nor the supply current. calibrate, detector_off, search_ramp, trial_settle and supply_split, which strobe the comparator or read CMP or the supply, keep the whole macro. The comparator is now the last block of the top level: with the mismatch libraries ngspice draws each device's mismatch in netlist order, so with the comparator in the middle the held copy gave the bias tree and the buffer other draws than the whole macro in the same sample (PB 233.0 against 236.2 mV in the first sample at slow), and the model's transient would not have matched its own small-signal decks. With it last, an operating point of that sample gave the same node voltages in both to eight digits.
 
@@ -144,6 +144,8 @@ Whole runs with both, against CI on c1ea5c8 (signoff sim, one thread each, up to
 
 Every figure holds to 0.01%, and the band's top end to 0.006%; the rest of the minutes is the machine being less busy than in CI.
 
+The mismatch samples are new draws. ngspice draws each device's mismatch in netlist order from the sample's seed, and the merged core draws fewer numbers, so every block after the core's first pMOS gets other draws than before, and the comparator's now come last. In CI (below) the worst startup swing over the 16 samples is 297.9 mV in sample 3, against 319.9 mV in sample 8 before; swing_code59 372.07 against 393.58 mV; the model's calibrated code 34 to 43 against 33 to 39, also highest in sample 3. Their means moved too: the startup swing over the samples from 340.6 to 324.9 mV (336 mV without mismatch), the code from 36.3 to 38.6, with a standard deviation of 12 to 15 mV and 1.8 to 2.3 codes between samples, so the two sets of 16 draws sit about three standard errors apart. The first five draws of sixteen seeds in a bare deck showed no pattern across seeds. We did not look further; every row holds with room on both sets. The model's trip, whose detector run instantiates its own detector and comparator, drew as before and read the same in every sample.
+
 ## The model's detector run
 
 After these changes the detector run is the largest part of a model run, 86 of about 135 s at slow: the detector and the comparator, which it strobes twice, on a 361 ns ramp at gear and at most 10 ps, with a quarter of its time points rejected. Its own deck at slow, plain ngspice one thread each with the others side by side (2026-12-26):
@@ -160,3 +162,8 @@ After these changes the detector run is the largest part of a model run, 86 of a
 | trapezoidal, 5 ps | 83.5 | 72 232 (0) | 280.877 | 15.055 |
 
 The trip settles near 280.87 mV at 5 ps, so the run as it is reads it 0.46% low, and the trapezoidal rule at 10 ps would read it 0.10% low in 29% less time. With the trapezoidal rule the model's code at slow went from 37 to 38 (at tt it stayed at 28), which is the edge of model_code_slow, 36 ± 2 from the transistors. A cost step should not move a row's figure to its bound, so the run keeps gear at 10 ps, and the step error stands in signoff/pending with the model's other step error.
+
+## CI after these changes
+
+CI on c334260 (2026-12-26, a clean clone, 8 cores, nothing else running) took 18.5 min of wall time and 129.9 CPU-min (user 128.8, sys 1.2), against 42.9 min and 294.6 CPU-min on c1ea5c8, which meets the budget of 140 CPU-min and 20 min on 8 cores, and the specification's 30 min. Core-minutes by bench: calibrate 49.5 (four runs of 11.2 to 13.5 min), the model 36.0 (20 runs, about 1.4 min of each in its detector run), startup 20.6, ccnf_loop 7.0, swing_code 6.6, detector_off 6.6, the rest 2.7. vco.toml's runs took 16.3 min on six cores and vco_fast.toml's 15.7 min on two, so the wall time has about 2 min to spare, and calibrate, 38% of the CPU time, now sets both. In calibrate the comparator, strobed once a trial, is still 45 of the 81 kit transistors, and the kit's R3 resistors weigh on every bench: the 40 ns probe of swing_code's deck above, with the fingers merged and the comparator held, ran in 6.0 s with every rppd and rhigh as an ideal resistor against 8.5 s with the kit's (plain ngspice, 2026-12-26). Neither is a setting of a bench.
+
