@@ -57,8 +57,8 @@ doc/vco_core_layout.png from it with layout/plot_core.py.
 `signoff/core.toml` signs off the core alone: DRC, LVS, capacitance-only extraction, the
 flicker-suppression row on the extracted core, and our own check of the kit's LU.b and wide-line
 spacing rules (layout/rule_check.py, with its tests in tests/test_layout_rules.py). Magic writes
-each transistor finger as its own device, so `make build` types out its extraction again with the
-fingers of each transistor merged into one device of the schematic's sizes
+each transistor finger as its own device, so `make build` takes its extraction (`signoff extract`)
+and types it out again with the fingers of each transistor merged into one device of the schematic's sizes
 (layout/merge_fingers.py; every net, wiring capacitance and other device as extracted), and that
 is the netlist that core.toml's pex check signs off and every configuration simulates. In
 `signoff/vco.toml` the core carries its layout too, so every bench of the whole macro simulates

@@ -24,7 +24,10 @@ A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the 
 
 The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). Every .ac and .noise solves its own operating point, which costs far more than its sweep, so a run asks for no more operating points than its figures read. A point with an .ac takes its .op values from the operating point that the first .ac keeps (option keepopinfo), a code whose DC current is all that is read gets an .op alone, and the two searches try their bits side by side, one run for each bit. The plain Newton run from the junction guesses did not converge on the macro at any corner, so these decks go straight to gmin stepping (noopiter) and give its last step up to 1000 iterations (itl1). With the default of 100 that step failed at tt, and each operating point went on through true gmin and source stepping.
 
-A run took 1.95 min at tt and 2.3 min at slow on one thread of a machine shared with other runs (signoff sim, 2026-12-26, with the drawn core's fingers merged and the transient's comparator held, see the note on run time); before those two changes it took 3.3 to 3.7 min at tt, 3.9 to 4.2 min at slow and in a mismatch sample, and 1.7 min at fast. Most of it now goes to the detector run, about 1.4 min at slow, against half a minute for the transient, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. In scratch runs of the tt decks (2026-12-26), a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step, and a 7 ps step limit in the detector run raised the trip by 0.5%.
+A run took 1.95 min at tt and 2.3 min at slow on one thread of a machine shared with other runs (signoff sim, 2026-12-26, with the drawn core's fingers merged and the transient's comparator held, see the note on run time); before those two changes it took 3.3 to 3.7 min at tt, 3.9 to 4.2 min at slow and in a mismatch sample, and 1.7 min at fast. Most of it now goes to the detector run, about 1.4 min at slow, against half a minute for the transient, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. Both carry a step error, which the figures below include:
+
+- The trapezoidal rule reads a simulated oscillator's frequency low by about (ω·Δt)²/12, 0.24% at 5 ps and 5.4 GHz, and in scratch runs of the tt decks (2026-12-26) a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step. frequency_error_pct, +0.59% at tt against model_frequency's ±1%, therefore holds about 0.2 points of the transient's step error, which makes it read high.
+- The detector run, at gear and at most 10 ps, reads the trip at slow 0.46% below its value at 5 ps (279.58 against 280.85 mV; the table in the note on run time). With the detector run at the trapezoidal rule, 0.10% below, the model read code 38 at slow and 28 at tt (signoff sim of the model at tt and slow, 2026-12-26; the setting was not taken), so model_code_slow's judged code carries one code of step error inside its ±2.
 
 ## Frequency
 

@@ -161,7 +161,7 @@ After these changes the detector run is the largest part of a model run, 86 of a
 | gear, 5 ps | 87.7 | 72 238 (4) | 280.853 | 15.056 |
 | trapezoidal, 5 ps | 83.5 | 72 232 (0) | 280.877 | 15.055 |
 
-The trip settles near 280.87 mV at 5 ps, so the run as it is reads it 0.46% low, and the trapezoidal rule at 10 ps would read it 0.10% low in 29% less time. With the trapezoidal rule the model's code at slow went from 37 to 38 (at tt it stayed at 28), which is the edge of model_code_slow, 36 ± 2 from the transistors. A cost step should not move a row's figure to its bound, so the run keeps gear at 10 ps, and the step error stands in signoff/pending with the model's other step error.
+The trip settles near 280.87 mV at 5 ps, so the run as it is reads it 0.46% low, and the trapezoidal rule at 10 ps would read it 0.10% low in 29% less time. With the trapezoidal rule the model's code at slow went from 37 to 38 (at tt it stayed at 28), which is the edge of model_code_slow, 36 ± 2 from the transistors. A cost step should not move a row's figure to its bound, so the run keeps gear at 10 ps, and the model document states this step error beside the transient's.
 
 ## CI after these changes
 
