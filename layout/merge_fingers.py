@@ -53,13 +53,24 @@ def read_mos(line):
     return words[0], words[1], words[2], words[3], words[4], words[5], params
 
 
+def merged_line(key, fingers):
+    drain, gate, source, bulk, model, width, rest = key
+    name, first = fingers[0]
+    words = [name, drain, gate, source, bulk, model,
+             f"w={spice(width * len(fingers))}", f"l={first['l']}", f"ng={len(fingers)}"]
+    words += [f"{key}={spice(sum(number(params[key]) for _, params in fingers))}" for key in SUMMED]
+    words += [f"{key}={value}" for key, value in rest if key not in ("l", "ng")]
+    return " ".join(words)
+
+
 def merge(text):
+    """TEXT with the fingers of each transistor merged, each device where its first finger was;
+    also the counts of fingers and devices."""
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise MergeError("the netlist has continuation lines, which this script does not read")
     groups = {}
-    order = []
-    out = []
+    out = []    # a line, or the key of a merged device in its first finger's place
     for line in lines:
         mos = read_mos(line)
         if mos is None:
@@ -74,24 +85,11 @@ def merge(text):
         key = (drain, gate, source, bulk, model, number(params["w"]), rest)
         if key not in groups:
             groups[key] = []
-            order.append(key)
-            # the merged device takes the place of its first finger
             out.append(key)
         groups[key].append((name, params))
-    merged = []
-    for item in out:
-        if not isinstance(item, tuple):
-            merged.append(item)
-            continue
-        drain, gate, source, bulk, model, width, rest = item
-        fingers = groups[item]
-        name, first = fingers[0]
-        words = [name, drain, gate, source, bulk, model,
-                 f"w={spice(width * len(fingers))}", f"l={first['l']}", f"ng={len(fingers)}"]
-        words += [f"{key}={spice(sum(number(params[key]) for _, params in fingers))}" for key in SUMMED]
-        words += [f"{key}={value}" for key, value in rest if key not in ("l", "ng")]
-        merged.append(" ".join(words))
-    return "\n".join(merged) + "\n", len(sum(groups.values(), [])), len(groups)
+    body = [item if isinstance(item, str) else merged_line(item, groups[item]) for item in out]
+    fingers = sum(len(items) for items in groups.values())
+    return "\n".join(body) + "\n", fingers, len(groups)
 
 
 def main(argv=None):
