@@ -37,7 +37,11 @@ RC0 0 c0 1k
 RSTB 0 stb 1k
 RDETEN 0 deten 1k
 
-XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco_split
+* the default band, or a row's
+.param band=5
+.include band_pins.sp
+
+XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten band2 band1 band0 cmp outp outn ccnf_vco_split
 
 * comparator output load, and the 50 ohm pull-ups with pad capacitance
 CCMP cmp 0 10f
@@ -56,6 +60,7 @@ set noaskquit
 save v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en) i(vdda) i(vddd) i(vpullp) i(vpulln) i(viref)
 + i(v.xvco.vxcore_vdda) i(v.xvco.vxcore_ct) i(v.xvco.vxdac_vss) i(v.xvco.vxdet_vdda) i(v.xvco.vxdet_vddd)
 + i(v.xvco.vxcmp_vdda) i(v.xvco.vxcmp_vddd) i(v.xvco.vxbuf_vss) i(v.xvco.vxbias_vdda)
++ i(v.xvco.vxbank_vdda) i(v.xvco.vxbank_vddd)
 tran 5p $&t_stop 0 5p
 
 let t_begin = t_stop - t_window
@@ -101,6 +106,8 @@ meas tran cmp_pin avg i(v.xvco.vxcmp_vdda) from=$&t_begin to=$&t_stop
 meas tran cmp_digital avg i(v.xvco.vxcmp_vddd) from=$&t_begin to=$&t_stop
 meas tran buf_vss avg i(v.xvco.vxbuf_vss) from=$&t_begin to=$&t_stop
 meas tran bias_pin avg i(v.xvco.vxbias_vdda) from=$&t_begin to=$&t_stop
+meas tran bank_pin avg i(v.xvco.vxbank_vdda) from=$&t_begin to=$&t_stop
+meas tran bank_digital avg i(v.xvco.vxbank_vddd) from=$&t_begin to=$&t_stop
 meas tran pull_p avg i(vpullp) from=$&t_begin to=$&t_stop
 meas tran pull_n avg i(vpulln) from=$&t_begin to=$&t_stop
 meas tran iref_pin avg i(viref) from=$&t_begin to=$&t_stop
@@ -118,6 +125,7 @@ let buffer_ma = 1000*(pull_p + pull_n)
 let buffer_tail_ma = -1000*buf_vss
 let bias_ma = 1000*bias_pin
 let reference_ma = 1000*iref_pin
+let bank_ua = 1e6*(bank_pin + bank_digital)
 echo "core_ma = $&core_ma"
 echo "feeds_ma = $&feeds_ma"
 echo "dac_ma = $&dac_ma"
@@ -129,10 +137,11 @@ echo "buffer_ma = $&buffer_ma"
 echo "buffer_tail_ma = $&buffer_tail_ma"
 echo "bias_ma = $&bias_ma"
 echo "reference_ma = $&reference_ma"
+echo "bank_ua = $&bank_ua"
 
 * The blocks must add up to the supplies. A gap means a branch that no sense source sees.
 let analog_ma = core_ma + feeds_ma + detector_ma + buffer_ma + bias_ma + reference_ma
-let blocks_ma = analog_ma + (comparator_vdda_ua + comparator_vddd_ua + detector_vddd_ua)/1000
+let blocks_ma = analog_ma + (comparator_vdda_ua + comparator_vddd_ua + detector_vddd_ua + bank_ua)/1000
 let unassigned_ua = 1000*(supply_ma - blocks_ma)
 echo "blocks_ma = $&blocks_ma"
 echo "unassigned_ua = $&unassigned_ua"

@@ -13,6 +13,7 @@ SENSED = {
     "strongarm": ["VDDA", "VDDD"],
     "out_buffer": ["VSS"],
     "bias": ["VDDA"],
+    "band_bank": ["VDDA", "VDDD"],
 }
 SUPPLIES = ("VDDA", "VDDD")
 

@@ -47,7 +47,11 @@ RC0 c0s c0 1k
 RSTB 0 stb 1k
 RDETEN vddd deten 1k
 
-XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn ccnf_vco_held
+* the default band, or a row's
+.param band=5
+.include band_pins.sp
+
+XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten band2 band1 band0 cmp outp outn ccnf_vco_held
 
 * comparator output load, and the 50 ohm pull-ups with pad capacitance
 CCMP cmp 0 10f

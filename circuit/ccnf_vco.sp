@@ -1,12 +1,13 @@
 * ccnf_vco: the macro's top level
 .subckt ccnf_vco VDDA VDDD VSS VTUNE IREF VREF VTGT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 STROBE DETEN
-+ CMP OUTP OUTN
++ BAND2 BAND1 BAND0 CMP OUTP OUTN
 
 * core, loops closed at F
 XCORE TP TN CT EP EN LSP LSP LSN LSN PB VDDA VSS vco_core
 XDAC EP EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VSS tail_dac
 XL TP TN CT tank_inductor
 XVAR TP TN VTUNE VCM VSS varactor
+XBANK TP TN BAND2 BAND1 BAND0 VDDA VDDD VSS band_bank
 
 * amplitude detection
 XDET TP TN VREF VTGT DETP DETM NB DETEN VDDA VDDD VSS peak_detector
@@ -39,6 +40,9 @@ XWC1 CODE1 VSS cparasitic c=10f
 XWC0 CODE0 VSS cparasitic c=10f
 XWSTB STROBE VSS cparasitic c=10f
 XWDETEN DETEN VSS cparasitic c=10f
+XWB2 BAND2 VSS cparasitic c=10f
+XWB1 BAND1 VSS cparasitic c=10f
+XWB0 BAND0 VSS cparasitic c=10f
 XWCMP CMP VSS cparasitic c=10f
 XWOP OUTP VSS cparasitic c=30f           ; to the pads
 XWON OUTN VSS cparasitic c=30f

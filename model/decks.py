@@ -55,6 +55,12 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
+def band_bits(band):
+    if not 0 <= band <= 7:
+        raise ModelError(f"band {band} outside 0 to 7")
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
 def macro_lines(setup, top, subckt, vtune, code_sources):
     """Supplies, references and loads around one instance of the macro, as the benches have them."""
     return [
@@ -81,7 +87,11 @@ def macro_lines(setup, top, subckt, vtune, code_sources):
         "RSTB 0 stb 1k",
         "RDETEN vddd deten 1k",
         "",
-        f"XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten cmp outp outn {subckt}",
+        "* band bits through the controller's 1 k",
+        *[f"VB{bit} b{bit}s 0 dc {number(setup.vddd * level)}" for bit, level in enumerate(band_bits(setup.band))],
+        *[f"RB{bit} b{bit}s band{bit} 1k" for bit in range(3)],
+        "",
+        f"XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten band2 band1 band0 cmp outp outn {subckt}",
         "",
         "* comparator output load, 50 ohm pull-ups with pad capacitance",
         "CCMP cmp 0 10f",

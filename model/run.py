@@ -24,6 +24,9 @@ OPEN_LOOP_SHIFT = 1e-3
 
 OP_VALUES = ("ep", "en", "icp", "icn", "vcm", "idd")
 
+# the band that centres on 5.475 GHz at tt, as the benches' default
+DEFAULT_BAND = 5
+
 
 class Setup:
     def __init__(self, environment, root):
@@ -43,6 +46,13 @@ class Setup:
             self.vddd = float(value("SIGNOFF_VDDD"))
         except ValueError as error:
             raise ModelError(f"corner values: {error}")
+        band = environment.get("SIGNOFF_BAND", str(DEFAULT_BAND))
+        try:
+            self.band = int(float(band))
+        except ValueError:
+            raise ModelError(f"SIGNOFF_BAND '{band}' is not a band number")
+        if self.band != float(band) or not 0 <= self.band <= 7:
+            raise ModelError(f"SIGNOFF_BAND '{band}' is not a band from 0 to 7")
         for path in (self.folder, self.header, self.netlist):
             if not os.path.exists(path):
                 raise ModelError(f"{path} does not exist")
