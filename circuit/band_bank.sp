@@ -6,12 +6,13 @@ XB1 TP TN BAND1 VDDA VSS band_bank_bit2
 XB2 TP TN BAND2 VDDA VSS band_bank_bit4
 .ends band_bank
 
-* Gate drive: an inverter on VDDA, driven from VDDD logic. Its pMOS sees VDDD - VDDA, at most
-* 0.42 V below its source, while BAND is high, which leaves it in deep subthreshold; the long
-* channel keeps that leakage at nA. So the switch is on while BAND is low.
+* Gate drive: an inverter on VDDA, driven from VDDD logic, so the switch is on while BAND is low.
+* Its pMOS sees VDDD - VDDA, at most 0.42 V below its source, while BAND is high, which leaves it in
+* subthreshold. It is sized to charge bit 2's gate in about 10 ns, so that a band step does not
+* leave a bit half on, and its leakage stays at nA.
 .subckt band_bank_drive BAND G VDDA VSS
-XMN G BAND VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP G BAND VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN G BAND VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP G BAND VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 as=1.93p ad=1.93p ps=12.8u pd=12.8u
 .ends band_bank_drive
 
 * One unit: a MIM from each tank pin to the switch nodes, repeated for the binary weights
