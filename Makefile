@@ -11,7 +11,7 @@ MAIN_CORES := $(shell echo $$(( $(CORES) - $(FAST_CORES) )))
 SIDE_BY_SIDE := $(shell [ $(CORES) -ge 4 ] && echo yes)
 CORNERS := tt slow fast
 
-.PHONY: all build test unit signoff calibrate detector model search-ramp trial-settle supply-split plots layout-png clean
+.PHONY: all build test unit signoff calibrate detector model search-ramp trial-settle supply-split band-calibrate band-samples band-table plots layout-png clean
 
 all: build
 
@@ -87,6 +87,23 @@ trial-settle: build
 # supply current by block at tt, at calibrate's code
 supply-split: build
 	signoff sim signoff/vco.toml supply_split --corner tt
+
+# calibrate on transistors in the lowest and the highest band at slow, where the search needs the
+# most and the least current; results in doc/bands.md
+band-calibrate: build
+	signoff sim signoff/vco.toml calibrate --corner slow --at band=0 --out build/band_calibrate_0
+	signoff sim signoff/vco.toml calibrate --corner slow --at band=7 --out build/band_calibrate_7
+
+# the model's 16 mismatch samples at slow in the lowest and the highest band
+band-samples: build
+	signoff sim signoff/vco.toml model --corner slow --samples 16 --at band=0 -j $(CORES) --out build/band_samples_0
+	signoff sim signoff/vco.toml model --corner slow --samples 16 --at band=7 -j $(CORES) --out build/band_samples_7
+
+# every band's ends, Kvco, code and phase noise from the model at tt, slow and fast, typed into
+# doc/bands.md by doc/band_table.py
+band-table: build
+	signoff sim signoff/vco.toml model --samples 0 -j 3 --out build/band_table
+	$(PYTHON) doc/band_table.py build/band_table/spec
 
 # the datasheet's plots from a signoff run that holds the model bench; needs matplotlib
 SPEC_RUN ?= build/signoff/vco/spec

@@ -240,3 +240,26 @@ figures in the README.
        NG that it drives. The trip bench split into the trip ramp (detector_trip) and the DETEN
        checks (detector_enable), with the same figures.
      - reading ``circuit/peak_detector.sp``, ``make detector``
+   * - Equal capacitance steps were taken as equal frequency steps. With f going as C^−1/2 the
+       upper bands step wider than the lower ones, and the band that the band rows judge then
+       missed band_high by 60 MHz or band_low by a few, with no margin at the top at slow.
+     - blocker
+     - The default band is whichever band centres on 5.475 GHz at tt, placed there by the inductor
+       (1.287 nH) and the bank's off capacitance, and held with 20 MHz beyond each end of the band
+       rows. The top of the range aims about 4% above 5.85 GHz at tt, so that it still reaches it at
+       slow, and overlap is judged in every band at every corner.
+     - ``calibrate`` in the default band 2 (band_low, band_high, band_low_margin,
+       band_high_margin), the model's bands at every corner (band_overlap, coverage_high), the
+       model against kicked transients in the lowest and highest band at tt
+   * - An off hv switch leaves most of its MIM on the tank through its nodes' own capacitance, so
+       the bank's off state is fixed capacitance and a bit steps by only about two thirds of its
+       MIM. The bank then spans far less than its MIM total, and the lowest band misses the low
+       end of the range.
+     - blocker
+     - The off capacitance is counted in the tank plan: a bit of MIM C_m and node capacitance C_x
+       adds C_m·C_x/(C_m + C_x) when off. The switch nodes are lifted to VDDD while off, and the
+       switch is sized for an on Q near 20 at 5.5 GHz. The bank's steps, off capacitance and Q are
+       read at every corner. The low end of the range is still not reached at fast, because the
+       lowest band must oscillate at slow (see the note on the lowest bands).
+     - ``band_bank`` at every corner (band_weight, band_q_on), the model's coverage_low at every
+       corner (pending, with its best figure)
