@@ -1,10 +1,10 @@
-* band_step: the whole macro oscillating at code 32 while BAND steps from band 2 to 0 and then to 7
+* band_step: the whole macro oscillating at code 32 while BAND steps from band 1 to 0 and then to 7
 
 * STROBE stays low for the whole run, so the comparator is held in reset: the macro's top level
 * with the comparator as its input pair's gate load (benches/held_top.py)
 .include benches/ccnf_vco_held.sp
 
-* Kicked at 1 ns, the oscillation has settled in the default band 2 by 30 ns. BAND steps to the
+* Kicked at 1 ns, the oscillation has settled in the default band 1 by 30 ns. BAND steps to the
 * lowest band 0 at t_low and to the highest band 7 at t_high, and each window is read over its last
 * t_read. In band 7 the off bits' switch nodes rise to VDDD through their 50 k, so that window ends
 * 100 ns after its step; the frequency in it still creeps up as the junctions' capacitance falls.
@@ -44,12 +44,12 @@ RC0 0 c0 1k
 RSTB 0 stb 1k
 RDETEN vddd deten 1k
 
-* BAND[2:0] as the controller drives them, 100 ps edges through 1 k: band 2 (010), band 0 (000)
+* BAND[2:0] as the controller drives them, 100 ps edges through 1 k: band 1 (001), band 0 (000)
 * from t_low, band 7 (111) from t_high
 .param e=100p
 VB2 b2s 0 pwl(0 0 {t_high} 0 {t_high+e} {vddd})
-VB1 b1s 0 pwl(0 {vddd} {t_low} {vddd} {t_low+e} 0 {t_high} 0 {t_high+e} {vddd})
-VB0 b0s 0 pwl(0 0 {t_high} 0 {t_high+e} {vddd})
+VB1 b1s 0 pwl(0 0 {t_high} 0 {t_high+e} {vddd})
+VB0 b0s 0 pwl(0 {vddd} {t_low} {vddd} {t_low+e} 0 {t_high} 0 {t_high+e} {vddd})
 RB2 b2s band2 1k
 RB1 b1s band1 1k
 RB0 b0s band0 1k

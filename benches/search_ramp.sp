@@ -37,7 +37,7 @@ RRST rst_src rst_n 1k
 * search logic and the macro
 XSAR clk rst_n cmp code5 code4 code3 code2 code1 code0 stb done miss deten vddd 0 sar_io
 * the default band, or a row's
-.param band=2
+.param band=1
 .include band_pins.sp
 
 XVCO vdda vddd 0 vtune iref vref vtgt code5 code4 code3 code2 code1 code0 stb deten band2 band1 band0 cmp outp outn ccnf_vco

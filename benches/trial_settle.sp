@@ -54,7 +54,7 @@ RSTB 0 stb 1k
 RDETEN vddd deten 1k
 
 * the default band, or a row's
-.param band=2
+.param band=1
 .include band_pins.sp
 
 XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten band2 band1 band0 cmp outp outn ccnf_vco

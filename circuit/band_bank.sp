@@ -17,8 +17,8 @@ XMP G BAND VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=2 as=1.93p ad=1.93p ps=12.8u p
 
 * One unit: a MIM from each tank pin to the switch nodes, repeated for the binary weights
 .subckt band_bank_unit TP TN A B
-XCA TP A cap_cmim w=7.07u l=7.07u    ; 80 fF: one band step is about 60% of the varactor's, so neighbouring bands overlap
-XCB TN B cap_cmim w=7.07u l=7.07u
+XCA TP A cap_cmim w=6.24u l=6.24u    ; about 60 fF: a band step is a third of the varactor's range, so that only one band lies below the default
+XCB TN B cap_cmim w=6.24u l=6.24u
 .ends band_bank_unit
 
 * A bit: its units, the switch at the differential virtual ground, and the switch nodes pulled to
@@ -27,7 +27,7 @@ XCB TN B cap_cmim w=7.07u l=7.07u
 .subckt band_bank_bit1 TP TN BAND VDDA VSS
 XDRV BAND G VDDA VSS band_bank_drive
 XU1 TP TN A B band_bank_unit
-XSW A G B VSS sg13_hv_nmos w=90u l=0.45u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u    ; 42 ohm, on Q near 25 at 5.5 GHz: a wider switch leaves more of the off unit on the tank
+XSW A G B VSS sg13_hv_nmos w=70u l=0.45u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u    ; 48 ohm at tt, on Q near 20 at 5.5 GHz: a wider switch leaves more of the off unit on the tank
 XRA A BAND VSS rhigh w=0.5u l=20u b=0    ; about 50 k, beside 0.8 k of node reactance
 XRB B BAND VSS rhigh w=0.5u l=20u b=0
 .ends band_bank_bit1
@@ -36,7 +36,7 @@ XRB B BAND VSS rhigh w=0.5u l=20u b=0
 XDRV BAND G VDDA VSS band_bank_drive
 XU1 TP TN A B band_bank_unit
 XU2 TP TN A B band_bank_unit
-XSW A G B VSS sg13_hv_nmos w=180u l=0.45u ng=18 as=36.1p ad=36.1p ps=197.2u pd=197.2u
+XSW A G B VSS sg13_hv_nmos w=140u l=0.45u ng=15 as=28p ad=28p ps=155.3u pd=155.3u
 XRA A BAND VSS rhigh w=0.5u l=20u b=0
 XRB B BAND VSS rhigh w=0.5u l=20u b=0
 .ends band_bank_bit2
@@ -47,7 +47,7 @@ XU1 TP TN A B band_bank_unit
 XU2 TP TN A B band_bank_unit
 XU3 TP TN A B band_bank_unit
 XU4 TP TN A B band_bank_unit
-XSW A G B VSS sg13_hv_nmos w=360u l=0.45u ng=36 as=70.3p ad=70.3p ps=384.1u pd=384.1u
+XSW A G B VSS sg13_hv_nmos w=280u l=0.45u ng=29 as=54.6p ad=54.6p ps=301u pd=301u
 XRA A BAND VSS rhigh w=0.5u l=20u b=0
 XRB B BAND VSS rhigh w=0.5u l=20u b=0
 .ends band_bank_bit4

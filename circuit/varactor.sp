@@ -10,9 +10,9 @@ XRGP GP VCM VSS rhigh w=0.5u l=10u b=0
 XRGN GN VCM VSS rhigh w=0.5u l=10u b=0
 
 * well on VTUNE; short l for Q
-* 22 fingers in all: the top band's span over the VTUNE range stays near 250 MHz/V at tt, and the
-* default band still reaches 20 MHz beyond each end of the band row
-XV1 GP VTUNE GN VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=8
+* 21 fingers in all: the top band's span over the VTUNE range stays near 250 MHz/V at tt, and the
+* default band still reaches 20 MHz beyond each end of the band rows
+XV1 GP VTUNE GN VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=7
 XV2 GP VTUNE GN VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=7
 XV3 GP VTUNE GN VSS sg13_hv_svaricap l=0.3u w=9.74u Nx=7
 .ends varactor

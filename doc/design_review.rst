@@ -245,10 +245,10 @@ figures in the README.
        missed band_high by 60 MHz or band_low by a few, with no margin at the top at slow.
      - blocker
      - The default band is whichever band centres on 5.475 GHz at tt, placed there by the inductor
-       (1.287 nH) and the bank's off capacitance, and held with 20 MHz beyond each end of the band
+       (1.341 nH) and the bank's off capacitance, and held with 20 MHz beyond each end of the band
        rows. The top of the range aims about 4% above 5.85 GHz at tt, so that it still reaches it at
        slow, and overlap is judged in every band at every corner.
-     - ``calibrate`` in the default band 2 (band_low, band_high, band_low_margin,
+     - ``calibrate`` in the default band 1 (band_low, band_high, band_low_margin,
        band_high_margin), the model's bands at every corner (band_overlap, coverage_high), the
        model against kicked transients in the lowest and highest band at tt
    * - An off hv switch leaves most of its MIM on the tank through its nodes' own capacitance, so

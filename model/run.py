@@ -25,7 +25,7 @@ OPEN_LOOP_SHIFT = 1e-3
 OP_VALUES = ("ep", "en", "icp", "icn", "vcm", "idd")
 
 # the band that centres on 5.475 GHz at tt, as the benches' default
-DEFAULT_BAND = 2
+DEFAULT_BAND = 1
 
 
 class Setup:

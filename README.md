@@ -15,7 +15,7 @@ unless it says otherwise.
 ```
                  VDDA ── Rct 52 Ω ── CT
                                      │
- VTUNE ─► varactor (AC-coupled) ═════╪═════ tank_inductor (1.287 nH, Q 10)
+ VTUNE ─► varactor (AC-coupled) ═════╪═════ tank_inductor (1.341 nH, Q 10)
  BAND[2:0] ─► band_bank (3 bits) ════╪═════
                            TP ═══════╧═══════ TN
                             │                  │
@@ -37,9 +37,9 @@ unless it says otherwise.
 | ccnf_vco | circuit/ccnf_vco.sp | top level with the wire loads, loops closed at F |
 | vco_core | circuit/vco_core.sp | Q1 (Nx 8), C1 0.8 pF, C2 2.1 pF, CB, hv pMOS base feed, Q2 with R2, Q3 with Rq/Cq, CF, Rct 52 Ω; drawn in layout/vco_core.py |
 | tail_dac | circuit/tail_dac.sp | base leg (about 1 mA) and six binary rppd legs a side (unit 2.9 kΩ), hv nMOS switches at their feet |
-| varactor | circuit/varactor.sp | three sg13_hv_svaricap (22 fingers in all), gates coupled through 55 µm MIM and biased at VCM, well on VTUNE |
-| band_bank | circuit/band_bank.sp | three binary bits of 80 fF MIM units from each tank node to an hv nMOS switch at the virtual ground, its gate driven by an inverter on VDDA from BAND, its nodes biased from BAND through 50 kΩ |
-| tank_inductor | circuit/tank_inductor.sp | two coupled 0.4289 nH halves at k 0.5, 2.219 Ω each |
+| varactor | circuit/varactor.sp | three sg13_hv_svaricap (21 fingers in all), gates coupled through 55 µm MIM and biased at VCM, well on VTUNE |
+| band_bank | circuit/band_bank.sp | three binary bits of 60 fF MIM units from each tank node to an hv nMOS switch at the virtual ground, its gate driven by an inverter on VDDA from BAND, its nodes biased from BAND through 50 kΩ |
+| tank_inductor | circuit/tank_inductor.sp | two coupled 0.4471 nH halves at k 0.5, 2.313 Ω each |
 | peak_detector | circuit/peak_detector.sp | full-wave followers on a 0.1 pF hold, replica at 3.3 times their density with a 167 Ω rppd drop, 22 kΩ RC filters, own bias switched off by DETEN |
 | strongarm | circuit/strongarm.sp | hv pMOS input pair on VDDA, NAND SR latch, STROBE gated by DETEN and level-shifted, output NOR on VDDD that holds CMP low while DETEN is low |
 | out_buffer | circuit/out_buffer.sp | npn pair AC-coupled to the tank, 2 mA hv nMOS tail, open collectors |
@@ -82,7 +82,7 @@ benches/held_top.py).
 | VREF | in | 0.85 V | detector bias |
 | VTGT | in | VREF + 0.30 V | amplitude target |
 | CODE[5:0] | in | VDDD logic | tail code from sar_cal |
-| BAND[2:0] | in | VDDD logic | coarse band, static; 2 is the default band, 7 the highest, 0 the lowest |
+| BAND[2:0] | in | VDDD logic | coarse band, static; 1 is the default band, 7 the highest, 0 the lowest |
 | STROBE | in | VDDD logic | comparator clock, evaluates while high |
 | DETEN | in | VDDD logic | detector enable; low turns the detector's bias off and holds CMP low |
 | CMP | out | VDDD logic | 1 when the swing reaches the target |
@@ -114,7 +114,7 @@ restarts the search from the start-up delay.
 
 BAND[2:0] picks one of eight bands. BANDk high takes bit k's capacitance (1, 2 or 4 units) off the
 tank, so the band number rises with frequency: band 0, every bit switched in, is the lowest and
-band 7 the highest. Band 2 is the default band. It centres on 5.475 GHz at tt, and every locked
+band 7 the highest. Band 1 is the default band. It centres on 5.475 GHz at tt, and every locked
 row is judged in it. BAND is static. The PLL's controller sets it while RST_N is low, and the
 search then runs in that band. A band change asks for a new search (RST_N low, then high), because
 the code that gives 300 mV differs from band to band. A band change while the core oscillates

@@ -4,9 +4,10 @@ anglequiet is a hard macro for the 5 GHz Wi-Fi radio of a wearable health monito
 differential common-base Colpitts pair on npn13G2. Each core transistor sits in a current-current
 negative feedback (CCNF) loop that senses its emitter current at low frequency and returns the
 error to its base, so the transistor's flicker noise is suppressed before it can move the bias and
-upconvert into close-in phase noise. The tank is a lumped 1.2 nH centre-tapped inductor with a Q of
-10, which stays outside the drawn core, and an accumulation-mode MOS varactor bank AC-coupled to the
-collectors. A 6-bit tail DAC of rppd legs at the emitters sets the core current.
+upconvert into close-in phase noise. The tank is a lumped 1.341 nH centre-tapped inductor with a Q
+of 10, which stays outside the drawn core, an accumulation-mode MOS varactor AC-coupled to the
+collectors, and a bank of three binary bits of switched MIM that gives eight coarse bands. A 6-bit
+tail DAC of rppd legs at the emitters sets the core current.
 
 At start-up the search logic `sar_cal` picks the smallest tail code whose swing reaches 300 mV peak
 on each side. A peak detector with a replica at the target level turns the swing into a DC level,
@@ -36,6 +37,7 @@ The macro `ccnf_vco`:
 | VREF | in | 0.85 V | detector bias |
 | VTGT | in | VREF + 0.30 V | amplitude target, VTGT − VREF is the wanted peak swing a side |
 | CODE[5:0] | in | VDDD logic | tail code from `sar_cal` |
+| BAND[2:0] | in | VDDD logic | coarse band from the PLL's controller, static; 1 is the default band |
 | STROBE | in | VDDD logic | comparator clock, evaluates while high |
 | DETEN | in | VDDD logic | detector enable from `sar_cal`; low turns the detector's bias off and holds CMP low |
 | CMP | out | VDDD logic | 1 when the swing reaches the target, held until the next strobe |
@@ -85,7 +87,8 @@ The three corners of sign-off are:
 ## Start-up and calibration
 
 RST_N must be held low until VDDA, VDDD, IREF, VREF and VTGT are valid, and may rise as soon as they
-are. The core starts on its own and oscillates at the reset code 32. After RST_N rises, `sar_cal`
+are. BAND must be set while RST_N is low, and the search then runs in that band. A band change asks
+for a new search (RST_N low, then high). The core starts on its own and oscillates at the reset code 32. After RST_N rises, `sar_cal`
 raises DETEN, holds code 32 for 15 more clocks (300 ns) while the bias tree and the swing settle,
 and then tries bits 5 down to 0. Each trial applies the code, waits 7 clocks for the swing and the
 detector to settle, raises STROBE for one clock and keeps the bit when CMP is 0. The kept bits are
