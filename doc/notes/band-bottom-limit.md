@@ -4,6 +4,8 @@ The first bank on the 1.2 nH inductor placed eight bands from 6.04 GHz down to a
 
 Two things add up. First, the core itself needs more transconductance as the frequency falls. With ideal capacitors in place of the bank the ratio went from 0.47 at 6.27 GHz to 0.72 at 5.30 GHz at code 50, and at code 63 the core stopped oscillating between 5.15 and 5.05 GHz. The DAC's resistance at E sets the emitter's loss and falls as the code rises, so the loss grows with the current. Second, the bank's on bits are not free. An ideal capacitor of the bank's on value gave 0.78 at 5.20 GHz, and the same capacitor with the series resistance of the bank's Q of 53 gave 0.86.
 
-We raised the inductor from 1.2 to 1.287 nH (Q 10 at 5.475 GHz as before), which raises the tank's resistance by 7%, and placed the bands again. Now every band oscillates at every corner: at code 26 the lowest band needs 0.89 at tt, and at slow 0.87 at code 63 and 0.90 at code 43 (AC probes, 2026-12-26).
+We raised the inductor from 1.2 to 1.287 nH (Q 10 at 5.475 GHz as before), which raises the tank's resistance by 7%, and placed the bands again with 80 fF units and the default band two steps above the lowest. Every band then oscillated at tt, but calibrate in the lowest band at slow ended on code 63 with MISS, the swing 11.4% short and Q1's base-collector junction 0.43 V forward (signoff sim, 2026-12-26). At slow the default band itself already needs code 43 at 5.22 GHz, so there is little room below it.
 
-The coverage target's low end cannot be met with one bank on this core. The lowest band sits about 6.5% higher at fast than at slow (5.41 against 5.08 GHz at its low end), so reaching 5.15 GHz at fast would put the lowest band near 4.84 GHz at slow, where the core does not oscillate at any code. The union's low end at fast is therefore held near 5.4 GHz by the core at slow, and the signoff/pending list keeps the coverage row with its best figure. A larger C2 (and C1 with it) would lower the frequency at which the emitter's loss takes over, at the cost of the top band.
+The bank now has 60 fF units, so a step is a third of the varactor's range, and the default band is band 1, with one band below it. The inductor went to 1.341 nH to centre the default band again. AC probes at slow put the lowest band's oscillation point at g*/g0 = 0.77 at code 43, against 0.90 for the lowest band before.
+
+The coverage target's low end cannot be met with one bank on this core. The lowest band sits about 6.5% higher at fast than at slow, so reaching 5.15 GHz at fast would put the lowest band near 4.84 GHz at slow, where the core does not oscillate at any code. The union's low end at fast is therefore held near 5.5 GHz by the core at slow, and signoff/pending keeps the coverage row with its best figure. A larger C2 (and C1 with it) would lower the frequency at which the emitter's loss takes over, at the cost of the top band.
