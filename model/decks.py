@@ -1,5 +1,5 @@
 """The model's own ngspice decks."""
-from model.spice import DONE_MARK, ModelError
+from model.spice import DONE_MARK, NODES_BEGIN, NODES_END, ModelError
 
 # references as every bench of the macro drives them
 VREF = 0.85
@@ -61,8 +61,9 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def macro_lines(setup, top, subckt, vtune, code_sources):
+def macro_lines(setup, top, subckt, vtune, code_sources, band=None):
     """Supplies, references and loads around one instance of the macro, as the benches have them."""
+    band = setup.band if band is None else band
     return [
         f".include {setup.header}",
         f".include {setup.netlist}",
@@ -88,7 +89,7 @@ def macro_lines(setup, top, subckt, vtune, code_sources):
         "RDETEN vddd deten 1k",
         "",
         "* band bits through the controller's 1 k",
-        *[f"VB{bit} b{bit}s 0 dc {number(setup.vddd * level)}" for bit, level in enumerate(band_bits(setup.band))],
+        *[f"VB{bit} b{bit}s 0 dc {number(setup.vddd * level)}" for bit, level in enumerate(band_bits(band))],
         *[f"RB{bit} b{bit}s band{bit} 1k" for bit in range(3)],
         "",
         f"XVCO vdda vddd 0 vtune iref vref vtgt c5 c4 c3 c2 c1 c0 stb deten band2 band1 band0 cmp outp outn {subckt}",
@@ -102,7 +103,7 @@ def macro_lines(setup, top, subckt, vtune, code_sources):
     ]
 
 
-def transient_deck(setup, codes):
+def transient_deck(setup, codes, band=None, output="tran.txt"):
     """Kicked macro at mid VTUNE, the code stepped down through CODES, one window each. STROBE
     stays low, so the macro runs with its comparator held in reset as its gate load."""
     ends = [FIRST_WINDOW + WINDOW * index for index in range(len(codes))]
@@ -116,7 +117,7 @@ def transient_deck(setup, codes):
         wave = " ".join(f"{time:.6g} {number(setup.vddd * level)}" for time, level in points)
         sources.append(f"VC{bit} c{bit}s 0 pwl({wave})")
     lines = ["* model: macro swing and frequency against code, kicked from its operating point",
-             *macro_lines(setup, setup.held, "ccnf_vco_held", setup.vdd / 2, sources),
+             *macro_lines(setup, setup.held, "ccnf_vco_held", setup.vdd / 2, sources, band),
              "",
              "* kick: 0.3 ns of 1 mA across the tank",
              "IKICK xvco.tn xvco.tp pulse(0 1m 1n 100p 100p 300p 1)",
@@ -125,7 +126,7 @@ def transient_deck(setup, codes):
              "set noaskquit",
              "save v(xvco.tp) v(xvco.tn)",
              f"tran 5p {ends[-1]:.6g} 0 5p",
-             "wrdata tran.txt v(xvco.tp) v(xvco.tn)",
+             f"wrdata {output} v(xvco.tp) v(xvco.tn)",
              f'echo "{DONE_MARK}"',
              "quit 0",
              ".endc",
@@ -133,32 +134,90 @@ def transient_deck(setup, codes):
     return "\n".join(lines) + "\n", ends
 
 
-def small_signal_deck(setup, top, subckt, prefix, points):
-    """The macro at its operating point, for each point its .op values, and unless the point
-    asks for the .op alone (ac False) an .ac with a differential unit current into TP/TN and
-    then into EP/EN, and the noise that the point asks for.
+def two_port_lines(tag, sweep, values, echo, ports):
+    """The two-port of a point with its .op values: an .ac with a unit current into TP/TN and
+    then into EP/EN, or with PORTS one S-parameter run, which solves the operating point once."""
+    if ports:
+        return [f"sp {sweep}",
+                f"wrdata {tag}_y.txt Y_1_1 Y_1_2 Y_2_1 Y_2_2",
+                "setplot previous",
+                *values,
+                echo]
+    return ["alter iz acmag = 1",
+            f"ac {sweep}",
+            f"wrdata {tag}_c.txt v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en)",
+            "setplot previous",
+            *values,
+            echo,
+            "alter iz acmag = 0",
+            "alter ie acmag = 1",
+            f"ac {sweep}",
+            f"wrdata {tag}_e.txt v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en)",
+            "alter ie acmag = 0"]
 
-    POINTS are dicts with index, code, vtune and the flags ac, rf_noise and lf_noise. The files
-    of a point are named PREFIX, its index and what they hold."""
+
+def noise_lines(tag, point, sweep):
+    lines = []
+    if point.get("rf_noise"):
+        lines += [f"noise v(xvco.tp, xvco.tn) vnoise {sweep}",
+                  "setplot previous",
+                  f"wrdata {tag}_rf.txt onoise_spectrum"]
+    if point.get("lf_noise"):
+        low = f"dec {LF_PER_DECADE} {LF_START:.6g} {LF_STOP:.6g}"
+        lines += [f"noise v(xvco.ep) vnoise {low}",
+                  "setplot previous",
+                  f"wrdata {tag}_lfp.txt onoise_spectrum",
+                  f"noise v(xvco.en) vnoise {low}",
+                  "setplot previous",
+                  f"wrdata {tag}_lfn.txt onoise_spectrum"]
+    return lines
+
+
+def small_signal_deck(setup, top, subckt, prefix, points, nodesets=None, ports=False):
+    """The macro at its operating point, for each point its .op values, and unless the point
+    asks for the .op alone (ac False) its two-port, and the noise that the point asks for.
+
+    POINTS are dicts with index, code, vtune, optionally band, and the flags ac, rf_noise,
+    lf_noise and nodes (an .op that prints every node voltage). A point with ac False and noise
+    gets its noise alone. The files of a point are named PREFIX, its index and what they hold.
+    NODESETS maps node names to the voltages of a solved point, which every operating point of
+    the deck starts from. PORTS puts S-parameter ports on TP/TN and EP/EN for the two-ports;
+    they would load every other analysis, so such a deck holds two-ports alone."""
     first = points[0]
     sources = [f"VC{bit} c{bit}s 0 dc {number(setup.vddd * level)}" for bit, level in enumerate(code_bits(first["code"]))]
     lines = ["* model: the macro's small-signal admittance and noise at its operating point",
-             *macro_lines(setup, top, subckt, first["vtune"], sources),
+             *macro_lines(setup, top, subckt, first["vtune"], sources, first.get("band")),
              "",
              "* AC probes, zero at DC, and the noise input reference, which drives nothing",
              "IZ xvco.tp xvco.tn dc 0 ac 0",
              "IE xvco.ep xvco.en dc 0 ac 0",
              "VNOISE nref 0 dc 0 ac 1",
              "RNOISE nref 0 1k",
-             "",
-             # Every .ac and .noise solves its own operating point. The plain Newton run from
-             # the junction guesses never converges on the macro, and at tt the last step of
-             # gmin stepping can take several hundred iterations, so we start with gmin stepping
-             # and give that step 1000. The .ac keeps its operating point as a plot for the values.
-             ".options noopiter itl1=1000 keepopinfo",
-             "",
-             ".control",
-             "set noaskquit"]
+             ""]
+    if ports:
+        if any(point.get("rf_noise") or point.get("lf_noise") or point.get("nodes") or not point.get("ac", True)
+               for point in points):
+            raise ModelError("a deck with S-parameter ports holds two-ports alone")
+        # At 0 V the ports carry no DC current while the two sides are alike, as they are
+        # without mismatch, so the operating point is that of the decks without them.
+        lines += ["* S-parameter ports, TP/TN the first and EP/EN the second",
+                  "VP1 xvco.tp xvco.tn dc 0 ac 1 portnum 1 z0 100",
+                  "VP2 xvco.ep xvco.en dc 0 ac 0 portnum 2 z0 100",
+                  ""]
+    if nodesets:
+        # From the node voltages of a solved point, Newton's first pass converges in a few tens
+        # of iterations at any code, band or VTUNE, where gmin stepping takes several hundred.
+        lines += [".options itl1=1000 keepopinfo",
+                  *[f".nodeset v({name})={number(value)}" for name, value in sorted(nodesets.items())]]
+    else:
+        # Every .ac and .noise solves its own operating point. The plain Newton run from
+        # the junction guesses never converges on the macro, and at tt the last step of
+        # gmin stepping can take several hundred iterations, so we start with gmin stepping
+        # and give that step 1000. The .ac keeps its operating point as a plot for the values.
+        lines += [".options noopiter itl1=1000 keepopinfo"]
+    lines += ["",
+              ".control",
+              "set noaskquit"]
     sweep = f"lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}"
     values = ["let op_ep = v(xvco.ep)",
               "let op_en = v(xvco.en)",
@@ -169,35 +228,22 @@ def small_signal_deck(setup, top, subckt, prefix, points):
     for point in points:
         tag = f"{prefix}{point['index']}"
         echo = f'echo "{tag} ep=$&op_ep en=$&op_en icp=$&op_icp icn=$&op_icn vcm=$&op_vcm idd=$&op_idd"'
-        lines += ["", f"* point {point['index']}: code {point['code']}, VTUNE {point['vtune']:.4f} V",
+        band = f", band {point['band']}" if "band" in point else ""
+        lines += ["", f"* point {point['index']}: code {point['code']}{band}, VTUNE {point['vtune']:.4f} V",
                   f"alter vtunes dc = {number(point['vtune'])}"]
         lines += [f"alter vc{bit} dc = {number(setup.vddd * level)}" for bit, level in enumerate(code_bits(point["code"]))]
-        if not point.get("ac", True):
+        if "band" in point:
+            lines += [f"alter vb{bit} dc = {number(setup.vddd * level)}" for bit, level in enumerate(band_bits(point["band"]))]
+        if point.get("nodes"):
+            lines += ["op", *values, echo, f'echo "{tag} {NODES_BEGIN}"', "print all", f'echo "{tag} {NODES_END}"']
+        elif point.get("ac", True):
+            lines += two_port_lines(tag, sweep, values, echo, ports)
+        elif not (point.get("rf_noise") or point.get("lf_noise")):
             lines += ["op", *values, echo]
-            continue
-        lines += ["alter iz acmag = 1",
-                  f"ac {sweep}",
-                  f"wrdata {tag}_c.txt v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en)",
-                  "setplot previous",
-                  *values,
-                  echo,
-                  "alter iz acmag = 0",
-                  "alter ie acmag = 1",
-                  f"ac {sweep}",
-                  f"wrdata {tag}_e.txt v(xvco.tp) v(xvco.tn) v(xvco.ep) v(xvco.en)",
-                  "alter ie acmag = 0"]
-        if point.get("rf_noise"):
-            lines += [f"noise v(xvco.tp, xvco.tn) vnoise {sweep}",
-                      "setplot previous",
-                      f"wrdata {tag}_rf.txt onoise_spectrum"]
-        if point.get("lf_noise"):
-            low = f"dec {LF_PER_DECADE} {LF_START:.6g} {LF_STOP:.6g}"
-            lines += [f"noise v(xvco.ep) vnoise {low}",
-                      "setplot previous",
-                      f"wrdata {tag}_lfp.txt onoise_spectrum",
-                      f"noise v(xvco.en) vnoise {low}",
-                      "setplot previous",
-                      f"wrdata {tag}_lfn.txt onoise_spectrum"]
+        lines += noise_lines(tag, point, sweep)
+        # Drop the point's plots. Each holds every vector of the macro, and with them kept the
+        # 91 two-ports of a run of the bands took 67 s of CPU instead of 19 s.
+        lines.append("destroy all")
     lines += ["", f'echo "{DONE_MARK}"', "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

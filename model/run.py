@@ -5,9 +5,9 @@ import sys
 
 import numpy
 
-from model import amplitude, decks, flicker, tank
+from model import amplitude, bands, decks, flicker, tank
 from model.leeson import phase_noise_dbc
-from model.spice import ModelError, read_real, read_values, run_deck
+from model.spice import ModelError, read_nodes, read_real, read_values, run_deck
 
 TARGET = decks.VTGT - decks.VREF
 OFFSET = 6e6
@@ -26,6 +26,10 @@ OP_VALUES = ("ep", "en", "icp", "icn", "vcm", "idd")
 
 # the band that centres on 5.475 GHz at tt, as the benches' default
 DEFAULT_BAND = 5
+BANDS = range(8)
+
+# bands of the kicked transients at tt, the top and the bottom one
+TRANSIENT_BANDS = {"top": 0, "bottom": 7}
 
 
 class Setup:
@@ -53,6 +57,11 @@ class Setup:
             raise ModelError(f"SIGNOFF_BAND '{band}' is not a band number")
         if self.band != float(band) or not 0 <= self.band <= 7:
             raise ModelError(f"SIGNOFF_BAND '{band}' is not a band from 0 to 7")
+        seed = environment.get("SIGNOFF_SEED")
+        if seed is None:
+            raise ModelError("SIGNOFF_SEED is not set; the model runs as a signoff command bench")
+        # signoff gives the nominal run an empty seed
+        self.nominal = seed == ""
         for path in (self.folder, self.header, self.netlist):
             if not os.path.exists(path):
                 raise ModelError(f"{path} does not exist")
@@ -77,13 +86,14 @@ class Setup:
 
 
 class Macro:
-    """Small-signal runs of the whole macro, several points to one ngspice run."""
+    """Small-signal runs of the whole macro, several points to one ngspice run. With PORTS its
+    two-ports come from S-parameter runs."""
 
-    def __init__(self, setup, name, top, subckt):
-        self.setup, self.name, self.top, self.subckt = setup, name, top, subckt
+    def __init__(self, setup, name, top, subckt, ports=False):
+        self.setup, self.name, self.top, self.subckt, self.ports = setup, name, top, subckt, ports
         self.runs = 0
 
-    def run(self, points):
+    def run(self, points, nodesets=None):
         self.runs += 1
         prefix = f"{self.name}{self.runs}_"
         numbered = [dict(point, index=index) for index, point in enumerate(points)]
@@ -91,7 +101,8 @@ class Macro:
         for point in numbered:
             point["deck_vtune"] = 0.0 if self.setup.hot else point["vtune"]
         deck = decks.small_signal_deck(self.setup, self.top, self.subckt, prefix,
-                                       [dict(point, vtune=point["deck_vtune"]) for point in numbered])
+                                       [dict(point, vtune=point["deck_vtune"]) for point in numbered],
+                                       nodesets, self.ports)
         name = prefix.rstrip("_")
         output = run_deck(self.setup.folder, name, deck)
         log = os.path.join(self.setup.folder, name + ".log")
@@ -99,19 +110,31 @@ class Macro:
         for point in numbered:
             tag = f"{prefix}{point['index']}"
             path = lambda kind: os.path.join(self.setup.folder, f"{tag}_{kind}.txt")
-            result = dict(point, op=read_values(output, tag, OP_VALUES, log))
-            if not point.get("ac", True):
-                results.append(result)
-                continue
-            result["frequency"], result["admittance"] = tank.two_port(path("c"), path("e"))
+            result = dict(point)
+            two_port = point.get("ac", True) and not point.get("nodes")
+            if two_port or not (point.get("rf_noise") or point.get("lf_noise")):
+                result["op"] = read_values(output, tag, OP_VALUES, log)
+            if point.get("nodes"):
+                result["nodes"] = read_nodes(output, tag, "xvco.", log)
+            elif two_port and self.ports:
+                result["frequency"], result["admittance"] = tank.admittance(path("y"))
+            elif two_port:
+                result["frequency"], result["admittance"] = tank.two_port(path("c"), path("e"))
             if point.get("rf_noise"):
-                noise_frequency, (density,) = read_real(path("rf"), 1)
-                result["noise_current"] = tank.port_noise_current(
-                    result["frequency"], result["admittance"], noise_frequency, density)
+                result["rf_spectrum"] = read_real(path("rf"), 1)
+                if two_port:
+                    add_noise_current(result)
             if point.get("lf_noise"):
                 result["emitter_noise"] = [read_real(path(side), 1) for side in ("lfp", "lfn")]
             results.append(result)
         return results
+
+
+def add_noise_current(result):
+    """Noise current into TP/TN from a point's RF noise and the two-port of its operating point."""
+    noise_frequency, (density,) = result["rf_spectrum"]
+    result["noise_current"] = tank.port_noise_current(result["frequency"], result["admittance"],
+                                                      noise_frequency, density)
 
 
 class Varactor:
@@ -170,6 +193,10 @@ class Model:
         self.setup = setup
         self.closed = Macro(setup, "closed", *setup.variants[False])
         self.open = Macro(setup, "open", *setup.variants[True])
+        self.banded = Macro(setup, "bands", *setup.variants[False], ports=True)
+        self.band_noise = Macro(setup, "bandnoise", *setup.variants[False])
+        self.band_runs = {}
+        self.nodesets = None
         self.varactor = None
         self.mid_runs = {}
         self.balance_points = {}
@@ -200,11 +227,7 @@ class Model:
 
     # the kicked transient of the macro
     def transient(self):
-        deck, ends = decks.transient_deck(self.setup, WINDOW_CODES)
-        run_deck(self.setup.folder, "transient", deck)
-        time, (tp, tn) = read_real(os.path.join(self.setup.folder, "tran.txt"), 2)
-        if numpy.any(numpy.diff(time) < 0):
-            raise ModelError("tran.txt: time runs backwards")
+        time, tp, tn, ends = self.kicked("transient", WINDOW_CODES)
         windows = []
         for code, end in zip(WINDOW_CODES, ends):
             measured = amplitude.window(time, tp, tn, end - decks.READ, end)
@@ -215,6 +238,15 @@ class Model:
             if measured["frequency"] is not None:
                 self.emit("window_f_ghz", measured["frequency"] / 1e9)
         return windows
+
+    def kicked(self, name, codes, band=None):
+        output = "tran.txt" if band is None else f"{name}.txt"
+        deck, ends = decks.transient_deck(self.setup, codes, band, output)
+        run_deck(self.setup.folder, name, deck)
+        time, (tp, tn) = read_real(os.path.join(self.setup.folder, output), 2)
+        if numpy.any(numpy.diff(time) < 0):
+            raise ModelError(f"{output}: time runs backwards")
+        return time, tp, tn, ends
 
     # the macro at mid VTUNE, one run for the codes that the model asks about together
     def fetch(self, op_codes=(), ac_codes=()):
@@ -330,14 +362,8 @@ class Model:
         opened = self.open.run([dict(point, rf_noise=True, lf_noise=True) for point in closed_points
                                 if point.get("rf_noise")])
 
-        def result_at(results, wanted_code, vtune):
-            for result in results:
-                if result["code"] == wanted_code and (setup.hot or abs(result["vtune"] - vtune) < 1e-9):
-                    return result
-            raise ModelError(f"no run at code {wanted_code}, VTUNE {vtune:.3f} V")
-
         for result in opened:
-            partner = result_at(closed, result["code"], result["vtune"])
+            partner = self.result_at(closed, result["code"], result["vtune"])
             for side in ("ep", "en"):
                 shift = abs(result["op"][side] - partner["op"][side])
                 if shift > OPEN_LOOP_SHIFT:
@@ -352,43 +378,177 @@ class Model:
             self.emit("frequency_error_pct", 100 * (modelled - window["frequency"]) / window["frequency"])
 
         # Leeson estimate at the three VTUNE points
-        points = [self.point(result_at(closed, code, vtune), vtune) for vtune in self.vtunes]
-        open_points = [self.point(result_at(opened, code, vtune), vtune, swing=False) for vtune in self.vtunes]
-        reference = points[1]["amplitude"]
-        for vtune, point, open_point in zip(self.vtunes, points, open_points):
-            loss, loaded_q = tank.tank_loss(point)
-            swing = swing_mid * point["amplitude"] / reference
-            power = 0.5 * (2 * swing) ** 2 * loss
-            factor = tank.noise_factor(point["noise_current"], loss, setup.temp_k)
-            factor_open = tank.noise_factor(open_point["noise_current"], loss, setup.temp_k)
-            closed_result = result_at(closed, code, vtune)
-            open_result = result_at(opened, code, vtune)
-            corner = flicker.worst_corner([flicker.flicker_corner(frequency, density, OFFSET)
-                                           for frequency, (density,) in closed_result["emitter_noise"]])
+        estimates = self.leeson([self.result_at(closed, code, vtune) for vtune in self.vtunes], swing_mid)
+        open_points = [self.point(self.result_at(opened, code, vtune), vtune, swing=False) for vtune in self.vtunes]
+        for vtune, estimate, open_point in zip(self.vtunes, estimates, open_points):
+            point = estimate["point"]
+            factor_open = tank.noise_factor(open_point["noise_current"], estimate["loss"], setup.temp_k)
+            open_result = self.result_at(opened, code, vtune)
             corner_open = flicker.worst_corner([flicker.flicker_corner(frequency, density, OFFSET)
                                                 for frequency, (density,) in open_result["emitter_noise"]])
-            noise = phase_noise_dbc(OFFSET, point["frequency"], loaded_q, power, factor, corner, setup.temp_k)
-            noise_open = phase_noise_dbc(OFFSET, point["frequency"], loaded_q, power, factor_open,
-                                         corner_open, setup.temp_k)
+            noise_open = phase_noise_dbc(OFFSET, point["frequency"], estimate["loaded_q"], estimate["power"],
+                                         factor_open, corner_open, setup.temp_k)
             self.emit("vtune_v", vtune)
             self.emit("model_f_ghz", point["frequency"] / 1e9)
             self.emit("transconductance_ratio", point["gstar"] / point["g0"])
-            self.emit("loaded_q", loaded_q)
-            self.emit("swing_mv", 1e3 * swing)
-            self.emit("tank_power_mw", 1e3 * power)
-            self.emit("noise_factor_db", 10 * math.log10(factor))
-            self.emit("flicker_corner_hz", corner)
-            self.emit("phase_noise_dbc", float(noise))
+            self.emit("loaded_q", estimate["loaded_q"])
+            self.emit("swing_mv", 1e3 * estimate["swing"])
+            self.emit("tank_power_mw", 1e3 * estimate["power"])
+            self.emit("noise_factor_db", 10 * math.log10(estimate["factor"]))
+            self.emit("flicker_corner_hz", estimate["corner"])
+            self.emit("phase_noise_dbc", estimate["noise"])
             self.emit("noise_factor_open_db", 10 * math.log10(factor_open))
             self.emit("flicker_corner_open_hz", corner_open)
             self.emit("phase_noise_open_dbc", float(noise_open))
 
         # tuning curve from .ac at the calibrated code
-        for vtune in tuning_points(setup.vdd):
-            result = closed[0] if setup.hot else result_at(closed, code, vtune)
+        for vtune, frequency in zip(tuning_points(setup.vdd), self.tuning_curve(closed, code)):
             self.emit("tuning_vtune_v", vtune)
-            self.emit("tuning_f_ghz", self.point(result, vtune, swing=False)["frequency"] / 1e9)
+            self.emit("tuning_f_ghz", frequency / 1e9)
+
+        if setup.nominal:
+            if windows is None:
+                ratios = None
+            else:
+                # transient fit over describing function where the run's band calibrates
+                reference = estimates[1]["point"]["amplitude"]
+                ratios = {"crest": amplitude.amplitude_at(crest_fit, self.current(code)) / reference,
+                          "swing": swing_mid / reference}
+            self.bands(code, trip, ratios, closed)
         return self.figures
+
+    def result_at(self, results, code, vtune, band=None):
+        for result in results:
+            if result["code"] == code and result.get("band") == band \
+                    and (self.setup.hot or abs(result["vtune"] - vtune) < 1e-9):
+                return result
+        raise ModelError(f"no run at code {code}, VTUNE {vtune:.3f} V" + f", band {band}" * (band is not None))
+
+    def tuning_curve(self, results, code, band=None):
+        """Frequency at each tuning point. The hot corner swaps the varactor into one macro run."""
+        return [self.point(self.result_at(results, code, vtune, band), vtune, swing=False)["frequency"]
+                for vtune in tuning_points(self.setup.vdd)]
+
+    def leeson(self, results, swing_mid):
+        """Leeson's estimate at the three VTUNE points from their closed runs, with SWING_MID at
+        mid VTUNE and the swing at the other points scaled by the describing function."""
+        points = [self.point(result, vtune) for result, vtune in zip(results, self.vtunes)]
+        reference = points[1]["amplitude"]
+        estimates = []
+        for result, point in zip(results, points):
+            loss, loaded_q = tank.tank_loss(point)
+            swing = swing_mid * point["amplitude"] / reference
+            power = 0.5 * (2 * swing) ** 2 * loss
+            factor = tank.noise_factor(point["noise_current"], loss, self.setup.temp_k)
+            corner = flicker.worst_corner([flicker.flicker_corner(frequency, density, OFFSET)
+                                           for frequency, (density,) in result["emitter_noise"]])
+            noise = phase_noise_dbc(OFFSET, point["frequency"], loaded_q, power, factor, corner, self.setup.temp_k)
+            estimates.append({"point": point, "loss": loss, "loaded_q": loaded_q, "swing": swing, "power": power,
+                              "factor": factor, "corner": corner, "noise": float(noise)})
+        return estimates
+
+    # every coarse band at this corner, in the nominal run alone
+    def fetch_bands(self, pairs):
+        """Two-ports at mid VTUNE for the (band, code) PAIRS not known yet, in one run. The run's
+        own band takes what the searches above already ran."""
+        wanted = []
+        for band, code in pairs:
+            if (band, code) in self.band_runs or (band, code) in wanted:
+                continue
+            if band == self.setup.band and "admittance" in self.mid_runs.get(code, {}):
+                self.band_runs[band, code] = self.mid_runs[code]
+                continue
+            wanted.append((band, code))
+        if wanted:
+            results = self.banded.run([{"band": band, "code": code, "vtune": self.mid} for band, code in wanted],
+                                      self.nodesets)
+            self.band_runs.update(((result["band"], result["code"]), result) for result in results)
+
+    def band_swing(self, band, code):
+        """Describing-function swing of BAND at CODE and mid VTUNE, 0 where it does not oscillate."""
+        self.fetch_bands([(band, code)])
+        try:
+            return self.point(self.band_runs[band, code], self.mid)["amplitude"]
+        except tank.NoOscillation:
+            return 0.0
+
+    def bands(self, code, trip, ratios, closed):
+        """Tuning, code and phase noise of every band. Without a transient (RATIOS None) each band's
+        crest is its describing-function swing, as in the run's band at the hot corner; otherwise
+        that swing times the ratios of the transient fits to it at the run's calibrated code."""
+        setup = self.setup
+        (solved,) = self.closed.run([{"code": code, "vtune": self.mid, "nodes": True}])
+        self.nodesets = solved["nodes"]
+
+        scale = 1.0 if ratios is None else ratios["crest"]
+        curves = [lambda trial, band=band: scale * self.band_swing(band, trial) for band in BANDS]
+        codes = amplitude.search_together(curves, trip, lambda trials: self.fetch_bands(list(zip(BANDS, trials))))
+
+        # each band at its code: the tuning curve, and the noise at the three VTUNE points in a
+        # run of its own, as the ports of the two-port run would load it
+        two_ports, noise_points, known = [], [], {}
+        for band, band_code in zip(BANDS, codes):
+            if band == setup.band and band_code == code:
+                known[band] = closed
+                continue
+            noise_vtunes = [self.mid] if setup.hot else self.vtunes
+            noise_points += [{"band": band, "code": band_code, "vtune": vtune, "ac": False,
+                              "rf_noise": True, "lf_noise": True} for vtune in noise_vtunes]
+            tuning = [] if setup.hot else tuning_points(setup.vdd)
+            two_ports += [{"band": band, "code": band_code, "vtune": vtune} for vtune in noise_vtunes + [
+                vtune for vtune in tuning if not any(abs(vtune - noise) < 1e-9 for noise in noise_vtunes)]]
+        results = self.banded.run(two_ports, self.nodesets) if two_ports else []
+        noise = self.band_noise.run(noise_points, self.nodesets) if noise_points else []
+        for result in noise:
+            partner = self.result_at(results, result["code"], result["vtune"], result["band"])
+            result.update((key, partner[key]) for key in ("op", "frequency", "admittance"))
+            add_noise_current(result)
+
+        summaries, mid_points = [], {}
+        for band, band_code in zip(BANDS, codes):
+            runs, noise_runs, tag = (known[band], known[band], None) if band in known else (results, noise, band)
+            noise_runs = [self.result_at(noise_runs, band_code, vtune, tag) for vtune in self.vtunes]
+            summary = bands.band_figures(tuning_points(setup.vdd), self.tuning_curve(runs, band_code, tag))
+            if ratios is None:
+                swing_mid = min(trip, self.band_swing(band, band_code))
+                crest = swing_mid
+            else:
+                reference = self.point(noise_runs[1], self.mid)["amplitude"]
+                swing_mid, crest = ratios["swing"] * reference, ratios["crest"] * reference
+            estimates = self.leeson(noise_runs, swing_mid)
+            mid_points[band] = (band_code, estimates[1]["point"], crest)
+            summaries.append(summary)
+            self.emit("band_index", band)
+            self.emit("band_f_low_ghz", summary["low"] / 1e9)
+            self.emit("band_f_high_ghz", summary["high"] / 1e9)
+            self.emit("band_span_mhz", summary["span"] / 1e6)
+            self.emit("band_kvco_mhz_per_v", summary["kvco"] / 1e6)
+            self.emit("band_kvco_peak_mhz_per_v", summary["kvco_peak"] / 1e6)
+            self.emit("band_code", band_code)
+            self.emit("band_crest_mv", 1e3 * crest)
+            self.emit("band_swing_mv", 1e3 * swing_mid)
+            self.emit("band_phase_noise_dbc", max(estimate["noise"] for estimate in estimates))
+
+        covered = bands.coverage([(summary["low"], summary["high"]) for summary in summaries])
+        self.emit("coverage_low_ghz", covered["low"] / 1e9)
+        self.emit("coverage_high_ghz", covered["high"] / 1e9)
+        self.emit("overlap_min_pct", covered["overlap_min_pct"])
+        self.emit("coverage_gap_mhz", covered["gap"] / 1e6)
+
+        # kicked transients of the top and bottom band against the model, at typical alone
+        if setup.corner != "tt" or setup.hot:
+            return
+        for end, band in TRANSIENT_BANDS.items():
+            band_code, point, crest = mid_points[band]
+            time, tp, tn, (stop,) = self.kicked(f"transient_band{band}", [band_code], band)
+            measured = amplitude.window(time, tp, tn, stop - decks.READ, stop)
+            if measured["frequency"] is None:
+                raise ModelError(f"band {band} does not oscillate steadily in its transient at code {band_code}")
+            self.emit(f"transient_f_{end}_ghz", measured["frequency"] / 1e9)
+            self.emit(f"frequency_error_{end}_pct",
+                      100 * (point["frequency"] - measured["frequency"]) / measured["frequency"])
+            self.emit(f"transient_crest_{end}_mv", 1e3 * measured["crest"])
+            self.emit(f"crest_error_{end}_pct", 100 * (crest - measured["crest"]) / measured["crest"])
 
 
 def main():

@@ -10,6 +10,10 @@ import numpy
 # ngspice itself exits with 0.
 DONE_MARK = "model deck done"
 
+# around the node voltages that a deck prints for nodesets
+NODES_BEGIN = "nodes begin"
+NODES_END = "nodes end"
+
 # ngspice keeps going after most of these and still returns 0.
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix.*analysis|"
                         r"analysis .*(failed|aborted)|simulation\(s\) aborted|no such vector|doAnalyses: ", re.I)
@@ -115,3 +119,31 @@ def read_values(output, tag, names, path):
     if bad:
         raise ModelError(f"{path}: {tag} {', '.join(bad)} not finite")
     return values
+
+
+def read_nodes(output, tag, prefix, path):
+    """Node voltages that a deck printed between TAG's node marks, for the nodes under PREFIX.
+
+    Branch currents and device-internal names (with a #) are left out."""
+    lines = output.splitlines()
+    try:
+        begin = lines.index(f"{tag} {NODES_BEGIN}")
+        end = lines.index(f"{tag} {NODES_END}", begin)
+    except ValueError:
+        raise ModelError(f"{path}: {tag} printed no node voltages")
+    nodes = {}
+    for line in lines[begin + 1:end]:
+        name, equals, text = line.partition(" = ")
+        name = name.strip()
+        if not equals or not name.startswith(prefix) or "#" in name:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelError(f"{path}: {tag} node {name} is not a number: {text.strip()}")
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {tag} node {name} is not finite")
+        nodes[name] = value
+    if not nodes:
+        raise ModelError(f"{path}: {tag} printed no node under {prefix}")
+    return nodes

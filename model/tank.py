@@ -34,6 +34,13 @@ def two_port(collector_run, emitter_run):
     return frequency, numpy.linalg.inv(impedance)
 
 
+def admittance(path):
+    """Frequency and Y(f) from an S-parameter run's Y_1_1, Y_1_2, Y_2_1 and Y_2_2, with C the
+    first port and E the second."""
+    frequency, (cc, ce, ec, ee) = read_complex(path, 4)
+    return frequency, numpy.moveaxis(numpy.array([[cc, ce], [ec, ee]]), 2, 0)
+
+
 def interpolate(frequency, values, at):
     """Linear interpolation of a complex array (any trailing shape) along frequency."""
     if not frequency[0] <= at <= frequency[-1]:

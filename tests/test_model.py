@@ -13,10 +13,11 @@ import numpy
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, ROOT)
-from model import amplitude, decks, flicker, tank  # noqa: E402
+from model import amplitude, bands, decks, flicker, tank  # noqa: E402
 from model.leeson import BOLTZMANN, phase_noise_dbc  # noqa: E402
 from model.run import nearest_window  # noqa: E402
-from model.spice import DONE_MARK, ModelError, check_log, read_complex, read_real  # noqa: E402
+from model.spice import (DONE_MARK, NODES_BEGIN, NODES_END, ModelError, check_log, read_complex,  # noqa: E402
+                         read_nodes, read_real)
 
 CASES = os.path.join(HERE, "cases")
 
@@ -74,6 +75,23 @@ class KnownTank(unittest.TestCase):
             self.assertLess(abs(point["k"] - k), 1e-3)
             self.assertAlmostEqual(loss / lost, 1, delta=1e-3)
             self.assertAlmostEqual(loaded_q / q, 1, delta=1e-3)
+
+    def test_s_parameter_ports_give_the_same_two_port(self):
+        folder = self.run_tank(200.0)
+        with open(os.path.join(CASES, "model_tank.sp")) as source:
+            circuit = source.read().replace("{re}", "200.0").split(".control")[0]
+        deck = os.path.join(folder, "ports.sp")
+        with open(deck, "w") as target:
+            target.write(circuit + "VP1 tp tn dc 0 ac 1 portnum 1 z0 100\nVP2 ep en dc 0 ac 0 portnum 2 z0 100\n"
+                         ".control\nsp lin 101 4.5e9 6.5e9\nwrdata tank_y.txt Y_1_1 Y_1_2 Y_2_1 Y_2_2\nquit 0\n"
+                         ".endc\n.end\n")
+        subprocess.run(["ngspice", "-b", deck], cwd=folder, check=True, capture_output=True)
+        frequency, admittance = tank.two_port(os.path.join(folder, "tank_c.txt"), os.path.join(folder, "tank_e.txt"))
+        port_frequency, port_admittance = tank.admittance(os.path.join(folder, "tank_y.txt"))
+        self.assertTrue(numpy.array_equal(frequency, port_frequency))
+        self.assertLess(numpy.max(numpy.abs(port_admittance - admittance)), 1e-6 * numpy.max(numpy.abs(admittance)))
+        self.assertAlmostEqual(tank.oscillation(port_frequency, port_admittance)["frequency"],
+                               tank.oscillation(frequency, admittance)["frequency"], delta=1e3)
 
     def test_noise_factor_of_a_noiseless_core_is_one(self):
         folder = self.run_tank(1e12)
@@ -341,6 +359,57 @@ class DetectorTrip(unittest.TestCase):
             amplitude.detector_trip(*self.record(0.33, 20e-9))
 
 
+class Bands(unittest.TestCase):
+    def test_figures_of_a_known_curve(self):
+        vtune = [0.15, 0.25, 0.35, 0.45]
+        frequency = [5.30e9, 5.33e9, 5.38e9, 5.40e9]
+        figures = bands.band_figures(vtune, frequency)
+        self.assertEqual((figures["low"], figures["high"]), (5.30e9, 5.40e9))
+        self.assertAlmostEqual(figures["span"], 100e6, delta=1)
+        self.assertAlmostEqual(figures["kvco"], 100e6 / 0.3, delta=1)
+        self.assertAlmostEqual(figures["kvco_peak"], 500e6, delta=1)
+
+    def test_known_ends_and_overlap(self):
+        # 5.0-5.3, 5.2-5.5, 5.4-5.7 GHz: each pair shares 100 of its 300 MHz
+        covered = bands.coverage([(5.0e9, 5.3e9), (5.2e9, 5.5e9), (5.4e9, 5.7e9)])
+        self.assertEqual((covered["low"], covered["high"]), (5.0e9, 5.7e9))
+        self.assertAlmostEqual(covered["overlap_min_pct"], 100 / 3, places=6)
+        self.assertEqual(covered["gap"], 0.0)
+
+    def test_gap(self):
+        covered = bands.coverage([(5.0e9, 5.3e9), (5.35e9, 5.6e9), (5.5e9, 5.9e9)])
+        self.assertAlmostEqual(covered["overlap_min_pct"], -50e6 / 250e6 * 100, places=6)
+        self.assertAlmostEqual(covered["gap"], 50e6, delta=1)
+        self.assertEqual(covered["high"], 5.9e9)
+
+    def test_bands_out_of_order(self):
+        ordered = [(5.0e9, 5.3e9), (5.2e9, 5.5e9), (5.45e9, 5.8e9), (5.9e9, 6.1e9)]
+        expected = bands.coverage(ordered)
+        for shuffled in (ordered[::-1], [ordered[2], ordered[0], ordered[3], ordered[1]]):
+            self.assertEqual(bands.coverage(shuffled), expected)
+        self.assertAlmostEqual(expected["gap"], 100e6, delta=1)
+        self.assertAlmostEqual(expected["overlap_min_pct"], -50.0, places=6)
+
+    def test_narrower_band_of_unequal_spans_either_way(self):
+        # 50 MHz shared by a 300 MHz and a 100 MHz band is half of the narrower one
+        for pair in ([(5.0e9, 5.3e9), (5.25e9, 5.35e9)], [(5.0e9, 5.1e9), (5.05e9, 5.35e9)]):
+            for order in (pair, pair[::-1]):
+                self.assertAlmostEqual(bands.coverage(order)["overlap_min_pct"], 50.0, places=6)
+
+    def test_garbled_or_empty_input_fails(self):
+        for garbled in ([], [(5.0e9, 5.3e9)], [(5.3e9, 5.0e9), (5.2e9, 5.5e9)], [(5.0e9, 5.0e9), (5.2e9, 5.5e9)],
+                        [(5.0e9, float("nan")), (5.2e9, 5.5e9)], [(5.0e9,), (5.2e9, 5.5e9)], [("x", 5.3e9), (5.2e9, 5.5e9)],
+                        None):
+            with self.assertRaises(ModelError, msg=repr(garbled)):
+                bands.coverage(garbled)
+        for vtune, frequency in (([], []), ([0.15], [5.3e9]), ([0.15, 0.25], [5.3e9]),
+                                 ([0.15, 0.15], [5.3e9, 5.4e9]), ([0.25, 0.15], [5.3e9, 5.4e9]),
+                                 ([0.15, 0.25], [5.3e9, float("inf")]), ([0.15, 0.25], [5.3e9, "x"]),
+                                 ([0.15, 0.25], [0.0, 5.4e9]), (None, None)):
+            with self.assertRaises(ModelError, msg=repr((vtune, frequency))):
+                bands.band_figures(vtune, frequency)
+
+
 class BadOutputs(unittest.TestCase):
     def test_nan_short_missing_and_empty_files(self):
         folder = tempfile.mkdtemp()
@@ -367,7 +436,7 @@ class BadOutputs(unittest.TestCase):
             check_log("Note: Starting dynamic gmin stepping\n", "cut.log")
 
     def test_small_signal_points_with_and_without_the_two_port(self):
-        setup = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.4, vddd=1.2)
+        setup = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.4, vddd=1.2, band=5)
         points = [{"index": 0, "code": 26, "vtune": 0.7, "ac": False},
                   {"index": 1, "code": 63, "vtune": 0.7},
                   {"index": 2, "code": 30, "vtune": 0.15, "rf_noise": True, "lf_noise": True}]
@@ -384,6 +453,57 @@ class BadOutputs(unittest.TestCase):
         self.assertTrue(lines[first_ac + 1].startswith("wrdata closed1_1_c.txt "))
         self.assertEqual(lines[first_ac + 2], "setplot previous")
         self.assertFalse(any("closed1_0_c.txt" in line for line in lines))
+        self.assertFalse(any(line.startswith(("alter vb", ".nodeset")) for line in lines))
+        # each point drops its plots before the next one
+        self.assertEqual(lines.count("destroy all"), 3)
+        self.assertEqual(lines[lines.index("* point 1: code 63, VTUNE 0.7000 V") - 2], "destroy all")
+        self.assertIn("VB0 b0s 0 dc 1.2", lines)
+        self.assertIn("VB1 b1s 0 dc 0", lines)
+
+    def test_band_points_and_nodesets(self):
+        setup = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.4, vddd=1.2, band=5)
+        points = [{"index": 0, "code": 26, "vtune": 0.7, "band": 6},
+                  {"index": 1, "code": 30, "vtune": 0.7, "band": 1, "ac": False}]
+        lines = decks.small_signal_deck(setup, "top.sp", "ccnf_vco_closed", "bands1_", points,
+                                        {"xvco.ep": 0.14, "xvco.tp": 1.3}).splitlines()
+        # the first point's band is in the sources, and every point alters all three bits
+        self.assertIn("VB0 b0s 0 dc 0", lines)
+        self.assertIn("VB2 b2s 0 dc 1.2", lines)
+        second = lines.index("* point 1: code 30, band 1, VTUNE 0.7000 V")
+        self.assertEqual(lines[second + 8:second + 11], ["alter vb0 dc = 1.2", "alter vb1 dc = 0", "alter vb2 dc = 0"])
+        self.assertIn(".nodeset v(xvco.ep)=0.14", lines)
+        self.assertIn(".options itl1=1000 keepopinfo", lines)
+        self.assertFalse(any("noopiter" in line for line in lines))
+        with self.assertRaises(ModelError):
+            decks.small_signal_deck(setup, "top.sp", "ccnf_vco_closed", "bands1_", [dict(points[0], band=8)])
+
+    def test_ports_hold_two_ports_alone(self):
+        setup = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.4, vddd=1.2, band=5)
+        lines = decks.small_signal_deck(setup, "top.sp", "ccnf_vco_closed", "bands2_",
+                                        [{"index": 0, "code": 26, "vtune": 0.7, "band": 0}], ports=True).splitlines()
+        self.assertEqual(sum(line.startswith("sp lin ") for line in lines), 1)
+        self.assertFalse(any(line.startswith(("ac ", "noise ")) for line in lines))
+        self.assertIn("wrdata bands2_0_y.txt Y_1_1 Y_1_2 Y_2_1 Y_2_2", lines)
+        for flag in ({"rf_noise": True}, {"lf_noise": True}, {"ac": False}, {"nodes": True}):
+            with self.assertRaises(ModelError):
+                decks.small_signal_deck(setup, "top.sp", "ccnf_vco_closed", "bands2_",
+                                        [dict({"index": 0, "code": 26, "vtune": 0.7}, **flag)], ports=True)
+        # noise alone, without an .op of its own
+        lines = decks.small_signal_deck(setup, "top.sp", "ccnf_vco_closed", "bandnoise1_",
+                                        [{"index": 0, "code": 26, "vtune": 0.7, "ac": False, "rf_noise": True}]).splitlines()
+        self.assertFalse(any(line in ("op", "ac") or line.startswith(("ac ", "sp ")) for line in lines))
+        self.assertEqual(sum(line.startswith("noise ") for line in lines), 1)
+
+    def test_node_voltages_for_nodesets(self):
+        output = "\n".join(["bands1_0 ep=0.14", f"bands1_0 {NODES_BEGIN}", "b0s = 1.2000000000e+00",
+                            "xvco.ep = 1.3973539156e-01", "xvco.tp = 1.3398e+00", "vdda#branch = -6.9e-03",
+                            "n.xvco.x1.nsg13_hv_nmos#gp = 1.0", f"bands1_0 {NODES_END}", "xvco.late = 9"])
+        nodes = read_nodes(output, "bands1_0", "xvco.", "bands1.log")
+        self.assertEqual(nodes, {"xvco.ep": 0.13973539156, "xvco.tp": 1.3398})
+        for broken in (output.replace(NODES_END, "gone"), output.replace("1.3398e+00", "nan"),
+                       output.replace("1.3398e+00", "x"), output.replace("xvco.", "xdut.")):
+            with self.assertRaises(ModelError):
+                read_nodes(broken, "bands1_0", "xvco.", "bands1.log")
 
     def test_loop_rewrite_needs_the_core_line(self):
         with open(os.path.join(ROOT, "circuit", "ccnf_vco.sp")) as handle:
@@ -407,7 +527,7 @@ class BadOutputs(unittest.TestCase):
             handle.write("* not a header\n.lib /nonexistent/models.lib typical\n")
         netlist = os.path.join(folder, "cells.spice")
         open(netlist, "w").close()
-        environment.update(SIGNOFF_DIR=folder, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist,
+        environment.update(SIGNOFF_DIR=folder, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_SEED="",
                            SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27", SIGNOFF_VDD="1.4", SIGNOFF_VDDD="1.2")
         finished = subprocess.run([sys.executable, "-m", "model"], cwd=ROOT, env=environment,
                                   capture_output=True, text=True)

@@ -21,13 +21,20 @@ A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the 
 | small-signal | the same, at the calibrated code and the window code next to it, where not run yet | .op at the first and .ac at the second |
 | calibrated, closed | the whole macro at the calibrated code, VTUNE at 0.15 V, VDDA/2 and VDDA − 0.15 V | .ac as above, .noise across TP–TN at RF, .noise at EP and EN from 1 kHz to 10 MHz, and .ac at every 0.1 V of VTUNE for the tuning curve, except where that meets one of the three points |
 | calibrated, open | the same with the CCNF loops opened at F as in `ccnf_noise` (1 kH from LS to LF, 1 F from LF to VSS) | .ac and .noise as above |
+| nodes | the closed macro at the calibrated code and mid VTUNE | every node voltage, the starting point of the band runs |
+| bands, one for each bit of the band searches | every band at its trial code and mid VTUNE, with S-parameter ports | two-port, for the band's swing curve |
+| bands | every band at its code and each tuning point | two-port |
+| band noise | every band at its code at the three VTUNE points, without ports | .noise across TP–TN at RF and at EP and EN |
+| transient, band 0 and band 7 (tt only) | the held macro as in the first transient, in the band, one window of 40 ns at the band's code | frequency and crest over the last 10 ns |
 
-The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). Every .ac and .noise solves its own operating point, which costs far more than its sweep, so a run asks for no more operating points than its figures read. A point with an .ac takes its .op values from the operating point that the first .ac keeps (option keepopinfo), a code whose DC current is all that is read gets an .op alone, and the two searches try their bits side by side, one run for each bit. The plain Newton run from the junction guesses did not converge on the macro at any corner, so these decks go straight to gmin stepping (noopiter) and give its last step up to 1000 iterations (itl1). With the default of 100 that step failed at tt, and each operating point went on through true gmin and source stepping.
+The runs from nodes on belong to the coarse bands (see below) and are made only in the nominal run of a corner, never in a mismatch sample. The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). Every .ac and .noise solves its own operating point, which costs far more than its sweep, so a run asks for no more operating points than its figures read. A point with an .ac takes its .op values from the operating point that the first .ac keeps (option keepopinfo), a code whose DC current is all that is read gets an .op alone, and the two searches try their bits side by side, one run for each bit. The plain Newton run from the junction guesses did not converge on the macro at any corner, so these decks go straight to gmin stepping (noopiter) and give its last step up to 1000 iterations (itl1). With the default of 100 that step failed at tt, and each operating point went on through true gmin and source stepping.
 
 A run took 1.95 min at tt and 2.3 min at slow on one thread of a machine shared with other runs (signoff sim, 2026-12-26, with the drawn core's fingers merged and the transient's comparator held, see the note on run time); before those two changes it took 3.3 to 3.7 min at tt, 3.9 to 4.2 min at slow and in a mismatch sample, and 1.7 min at fast. Most of it now goes to the detector run, about 1.4 min at slow, against half a minute for the transient, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. Both carry a step error, which the figures below include:
 
 - The trapezoidal rule reads a simulated oscillator's frequency low by about (ω·Δt)²/12, 0.24% at 5 ps and 5.4 GHz, and in scratch runs of the tt decks (2026-12-26) a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step. frequency_error_pct, +0.59% at tt against model_frequency's ±1%, therefore holds about 0.2 points of the transient's step error, which makes it read high.
 - The detector run, at gear and at most 10 ps, reads the trip at slow 0.46% below its value at 5 ps (279.58 against 280.85 mV; the table in the note on run time). With the detector run at the trapezoidal rule, 0.10% below, the model read code 38 at slow and 28 at tt (signoff sim of the model at tt and slow, 2026-12-26; the setting was not taken), so model_code_slow's judged code carries one code of step error inside its ±2.
+
+The band runs come on top in the nominal run of each corner, and the mismatch samples leave them out. On 2026-12-26, one thread a run with two runs side by side, they took 27 s at tt, 40 s at slow and 8 s at fast, and the two transients of the bands took 27 s more at tt (17 s for band 0, 10 s for band 7). The nominal runs took 150, 176 and 74 s of CPU at tt, slow and fast without the bands and 230, 218 and 98 s with them, a difference that also holds the machine's own spread (the unchanged detector run took 86 s in one tt run and 101 s in the other). Every small-signal deck now drops the plots of a point before the next one, which leaves the figures as they were and took the calibrated run at slow from 9.2 to 6.1 s.
 
 ## Frequency
 
@@ -71,6 +78,27 @@ in the form of T. H. Lee and A. Hajimiri, "Oscillator phase noise: a tutorial", 
 
 The flicker corner is where the 1/f line through the lowest frequency meets the floor seen up to the offset, which for a spectrum W·(1 + fc/f) with fc well below 6 MHz is fc itself. With the loop closed that floor is the loop's own white noise from a few hundred kHz up. With the loop opened the emitter noise stays 1/f until the base pole and then falls faster, so the same rule gives a corner of 8 to 25 MHz. Opening the loop changes F by less than 0.01 dB, so `phase_noise_open_dbc` shows what the CCNF loop gains at 6 MHz through fc alone.
 
+## The coarse bands
+
+The band bank (`circuit/band_bank.sp`) switches MIM capacitance across the tank in three binary bits, and a bit that is high adds its capacitance, so band 0 is the highest band and band 7 the lowest. A run models the band that SIGNOFF_BAND names (band 5 by default, the band that the benches use), and every figure above is that band's. The nominal run of each corner then models all eight bands, after those figures and without changing them. The mismatch samples leave the bands out.
+
+In each band the model runs the search, the tuning curve at the band's code on the VTUNE grid of the tuning curve above, and the Leeson estimate at the three VTUNE points with the loops closed, of which the worst is the band's phase noise. `model/bands.py` turns the eight tuning curves into each band's ends, span and Kvco and into what the bands cover together. Every band uses the trip level of the run's own detector run, which is driven at the frequency of the run's band at code 63. We have not run the detector at the other bands' frequencies.
+
+No band but the run's own has a transient, so a band's crest is its describing-function swing at mid VTUNE (`balance_swing` of that band) times one ratio, the crest fit of the transient over the describing-function swing at the calibrated code of the run's band. The fundamental is scaled the same way with the swing fit. The ratio is thus taken where the run's band swings at the trip level, which is also where the search of every other band ends. Taken instead at the same DC current, it would compare bands that are far apart in swing. At code 11 band 0 swings about 330 mV while band 5 is barely past start-up, and that ratio gives band 0 a crest of 243 mV at code 11, where the transient below reads 323 mV.
+
+In the default band the ratio is exact at the calibrated code, so the scheme can only differ from the search on the transient fit where the describing function and the fit disagree over the last code step. It gave the fit's code, 28 at tt and 43 at slow. The two kicked transients at tt show how well the ratio carries over to the other bands:
+
+| band | code | crest, transient | crest, model | error | frequency, transient | error |
+|---|---|---|---|---|---|---|
+| 0 | 11 | 322.7 mV | 288.8 mV | −10.5% | 5.9169 GHz | −0.11% |
+| 7 | 40 | 288.4 mV | 281.9 mV | −2.2% | 5.3092 GHz | −0.06% |
+
+The describing function therefore underestimates the top band's swing. With the ratio that band 0's transient shows, its curve would reach the trip at code 8 (a scratch run of band 0 at codes 5 to 9, 2026-12-26), so the model's codes in the top bands are likely a few codes high. The frequencies carry the transient's step error of about 0.3% (see above), which reads the transient low.
+
+At the fast corner there is no transient, and each band does what the run's band does there. Its code is the search on its describing-function swing against the trip, its swing is the trip level (or the swing at code 63 where that falls short), and its tuning curve and noise come from one macro run at VTUNE = 0 V with the varactor block's admittance swapped in at every VTUNE point (see the fast corner below).
+
+The band runs start every operating point from the node voltages of one solved point, the run's band at its code and mid VTUNE, given to ngspice as .nodeset. Newton then converges in 16 to 50 iterations, against several hundred for gmin stepping. They also read each two-port from one S-parameter run, with 100 Ω ports across TP–TN and EP–EN, instead of two .ac runs, which halves the operating points. At 0 V the ports carry no current while the two sides are alike, as they are without mismatch, but they would load the tank in any other analysis, so the noise of the bands runs in a deck of its own without them. In band 5 at tt these runs reproduced the tuning curve of the calibrated runs above to 1·10⁻⁶ and their RF noise to 1·10⁻⁷ (scratch run, 2026-12-26). A band at a code where its two-port is known from the runs above takes it from there, and the run's own band at its calibrated code takes all its figures from there.
+
 ## The fast corner
 
 At 85 C the kit's varactor well diode (dsubw, vj = 0.1 V) is NaN in ngspice whenever it is reverse biased, which VTUNE always does (the kit issue "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1 without TLEVC)"). Above 52.47 C the model therefore runs no transient, and its macro runs hold VTUNE at 0 V, where .op, .ac and .noise stay finite. The varactor block is then run alone with its well at 0 V and its gate bias pin at VCM − VTUNE, so that it sees the gate-to-well voltage of each VTUNE point. Its differential admittance at that point replaces the one it has in the macro at VTUNE = 0 V, and its noise, the thermal noise of its real part since it carries no DC current, replaces the old share of i_n². The well diode sits between VTUNE and the substrate, off the differential tank. At fast the code is `balance_code`, and the swing is the trip level (the calibration is taken to land on it, or on the balance swing at code 63 if that falls short), with the crest taken as the fundamental.
@@ -83,7 +111,7 @@ The kit draws mismatch per device instance as subcircuits are expanded. Every ma
 
 ## Figures
 
-Every figure is printed as `name = value`. Names with one value per VTUNE point are printed in the order 0.15 V, VDDA/2, VDDA − 0.15 V.
+Every figure is printed as `name = value`. Names with one value per VTUNE point are printed in the order 0.15 V, VDDA/2, VDDA − 0.15 V, and names with one value per band in the order of the bands, 0 to 7.
 
 | name | unit | meaning |
 |---|---|---|
@@ -103,6 +131,17 @@ Every figure is printed as `name = value`. Names with one value per VTUNE point 
 | code_current_ma, crest_mv | mA, mV | collector current a side and crest at `code` |
 | frequency_check_code, transient_f_ghz | , GHz | the window and its frequency behind frequency_error_pct |
 | balance_code, noise_code | | code from the compressed two-port alone, and the code of the noise runs |
+| band_index, band_code | | the band, and its code from the search on its own swing curve |
+| band_f_low_ghz, band_f_high_ghz, band_span_mhz | GHz, MHz | lowest and highest frequency of the band's tuning curve at its code, and their difference, for the row band_span |
+| band_kvco_mhz_per_v, band_kvco_peak_mhz_per_v | MHz/V | the span over the VTUNE range (row band_kvco), and the steepest step between neighbouring tuning points |
+| band_crest_mv, band_swing_mv | mV | crest and fundamental a side at the band's code and mid VTUNE |
+| band_phase_noise_dbc | dBc/Hz | Leeson estimate at the band's code, the worst of the three VTUNE points, for the row band_phase_noise |
+| coverage_low_ghz, coverage_high_ghz | GHz | lowest band_f_low_ghz and highest band_f_high_ghz, for the rows coverage_low and coverage_high |
+| overlap_min_pct | % | smallest overlap of two bands next to each other in frequency, in percent of the narrower one's span and negative for a gap, for the row band_overlap |
+| coverage_gap_mhz | MHz | widest gap between the pieces that the bands cover together, 0 when they make one piece |
+| transient_f_top_ghz, frequency_error_top_pct | GHz, % | the kicked transient of band 0 at tt, and 100·(f_model − f_transient)/f_transient at its code and mid VTUNE, for the row model_frequency_top |
+| transient_f_bottom_ghz, frequency_error_bottom_pct | GHz, % | the same for band 7 and the row model_frequency_bottom |
+| transient_crest_top_mv, crest_error_top_pct, transient_crest_bottom_mv, crest_error_bottom_pct | mV, % | crest of those transients, and the error of band_crest_mv against it |
 
 ## Results
 
@@ -130,12 +169,65 @@ Every row is met, the stretch row included. The worst phase noise is at fast and
 
 The table of an earlier run (model of commit d077090, 2026-12-25) had code 30 at tt against calibrate's 29, before the VCE margin and the centred swing moved the core and the detector. The tuning curve at tt runs from 5.262 to 5.707 GHz at code 30, where calibrate measured 5.278 and 5.677 GHz at code 29 (CI run on db143bf). Two kicked transients of the macro at code 30 with VTUNE at its ends (scratch runs, 2026-12-25) read 5.2625 and 5.7030 GHz and 272.8 and 422.2 mV a side, against the model's 5.2618 and 5.7074 GHz and 269.6 and 407.1 mV. The detector's trip error reads 0.4 to 0.6% higher than in doc/detector_trip.md at every corner (see the note on the trip reading).
 
+### The bands
+
+These come from `signoff sim signoff/vco.toml model --corner C --samples 0 -j 1` at each corner on 2026-12-26, with the band bank in the macro, one thread a run and two runs side by side (run folders build/h2_model_tt, build/h2_model_slow and build/h2_model_fast). In those runs the figures of the run's own band, which come first, were the same digit for digit as in runs of the model without the bands. Crest and phase noise are at the band's code, the crest at mid VTUNE.
+
+At tt:
+
+| band | code | f_low, f_high (GHz) | span (MHz) | Kvco, mean and peak (MHz/V) | crest (mV) | phase noise (dBc/Hz) |
+|---|---|---|---|---|---|---|
+| 0 | 11 | 5.821, 6.097 | 276 | 251, 383 | 289 | −122.8 |
+| 1 | 13 | 5.716, 5.973 | 257 | 234, 357 | 281 | −122.7 |
+| 2 | 16 | 5.616, 5.856 | 240 | 218, 333 | 280 | −122.7 |
+| 3 | 20 | 5.529, 5.753 | 224 | 204, 311 | 288 | −123.0 |
+| 4 | 23 | 5.442, 5.651 | 209 | 190, 290 | 280 | −122.8 |
+| 5 | 28 | 5.371, 5.566 | 195 | 178, 271 | 286 | −122.9 |
+| 6 | 33 | 5.303, 5.484 | 182 | 165, 252 | 284 | −122.8 |
+| 7 | 40 | 5.252, 5.420 | 168 | 153, 233 | 282 | −122.5 |
+
+At slow:
+
+| band | code | f_low, f_high (GHz) | span (MHz) | Kvco, mean and peak (MHz/V) | crest (mV) | phase noise (dBc/Hz) |
+|---|---|---|---|---|---|---|
+| 0 | 18 | 5.663, 5.895 | 232 | 232, 360 | 284 | −123.0 |
+| 1 | 22 | 5.558, 5.773 | 216 | 216, 334 | 284 | −123.1 |
+| 2 | 26 | 5.457, 5.658 | 200 | 200, 310 | 281 | −123.1 |
+| 3 | 31 | 5.370, 5.557 | 187 | 187, 289 | 283 | −123.2 |
+| 4 | 37 | 5.285, 5.458 | 173 | 173, 268 | 284 | −123.2 |
+| 5 | 43 | 5.215, 5.376 | 161 | 161, 250 | 280 | −123.1 |
+| 6 | 53 | 5.158, 5.307 | 148 | 148, 230 | 280 | −122.9 |
+| 7 | 63 | 5.117, 5.251 | 135 | 135, 210 | 255 | −121.6 |
+
+At fast (85 C, the code and the crest from the describing function):
+
+| band | code | f_low, f_high (GHz) | span (MHz) | Kvco, mean and peak (MHz/V) | crest (mV) | phase noise (dBc/Hz) |
+|---|---|---|---|---|---|---|
+| 0 | 4 | 5.995, 6.321 | 326 | 272, 420 | 282 | −121.9 |
+| 1 | 6 | 5.894, 6.200 | 306 | 255, 394 | 282 | −121.9 |
+| 2 | 8 | 5.797, 6.083 | 286 | 239, 368 | 282 | −122.0 |
+| 3 | 10 | 5.709, 5.978 | 269 | 224, 346 | 282 | −122.0 |
+| 4 | 13 | 5.625, 5.876 | 252 | 210, 324 | 282 | −121.9 |
+| 5 | 16 | 5.551, 5.788 | 236 | 197, 304 | 282 | −121.9 |
+| 6 | 19 | 5.482, 5.704 | 221 | 184, 285 | 282 | −121.7 |
+| 7 | 24 | 5.427, 5.634 | 207 | 172, 266 | 282 | −121.4 |
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| coverage_low_ghz (row coverage_low, ≤ 5.15) | 5.252 | 5.117 | 5.427 |
+| coverage_high_ghz (row coverage_high, ≥ 5.85) | 6.097 | 5.895 | 6.321 |
+| overlap_min_pct (row band_overlap, ≥ 30) | 58.3 | 49.9 | 66.0 |
+| coverage_gap_mhz | 0 | 0 | 0 |
+| frequency_error_top_pct, frequency_error_bottom_pct (rows model_frequency_top and model_frequency_bottom, ±1) | −0.11, −0.06 | | |
+
+band_span, band_overlap, coverage_high, band_phase_noise and the two frequency rows are met at every corner where they are judged. band_kvco is missed by band 0 at tt (250.6 MHz/V) and by bands 0 and 1 at fast (272.0 and 254.8 MHz/V). coverage_low is missed at tt (5.252 GHz) and at fast (5.427 GHz), and met only at slow. At slow band 7 reaches a crest of only 255 mV at code 63, below the trip level of 279.6 mV, so its search would end on code 63 with MISS.
+
 ## What the model leaves out
 
-The comparator's offset is not in the trip level, and under mismatch the detector is another draw than the macro's own. The varactor's and Q1's capacitances are taken at their small-signal values, which the ends of VTUNE above show to be good to 0.1%. The flicker corner is that of the emitter node, as in `ccnf_noise`, so noise in the DAC's own conductance, which the loop does not see, is not in it. Leeson's form treats the noise of the operating point as stationary, and the noise of a clocked search is not in it either.
+The comparator's offset is not in the trip level, and under mismatch the detector is another draw than the macro's own. The varactor's and Q1's capacitances are taken at their small-signal values, which the ends of VTUNE above show to be good to 0.1%. The flicker corner is that of the emitter node, as in `ccnf_noise`, so noise in the DAC's own conductance, which the loop does not see, is not in it. Leeson's form treats the noise of the operating point as stationary, and the noise of a clocked search is not in it either. In the other bands the trip level is that of the run's band, and the swing is the band's describing function scaled by the ratio of the run's band, which came out 10.5% below the transient of band 0 at tt.
 
 ## Tests and the planted fault
 
-`tests/test_model.py` runs with `make unit`. Its known-answer tank (`tests/cases/model_tank.sp`, each side L ∥ Ct ∥ Rp with C1, C2 and RE to an ideal transconductance) checks the frequency, g*, k, loss and loaded Q against a hand solution and its stored energy to 0.1%, and a noise factor of 1 for a noiseless core. It also checks Leeson against a hand value, the search against a brute-force answer on random curves, the fit, the trip and lag of a detector with a known delay, the flicker corner of W·(1 + fc/f), and each choice of root, side and window in both orders. A NaN file from an 85 C run, a cut file, a failed operating point and a run without its corner must all fail.
+`tests/test_model.py` runs with `make unit`. Its known-answer tank (`tests/cases/model_tank.sp`, each side L ∥ Ct ∥ Rp with C1, C2 and RE to an ideal transconductance) checks the frequency, g*, k, loss and loaded Q against a hand solution and its stored energy to 0.1%, and a noise factor of 1 for a noiseless core. It also checks Leeson against a hand value, the search against a brute-force answer on random curves, the fit, the trip and lag of a detector with a known delay, the flicker corner of W·(1 + fc/f), and each choice of root, side and window in both orders. A NaN file from an 85 C run, a cut file, a failed operating point and a run without its corner must all fail. For the bands it checks the ends, span and Kvco of a known tuning curve, and the coverage of bands with known ends, with a gap, given out of order and with unequal spans in both orders, while a garbled or empty input must fail. The S-parameter run of the test tank must give the two-port of its two .ac runs, and the decks must alter the band bits, take the nodesets and keep their ports out of every analysis but the two-port.
 
-The planted fault `dac_msb_width` (tests/faults/dac_msb_width.patch) writes the MSB leg of the tail DAC 3.2 µm wide instead of 32 µm, so it carries about a ninth of its share. Its [[fault]] entry fails model_code_tt, which costs one model run at tt, about 3.4 min. On a copy with the patch applied, `signoff sim signoff/vco.toml model --corner tt --samples 0` gave code 51 against that row's 24 to 28 (2026-12-26). An earlier run on 2026-12-25 gave code 56 at tt, and `--corner slow --samples 2 -j 3` gave code 63 without mismatch and 61 and 63 in the two samples, past calibrated_code's 61 as well. The phase noise moved by less than 1 dB under it. The tank inductor with its Q halved, the first candidate, stops the oscillation at every corner instead (see the note on the model's planted fault).
+The planted fault `dac_msb_width` (tests/faults/dac_msb_width.patch) writes the MSB leg of the tail DAC 3.2 µm wide instead of 32 µm, so it carries about a ninth of its share. Its [[fault]] entry fails model_code_tt, which costs one model run at tt, about 3.4 min. On a copy with the patch applied, `signoff sim signoff/vco.toml model --corner tt --samples 0` gave code 51 against that row's 24 to 28 (2026-12-26). An earlier run on 2026-12-25 gave code 56 at tt, and `--corner slow --samples 2 -j 3` gave code 63 without mismatch and 61 and 63 in the two samples, past calibrated_code's 61 as well. The phase noise moved by less than 1 dB under it. With the band bank and the bands it gave code 52 at tt, and the run took 3.4 min on one thread beside two other runs (2026-12-26). The tank inductor with its Q halved, the first candidate, stops the oscillation at every corner instead (see the note on the model's planted fault).
