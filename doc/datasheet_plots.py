@@ -1,4 +1,4 @@
-# Draws doc/tuning_curve.png and doc/phase_noise.png from the printed figures of a signoff run
+# Draws doc/tuning_curve.png, doc/band_tuning.png and doc/phase_noise.png from the printed figures of a signoff run
 import argparse
 import math
 import os
@@ -192,6 +192,43 @@ def tuning_curve(spec_dir, fast_spec_dir, corners, output):
     pyplot.close(figure)
 
 
+def band_sweeps(spec_dir, corner):
+    """Every band's model tuning curve at CORNER, on the grid of the run band's tuning curve."""
+    path = bench_log(spec_dir, "model", corner)
+    figures = read_figures(path)
+    vtune = need(figures, "tuning_vtune_v", path)
+    bands = need(figures, "band_index", path)
+    frequency = need(figures, "band_tuning_f_ghz", path, len(vtune) * len(bands))
+    if bands != [float(band) for band in range(len(bands))]:
+        raise PlotError(f"{path}: the bands are not printed in order")
+    curves = numpy.array(frequency).reshape(len(bands), len(vtune))
+    order = numpy.argsort(vtune)
+    return numpy.array(vtune)[order], curves[:, order]
+
+
+def band_tuning(spec_dir, corners, output):
+    sweeps = {corner: band_sweeps(spec_dir, corner) for corner in CORNERS}
+    pyplot = import_pyplot()
+    figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI)
+    axes.axhspan(5.15, 5.85, color="0.92", label="5.15 to 5.85 GHz")
+    for corner in CORNERS:
+        vtune, curves = sweeps[corner]
+        temp = corners[corner]["temp"]
+        for band, curve in enumerate(curves):
+            axes.plot(vtune, curve, color=COLOURS[corner], linewidth=1,
+                      label=f"{corner} ({temp:g} C), bands 0 to 7" if band == 0 else None)
+            axes.annotate(str(band), (vtune[-1], curve[-1]), fontsize="x-small", color=COLOURS[corner],
+                          xytext=(2, 0), textcoords="offset points", va="center")
+    axes.set_xlabel("VTUNE (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Coarse bands, model tuning curves at each band's calibrated code")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    figure.savefig(output)
+    pyplot.close(figure)
+
+
 def phase_noise(spec_dir, corners, limit_dbc, output):
     candidates = []
     for corner in CORNERS:
@@ -246,6 +283,7 @@ def main():
     try:
         corners, limit_dbc = read_corners(args.limits)
         tuning_curve(args.spec_dir, args.fast_spec_dir, corners, os.path.join(args.out_dir, "tuning_curve.png"))
+        band_tuning(args.spec_dir, corners, os.path.join(args.out_dir, "band_tuning.png"))
         corner, point = phase_noise(args.spec_dir, corners, limit_dbc,
                                     os.path.join(args.out_dir, "phase_noise.png"))
     except PlotError as error:

@@ -508,7 +508,8 @@ class Model:
         for band, band_code in zip(BANDS, codes):
             runs, noise_runs, tag = (known[band], known[band], None) if band in known else (results, noise, band)
             noise_runs = [self.result_at(noise_runs, band_code, vtune, tag) for vtune in self.vtunes]
-            summary = bands.band_figures(tuning_points(setup.vdd), self.tuning_curve(runs, band_code, tag))
+            curve = self.tuning_curve(runs, band_code, tag)
+            summary = bands.band_figures(tuning_points(setup.vdd), curve)
             if ratios is None:
                 swing_mid = min(trip, self.band_swing(band, band_code))
                 crest = swing_mid
@@ -528,6 +529,9 @@ class Model:
             self.emit("band_crest_mv", 1e3 * crest)
             self.emit("band_swing_mv", 1e3 * swing_mid)
             self.emit("band_phase_noise_dbc", max(estimate["noise"] for estimate in estimates))
+            # the band's tuning curve on the grid of tuning_vtune_v, for the datasheet's plot
+            for frequency in curve:
+                self.emit("band_tuning_f_ghz", frequency / 1e9)
 
         covered = bands.coverage([(summary["low"], summary["high"]) for summary in summaries])
         self.emit("coverage_low_ghz", covered["low"] / 1e9)

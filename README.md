@@ -191,7 +191,10 @@ This meets the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: archit
     make trial-settle   # one search trial's code step and back, at slow and at fast at 50 C
     make crossings      # each block's shortest bench at the corner crossings, into doc/corner_crossings.md
     make supply-split   # supply current by block at tt, at calibrate's code 26, detector off
-    make plots          # doc/tuning_curve.png and doc/phase_noise.png from build/signoff/vco/spec; needs matplotlib
+    make band-calibrate # calibrate in the lowest and the highest band at slow
+    make band-samples   # the model's 16 mismatch samples at slow in the lowest and the highest band
+    make band-table     # every band's ends, Kvco, code and phase noise from the model, into doc/bands.md
+    make plots          # doc/tuning_curve.png, doc/band_tuning.png and doc/phase_noise.png from build/signoff/vco/spec; needs matplotlib
     make layout-png     # the picture of the drawn core
     python3 doc/run_times.py build/signoff/vco build/signoff/vco_fast   # minutes a run and core-minutes of each bench after make test
 

@@ -25,7 +25,7 @@ A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the 
 | bands, one for each bit of the band searches | every band at its trial code and mid VTUNE, with S-parameter ports | two-port, for the band's swing curve |
 | bands | every band at its code and each tuning point | two-port |
 | band noise | every band at its code at the three VTUNE points, without ports | .noise across TP–TN at RF and at EP and EN |
-| transient, band 0 and band 7 (tt only) | the held macro as in the first transient, in the band, one window of 40 ns at the band's code | frequency and crest over the last 10 ns |
+| transient, band 7 and band 0 (tt only) | the held macro as in the first transient, in the band, one window of 40 ns at the band's code | frequency and crest over the last 10 ns |
 
 The runs from nodes on belong to the coarse bands (see below) and are made only in the nominal run of a corner, never in a mismatch sample. The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). Every .ac and .noise solves its own operating point, which costs far more than its sweep, so a run asks for no more operating points than its figures read. A point with an .ac takes its .op values from the operating point that the first .ac keeps (option keepopinfo), a code whose DC current is all that is read gets an .op alone, and the two searches try their bits side by side, one run for each bit. The plain Newton run from the junction guesses did not converge on the macro at any corner, so these decks go straight to gmin stepping (noopiter) and give its last step up to 1000 iterations (itl1). With the default of 100 that step failed at tt, and each operating point went on through true gmin and source stepping.
 
@@ -80,7 +80,7 @@ The flicker corner is where the 1/f line through the lowest frequency meets the 
 
 ## The coarse bands
 
-The band bank (`circuit/band_bank.sp`) switches MIM capacitance across the tank in three binary bits, and a bit that is high adds its capacitance, so band 0 is the highest band and band 7 the lowest. A run models the band that SIGNOFF_BAND names (band 5 by default, the band that the benches use), and every figure above is that band's. The nominal run of each corner then models all eight bands, after those figures and without changing them. The mismatch samples leave the bands out.
+The band bank (`circuit/band_bank.sp`) switches MIM capacitance across the tank in three binary bits, and a bit that is high takes its capacitance out, so band 7 is the highest band and band 0 the lowest. A run models the band that SIGNOFF_BAND names (band 1 by default, the band that the benches use), and every figure above is that band's. The nominal run of each corner then models all eight bands, after those figures and without changing them. The mismatch samples leave the bands out.
 
 In each band the model runs the search, the tuning curve at the band's code on the VTUNE grid of the tuning curve above, and the Leeson estimate at the three VTUNE points with the loops closed, of which the worst is the band's phase noise. `model/bands.py` turns the eight tuning curves into each band's ends, span and Kvco and into what the bands cover together. Every band uses the trip level of the run's own detector run, which is driven at the frequency of the run's band at code 63. We have not run the detector at the other bands' frequencies.
 
@@ -139,8 +139,8 @@ Every figure is printed as `name = value`. Names with one value per VTUNE point 
 | coverage_low_ghz, coverage_high_ghz | GHz | lowest band_f_low_ghz and highest band_f_high_ghz, for the rows coverage_low and coverage_high |
 | overlap_min_pct | % | smallest overlap of two bands next to each other in frequency, in percent of the narrower one's span and negative for a gap, for the row band_overlap |
 | coverage_gap_mhz | MHz | widest gap between the pieces that the bands cover together, 0 when they make one piece |
-| transient_f_top_ghz, frequency_error_top_pct | GHz, % | the kicked transient of band 0 at tt, and 100·(f_model − f_transient)/f_transient at its code and mid VTUNE, for the row model_frequency_top |
-| transient_f_bottom_ghz, frequency_error_bottom_pct | GHz, % | the same for band 7 and the row model_frequency_bottom |
+| transient_f_top_ghz, frequency_error_top_pct | GHz, % | the kicked transient of band 7 at tt, and 100·(f_model − f_transient)/f_transient at its code and mid VTUNE, for the row model_frequency_top |
+| transient_f_bottom_ghz, frequency_error_bottom_pct | GHz, % | the same for band 0 and the row model_frequency_bottom |
 | transient_crest_top_mv, crest_error_top_pct, transient_crest_bottom_mv, crest_error_bottom_pct | mV, % | crest of those transients, and the error of band_crest_mv against it |
 
 ## Results
