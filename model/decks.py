@@ -279,7 +279,7 @@ def varactor_deck(setup, gate_biases):
 
 
 # detector run: settle, first strobe, swing up and down again, second strobe after the top
-DETECTOR_SETTLE = 60e-9
+DETECTOR_SETTLE = 40e-9
 DETECTOR_SLOPE = 100e-9
 DETECTOR_LOW = 0.85
 DETECTOR_HIGH = 1.2
