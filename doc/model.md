@@ -16,7 +16,7 @@ A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the 
 |---|---|---|
 | transient | the whole macro with its comparator held in reset as its gate load (`benches/ccnf_vco_held.sp`, since STROBE stays low), mid VTUNE, kicked across the tank, code 52, 42, 34, 26 for 40, 30, 30 and 30 ns | swing, crest and frequency over the last 10 ns of each window |
 | small-signal | the whole macro at its operating point at mid VTUNE, the window codes and code 63 | .op (collector currents, V(E), VCM) at the window codes, and at code 63 .ac with a unit differential current into TP/TN and then into EP/EN, 4.5 to 6.5 GHz |
-| detector | peak_detector and strongarm driven by a sine through 200 Ω, swing ramped from 0.85 to 1.2 times the target and back in 300 ns, and 1 ns more | trip level and the detector's lag |
+| detector | peak_detector and strongarm driven by a sine through 200 Ω, 40 ns to settle, then the swing ramped from 0.85 to 1.2 times the target and back in 200 ns, and 1 ns more | trip level and the detector's lag |
 | small-signal, one for each bit of the searches | the same, at the trial code of each search | .ac as above for the search on the two-port, .op alone for the search on the fitted curve |
 | small-signal | the same, at the calibrated code and the window code next to it, where not run yet | .op at the first and .ac at the second |
 | calibrated, closed | the whole macro at the calibrated code, VTUNE at 0.15 V, VDDA/2 and VDDA − 0.15 V | .ac as above, .noise across TP–TN at RF, .noise at EP and EN from 1 kHz to 10 MHz, and .ac at every 0.1 V of VTUNE for the tuning curve, except where that meets one of the three points |
@@ -32,7 +32,7 @@ The runs from nodes on belong to the coarse bands (see below) and are made only 
 A run took 1.95 min at tt and 2.3 min at slow on one thread of a machine shared with other runs (signoff sim, 2026-12-26, with the drawn core's fingers merged and the transient's comparator held, see the note on run time); before those two changes it took 3.3 to 3.7 min at tt, 3.9 to 4.2 min at slow and in a mismatch sample, and 1.7 min at fast. Most of it now goes to the detector run, about 1.4 min at slow, against half a minute for the transient, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. Both carry a step error, which the figures below include:
 
 - The trapezoidal rule reads a simulated oscillator's frequency low by about (ω·Δt)²/12, 0.24% at 5 ps and 5.4 GHz, and in scratch runs of the tt decks (2026-12-26) a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step. frequency_error_pct, +0.59% at tt against model_frequency's ±1%, therefore holds about 0.2 points of the transient's step error, which makes it read high.
-- The detector run, at gear and at most 10 ps, reads the trip at slow 0.46% below its value at 5 ps (279.58 against 280.85 mV; the table in the note on run time). With the detector run at the trapezoidal rule, 0.10% below, the model read code 38 at slow and 28 at tt (signoff sim of the model at tt and slow, 2026-12-26; the setting was not taken), so model_code_slow's judged code carries one code of step error inside its ±2.
+- The detector run, at the trapezoidal rule and at most 10 ps, reads the trip at slow 0.10% below its value at 5 ps (280.41 against 280.70 mV, plain ngspice of the model's deck, 2026-12-26). Before the bands it ran at gear with 150 ns ramps and read the trip 0.46% low, at three times the cost (the note on run time).
 
 The band runs come on top in the nominal run of each corner, and the mismatch samples leave them out. On 2026-12-26, one thread a run with two runs side by side, they took 27 s at tt, 40 s at slow and 8 s at fast, and the two transients of the bands took 27 s more at tt (17 s for band 0, 10 s for band 7). The nominal runs took 150, 176 and 74 s of CPU at tt, slow and fast without the bands and 230, 218 and 98 s with them, a difference that also holds the machine's own spread (the unchanged detector run took 86 s in one tt run and 101 s in the other). Every small-signal deck now drops the plots of a point before the next one, which leaves the figures as they were and took the calibrated run at slow from 9.2 to 6.1 s.
 
