@@ -20,13 +20,18 @@ RC2 c2s c2 1k
 RC1 c1s c1 1k
 RC0 c0s c0 1k
 
-* core with its tank, varactor, DAC and bias; tuning at mid-range
+* core with its tank, varactor, band bank, DAC and bias; tuning at mid-range
 VTUNE vtune 0 {vdd/2}
 XBIAS iref nb pb vcm vbuf vdda 0 bias
 XCORE tp tn ctc ep en lsp lfp lsn lfn pb vdda 0 vco_core
 XDAC ep en c5 c4 c3 c2 c1 c0 0 tail_dac
 XVAR tp tn vtune vcm 0 varactor
 XL tp tn ct tank_inductor
+
+* the band bank in the default band, so that the core sees the macro's tank
+.param band=1
+.include band_pins.sp
+XBANK tp tn band2 band1 band0 vdda vddd 0 band_bank
 
 * Q1's collector current of both sides, from the centre tap
 VCOLLECT ctc ct 0
