@@ -1,4 +1,4 @@
-* supply_split: supply current of the calibrated macro by block, at tt's code 26 with VTUNE at mid-range
+* supply_split: supply current of the calibrated macro by block, at tt's code 22 with VTUNE at mid-range
 
 .include supply_split_top.sp
 
@@ -27,11 +27,11 @@ CTGT vtgt 0 2p
 VTUNES vtune_src 0 {vdd/2}
 RTUNE vtune_src vtune 1k
 
-* code 26 (011010) from the logic's rails, strobe and DETEN held low as after the search
+* code 22 (010110) from the logic's rails, strobe and DETEN held low as after the search
 RC5 0 c5 1k
 RC4 vddd c4 1k
-RC3 vddd c3 1k
-RC2 0 c2 1k
+RC3 0 c3 1k
+RC2 vddd c2 1k
 RC1 vddd c1 1k
 RC0 0 c0 1k
 RSTB 0 stb 1k

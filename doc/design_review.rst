@@ -3,9 +3,9 @@ Design review
 
 The plan of the macro was reviewed before any circuit existed, by readers who had only the
 specification and the plan and worked concrete cases through it by hand. A second review of the
-plan added three cases later. The table below keeps every finding in our own terms, with what was
-done about it and the bench, test or run that covers it now. Runs named here are listed with their
-figures in the README.
+plan added three cases later, and the review of the coarse bands two more, which close the table.
+The table below keeps every finding in our own terms, with what was done about it and the bench,
+test or run that covers it now. Runs named here are listed with their figures in the README.
 
 .. list-table::
    :header-rows: 1

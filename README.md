@@ -122,43 +122,56 @@ does not stop it (band_step), but the swing is then off target until the next se
 
 ## Results
 
-Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, and no mismatch unless the row says so. Model figures come from the Python model (doc/model.md), and its phase noise is a Leeson estimate built from .noise. Every figure of the table comes from the `signoff run` of CI on commit c334260 (2026-12-26, a clean clone, `signoff/vco.toml` and `signoff/vco_fast.toml`), except the detector trip, from the hand runs recorded in doc/detector_trip.md, and the ramp search, from the hand run named in its row. The datasheet (doc/datasheet.md) holds the same results with the supply current by block and the plots.
+Every figure here comes from ngspice with the kit's corner models, the drawn core extracted (capacitance only) and every other block as its transistor schematic, in the default band 1 and with no mismatch unless the row says so. Model figures come from the Python model (doc/model.md), and its phase noise is a Leeson estimate built from .noise. Every figure of the table comes from the `signoff run` of CI on commit ad3b37d (2026-12-26, a clean clone, `signoff/vco.toml` and `signoff/vco_fast.toml`), except the detector trip, from the hand runs recorded in doc/detector_trip.md, and the ramp search and the bands' own runs, from the hand runs named in their rows. The datasheet (doc/datasheet.md) holds the same results with the band table, the supply current by block and the plots.
 
 | row (limit) | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|
 | flicker_suppression (≥ 10 dB, each side, codes 16, 32, 48) | 28.9 to 33.9 dB | 25.8 to 29.8 dB | 31.2 to 36.4 dB | ccnf_noise | met |
-| ccnf_stability (≥ 45°, at the operating point and oscillating) | 68.8° | 70.4° | 85 C not run (tool row); 66.5° at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
-| ccnf_settling (≤ 140 ns, both Q1 collector currents within 1% of the step from code 32 to 48, own row) | 22.4 ns | 14.7 ns | 85 C not run (tool row); 21.6 ns at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
-| startup_corners (≥ 150 mV at 500 ns, code 48) | 417 mV | 336 mV | 85 C not run (tool row); 476 mV at 50 C | startup | met at tt, slow and the 50 C stand-in |
-| startup_mismatch (≥ 150 mV, 16 samples at slow) | | 298 to 357 mV, worst in sample 3 | | startup | met |
-| power-up, end of the supply ramp to 90% of the swing at code 48 (own figure) | 205 ns | 243 ns; 236 to 256 ns over the 16 samples | 176 ns at 50 C | startup | printed |
-| swing_code59 (≥ 305 mV at code 59, 16 samples at slow, own row) | | 372 to 432 mV, worst in sample 3 | | swing_code | met |
-| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.267, 5.669 GHz | 5.160, 5.522 GHz | 5.390, 5.841 GHz at 50 C | calibrate | met at tt |
-| tuning_span (≥ 130 MHz) | 401 MHz | 362 MHz | 85 C not run (tool row); 451 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
-| supply_current (≤ 9 mA at tt, after calibration with the detector off) | 6.93 mA | 6.76 mA | 7.02 mA at 50 C | calibrate | met |
-| vce_peak (≤ 1.6 V, over the whole calibrated run) | 1.299 V | 1.176 V | 85 C not run (tool row); 1.435 V at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
-| vce_margin (≤ 1.5 V, own rows) | 1.299 V | 1.176 V | 1.435 V at 50 C, 1.462 V at −20 C | calibrate | met |
-| q1_out_of_saturation (base-collector forward ≤ 0.4 V at slow, own row) | 0.256 V | 0.381 V | 0.140 V at 50 C, 0.159 V at −20 C | calibrate | met at slow, printed elsewhere |
-| calibration_tt, calibrated_swing (±20%) | code 26, −0.28% | code 36, −0.91% | 85 C not run (tool row); code 20, −0.12% at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
-| swing_centred (±5%, own rows) | −0.28% | −0.91% | −0.12% at 50 C; code 22, +2.75% at −20 C | calibrate | met |
-| emitter set point, oscillating against the operating point (own figure) | −2.5 mV (0.140 against 0.143 V) | −3.4 mV | −1.4 mV at 50 C, −0.7 mV at −20 C | calibrate | printed |
-| detector_off_swing (swing move when DETEN falls at code 32, ±2%, own rows) | −0.07% | −0.04% | −0.08% at 50 C | detector_off | met |
-| detector's share of the supply, DETEN high against low at code 32 (own figure) | 0.54 mA (8.02 to 7.48 mA) | 0.48 mA | 0.57 mA at 50 C | detector_off | printed |
-| search from a supply ramp (own run, no row) | | | code 21, +1.6% at 45 C, reset released 10 ns after the ramp (signoff sim on 8002087, 2026-12-26, 20.0 min beside other work) | search_ramp | met by hand |
+| ccnf_stability (≥ 45°, at the operating point and oscillating) | 69.7° | 70.8° | 85 C not run (tool row); 67.8° at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
+| ccnf_settling (≤ 140 ns, both Q1 collector currents within 1% of the step from code 32 to 48, own row) | 21.3 ns | 14.0 ns | 85 C not run (tool row); 19.3 ns at 50 C | ccnf_loop | met at tt, slow and the 50 C stand-in |
+| startup_corners (≥ 150 mV at 500 ns, code 48) | 459 mV | 343 mV | 85 C not run (tool row); 566 mV at 50 C | startup | met at tt, slow and the 50 C stand-in |
+| startup_mismatch (≥ 150 mV, 16 samples at slow) | | 314 to 356 mV, worst in sample 12 | | startup | met |
+| power-up, end of the supply ramp to 90% of the swing at code 48 (own figure) | 198 ns | 238 ns; 234 to 246 ns over the 16 samples | 165 ns at 50 C | startup | printed |
+| swing_code59 (≥ 305 mV at code 59, 16 samples at slow, own row) | | 371 to 416 mV, worst in sample 12 | | swing_code | met |
+| band_low, band_high (≤ 5.41 GHz, ≥ 5.54 GHz, judged at tt) | 5.378, 5.571 GHz | 5.223, 5.384 GHz | 5.563, 5.798 GHz at 50 C | calibrate | met at tt |
+| band_low_margin, band_high_margin (≤ 5.39 GHz, ≥ 5.56 GHz at tt, own rows) | 5.378, 5.571 GHz | | | calibrate | met |
+| tuning_span (≥ 130 MHz) | 193 MHz | 162 MHz | 85 C not run (tool row); 235 MHz at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| supply_current (≤ 9 mA at tt, after calibration with the detector off) | 6.56 mA | 6.83 mA | 6.37 mA at 50 C | calibrate | met |
+| vce_peak (≤ 1.6 V, over the whole calibrated run) | 1.279 V | 1.147 V | 85 C not run (tool row); 1.422 V at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| vce_margin (≤ 1.5 V, own rows) | 1.279 V | 1.147 V | 1.422 V at 50 C, 1.458 V at −20 C | calibrate | met |
+| q1_out_of_saturation (base-collector forward ≤ 0.4 V at slow, own row) | 0.134 V | 0.310 V | −0.008 V at 50 C, 0.005 V at −20 C | calibrate | met at slow, printed elsewhere |
+| calibration_tt, calibrated_swing (±20%) | code 22, −1.80% | code 37, −1.01% | 85 C not run (tool row); code 14, +1.44% at 50 C | calibrate | met at tt, slow and the 50 C stand-in |
+| swing_centred (±5%, own rows) | −1.80% | −1.01% | +1.44% at 50 C; code 14, +2.24% at −20 C | calibrate | met |
+| emitter set point, oscillating against the operating point (own figure) | −2.1 mV (0.141 against 0.143 V) | −3.5 mV | −0.9 mV at 50 C, −0.4 mV at −20 C | calibrate | printed |
+| detector_off_swing (swing move when DETEN falls at code 32, ±2%, own rows) | −0.05% | −0.02% | −0.02% at 50 C | detector_off | met |
+| detector's share of the supply, DETEN high against low at code 32 (own figure) | 0.54 mA (8.02 to 7.49 mA) | 0.48 mA | 0.57 mA at 50 C | detector_off | printed |
+| search from a supply ramp (own run, no row) | | | code 21, +1.6% at 45 C, reset released 10 ns after the ramp (signoff sim on 8002087, 2026-12-26, 20.0 min beside other work, before the band bank) | search_ramp | met by hand |
 | detector trip error against a pure sine (own run, no row) | −7.2% | −7.2% | −6.3%; −5.4% at −20 C, −6.1% at 50 C | detector_trip | recorded in doc/detector_trip.md |
-| calibrated_code (2 to 61, 16 samples at slow, model) | | 34 to 43, highest in sample 3 | | model | met |
-| model swing error after its search (own figure, model) | −1.1% | −2.7%; −5.8% to +0.8% over the 16 samples | | model | printed |
-| model_code_tt, model_code_slow (within two codes of calibrate's 26 and 36, own rows, model) | 28 | 37 | | model | met |
-| phase_noise (≤ −116 dBc/Hz at 6 MHz, worst VTUNE point, Leeson estimate, model) | −122.8 | −123.4 (−122.9 worst sample) | −120.3 | model | met |
-| phase_noise_stretch (≤ −120 dBc/Hz, model) | −122.8 | −123.4 | −120.3 | model | met |
-| phase noise with the CCNF loops opened (own figure, model) | −117.1 | −119.9 | −112.8 | model | printed |
-| model_frequency (±1% at tt, mid VTUNE, model against a kicked transient) | +0.59% | +0.36% | | model | met |
+| calibrated_code (2 to 61, 16 samples at slow, model) | | 35 to 42, highest in sample 12 | | model | met |
+| model swing error after its search (own figure, model) | −2.7% | −1.2%; −5.2% to −0.3% over the 16 samples | | model | printed |
+| model_code_tt, model_code_slow (within two codes of calibrate's 22 and 37, own rows, model) | 23 | 38 | | model | met |
+| phase_noise (≤ −116 dBc/Hz at 6 MHz, worst VTUNE point, Leeson estimate, model) | −122.7 | −123.2 (−122.8 worst sample) | −121.9 | model | met |
+| phase_noise_stretch (≤ −120 dBc/Hz, model) | −122.7 | −123.2 | −121.9 | model | met |
+| phase noise with the CCNF loops opened (own figure, model) | −116.4 | −119.7 | −113.6 | model | printed |
+| model_frequency (±1% at tt, mid VTUNE, model against a kicked transient) | +0.21% | −0.03% | | model | met |
+| band bank: band_weight_b1, band_weight_b2 (1.9 to 2.1, 3.8 to 4.2, own rows) | 2.042, 4.122 | 2.040, 4.118 | 2.044, 4.128 | band_bank | met |
+| band bank: band_q_on (each bit's Q at 5.5 GHz when on, ≥ 15, own rows) | 20.4 | 16.5 | 23.0 | band_bank | met |
+| band bank: band_shift_levels (≤ 50 mV from the rails), band_static_current (≤ 0.1 µA, own rows) | under 1 µV, 0.15 nA | under 1 µV, 1.4 pA | 6.6 µV, 9.8 nA | band_bank | met |
+| band_step_low, band_step_high (≥ 150 mV after a band step at code 32, own rows) | 345 mV in band 0, 565 mV in band 7 | | | band_step | met |
+| model_frequency_top, model_frequency_bottom (±1% at tt, bands 7 and 0 against kicked transients, own rows, model) | −0.11%, −0.11% | | | model | met |
+| band_span (≥ 130 MHz, every band, model) | 189 to 277 MHz | 156 to 233 MHz | 230 to 329 MHz | model | met |
+| band_kvco (≤ 250 MHz/V, every band's span over the VTUNE range, model) | 172 to 252 MHz/V | 156 to 233 MHz/V | 192 to 274 MHz/V | model | missed at tt by band 7 and at fast by bands 6 and 7, pending with three attempts |
+| band_overlap (≥ 30%, model) | 66% | 59% | 72% | model | met |
+| coverage_low, coverage_high (≤ 5.15 GHz, ≥ 5.85 GHz, the union of the bands, model) | 5.319, 6.100 GHz | 5.163, 5.894 GHz | 5.502, 6.329 GHz | model | coverage_high met; coverage_low missed at every corner, pending with three attempts |
+| band_phase_noise (≤ −116 dBc/Hz, every band, worst VTUNE point, model) | −122.6 | −122.8 | −121.9 | model | met |
 | logic_bench, logic_reset (0 failures, 0 unknowns) | 0, 0 | | | sar_bench | met |
 | logic_setup_slack, logic_hold_slack (≥ 0 ns), logic_route (0) | 8.565 ns, 0.129 ns, 0 | | | sar_flow | met |
 
-The fast corner runs at 85 C, where no transient with the kit's varactor can run (the kit issue "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1 without TLEVC)"): every transient stops at its first steps. Those rows stand in `signoff/pending` with reasons that start with 'tool:', and own rows at fast process and supply and 50 C stand in for them, with calibrate also at −20 C, the cold crossing. They are in `signoff/vco_fast.toml`, which gave SIGNOFF PASS; `signoff/vco.toml` gave SIGNOFF OPEN with 21 of 27 items passed, the six open ones being the tool rows, and its three planted faults caught. The row model_code_slow was first set from a calibrate run at slow that ended on code 35 with a shorter trial; that CI run judged the model's 37 against 33 to 37, and the row now follows the 36 of calibrate in that run (34 to 38). Each block's shortest bench was also run once at the corner crossings, outside CI, with its results in doc/corner_crossings.md; those runs predate this step.
+The fast corner runs at 85 C, where no transient with the kit's varactor can run (the kit issue "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias (dsubw vj=0.1 without TLEVC)"): every transient stops at its first steps. Those rows stand in `signoff/pending` with reasons that start with 'tool:', and own rows at fast process and supply and 50 C stand in for them, with calibrate also at −20 C, the cold crossing. They are in `signoff/vco_fast.toml`, which gave SIGNOFF PASS; `signoff/vco.toml` gave SIGNOFF OPEN, the open items being the six tool rows and the two band rows (band_kvco and coverage_low) with their recorded attempts, and its four planted faults caught. Each block's shortest bench was also run once at the corner crossings, outside CI, with its results in doc/corner_crossings.md; those runs predate the band bank.
 
-Every deck of that run found its operating point by Newton iteration or gmin stepping. Before the drawn core's fingers were merged and the held comparator came in, detector_off and the model's transient at tt reached theirs only through ngspice's transient fallback (CI on c1ea5c8).
+Every deck of that run found its operating point by Newton iteration or gmin stepping, with no transient fallback.
+
+The bands' own runs outside CI are in the datasheet: calibrate in the lowest and the highest band at slow (codes 42 and 14, `make band-calibrate`), the model's 16 mismatch samples there (`make band-samples`) and the table of every band (`make band-table`, doc/bands.md).
 
 ### Run times
 
@@ -190,7 +203,7 @@ This meets the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: archit
     make search-ramp    # a search released as soon as the supplies have ramped, fast at 45 C
     make trial-settle   # one search trial's code step and back, at slow and at fast at 50 C
     make crossings      # each block's shortest bench at the corner crossings, into doc/corner_crossings.md
-    make supply-split   # supply current by block at tt, at calibrate's code 26, detector off
+    make supply-split   # supply current by block at tt, at calibrate's code 22, detector off
     make band-calibrate # calibrate in the lowest and the highest band at slow
     make band-samples   # the model's 16 mismatch samples at slow in the lowest and the highest band
     make band-table     # every band's ends, Kvco, code and phase noise from the model, into doc/bands.md

@@ -29,12 +29,12 @@ A run at tt or slow makes these ngspice runs, in this order. At fast (85 C) the 
 
 The runs from nodes on belong to the coarse bands (see below) and are made only in the nominal run of a corner, never in a mismatch sample. The small-signal runs close the loop through the same break, written as 1 pH and 1 fF (see the note on the model's operating point). Every .ac and .noise solves its own operating point, which costs far more than its sweep, so a run asks for no more operating points than its figures read. A point with an .ac takes its .op values from the operating point that the first .ac keeps (option keepopinfo), a code whose DC current is all that is read gets an .op alone, and the two searches try their bits side by side, one run for each bit. The plain Newton run from the junction guesses did not converge on the macro at any corner, so these decks go straight to gmin stepping (noopiter) and give its last step up to 1000 iterations (itl1). With the default of 100 that step failed at tt, and each operating point went on through true gmin and source stepping.
 
-A run took 1.95 min at tt and 2.3 min at slow on one thread of a machine shared with other runs (signoff sim, 2026-12-26, with the drawn core's fingers merged and the transient's comparator held, see the note on run time); before those two changes it took 3.3 to 3.7 min at tt, 3.9 to 4.2 min at slow and in a mismatch sample, and 1.7 min at fast. Most of it now goes to the detector run, about 1.4 min at slow, against half a minute for the transient, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. Both carry a step error, which the figures below include:
+In the CI run on f31f8f6 (2026-12-26, one thread a run with the other benches on the 8 cores) a nominal run with the bands took 1.96 min at tt, 1.67 min at slow and 0.67 min at fast, and a mismatch sample at slow 1.24 to 1.66 min. The transient and the detector run, about half a minute each, are most of a sample, and their steps and lengths stay as they are because the figures move with them. In the transient at tt the swing still moves by 0.05 to 1% over the last 5 ns of a window. Both carry a step error, which the figures below include:
 
-- The trapezoidal rule reads a simulated oscillator's frequency low by about (ω·Δt)²/12, 0.24% at 5 ps and 5.4 GHz, and in scratch runs of the tt decks (2026-12-26) a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step. frequency_error_pct, +0.59% at tt against model_frequency's ±1%, therefore holds about 0.2 points of the transient's step error, which makes it read high.
+- The trapezoidal rule reads a simulated oscillator's frequency low by about (ω·Δt)²/12, 0.24% at 5 ps and 5.4 GHz, and in scratch runs of the tt decks (2026-12-26) a 4 ps step read the first window's frequency 0.07% higher than the 5 ps step. frequency_error_pct, +0.21% at tt against model_frequency's ±1%, therefore holds about 0.2 points of the transient's step error, which makes it read high.
 - The detector run, at the trapezoidal rule and at most 10 ps, reads the trip at slow 0.10% below its value at 5 ps (280.41 against 280.70 mV, plain ngspice of the model's deck, 2026-12-26). Before the bands it ran at gear with 150 ns ramps and read the trip 0.46% low, at three times the cost (the note on run time).
 
-The band runs come on top in the nominal run of each corner, and the mismatch samples leave them out. On 2026-12-26, one thread a run with two runs side by side, they took 27 s at tt, 40 s at slow and 8 s at fast, and the two transients of the bands took 27 s more at tt (17 s for band 0, 10 s for band 7). The nominal runs took 150, 176 and 74 s of CPU at tt, slow and fast without the bands and 230, 218 and 98 s with them, a difference that also holds the machine's own spread (the unchanged detector run took 86 s in one tt run and 101 s in the other). Every small-signal deck now drops the plots of a point before the next one, which leaves the figures as they were and took the calibrated run at slow from 9.2 to 6.1 s.
+The band runs come on top in the nominal run of each corner, and the mismatch samples leave them out. On 2026-12-26, one thread a run with two runs side by side, they took 27 s at tt, 40 s at slow and 8 s at fast, and the two transients of the bands took 27 s more at tt (scratch runs on the bank's first sizing). The nominal runs took 150, 176 and 74 s of CPU at tt, slow and fast without the bands and 230, 218 and 98 s with them, a difference that also holds the machine's own spread (the unchanged detector run took 86 s in one tt run and 101 s in the other). Every small-signal deck now drops the plots of a point before the next one, which leaves the figures as they were and took the calibrated run at slow from 9.2 to 6.1 s.
 
 ## Frequency
 
@@ -84,16 +84,16 @@ The band bank (`circuit/band_bank.sp`) switches MIM capacitance across the tank 
 
 In each band the model runs the search, the tuning curve at the band's code on the VTUNE grid of the tuning curve above, and the Leeson estimate at the three VTUNE points with the loops closed, of which the worst is the band's phase noise. `model/bands.py` turns the eight tuning curves into each band's ends, span and Kvco and into what the bands cover together. Every band uses the trip level of the run's own detector run, which is driven at the frequency of the run's band at code 63. We have not run the detector at the other bands' frequencies.
 
-No band but the run's own has a transient, so a band's crest is its describing-function swing at mid VTUNE (`balance_swing` of that band) times one ratio, the crest fit of the transient over the describing-function swing at the calibrated code of the run's band. The fundamental is scaled the same way with the swing fit. The ratio is thus taken where the run's band swings at the trip level, which is also where the search of every other band ends. Taken instead at the same DC current, it would compare bands that are far apart in swing. At code 11 band 0 swings about 330 mV while band 5 is barely past start-up, and that ratio gives band 0 a crest of 243 mV at code 11, where the transient below reads 323 mV.
+No band but the run's own has a transient, so a band's crest is its describing-function swing at mid VTUNE (`balance_swing` of that band) times one ratio, the crest fit of the transient over the describing-function swing at the calibrated code of the run's band. The fundamental is scaled the same way with the swing fit. The ratio is thus taken where the run's band swings at the trip level, which is also where the search of every other band ends. Taken instead at the same DC current, it would compare bands that are far apart in swing. With the bank's first sizing, at code 11 the top band swung about 330 mV while the run's band was barely past start-up, and that ratio gave the top band a crest of 243 mV at code 11, where its transient read 323 mV.
 
-In the default band the ratio is exact at the calibrated code, so the scheme can only differ from the search on the transient fit where the describing function and the fit disagree over the last code step. It gave the fit's code, 28 at tt and 43 at slow. The two kicked transients at tt show how well the ratio carries over to the other bands:
+In the default band the ratio is exact at the calibrated code, so the scheme can only differ from the search on the transient fit where the describing function and the fit disagree over the last code step. It gave the fit's code, 23 at tt and 38 at slow. The two kicked transients at tt (CI run on ad3b37d) show how well the ratio carries over to the other bands:
 
 | band | code | crest, transient | crest, model | error | frequency, transient | error |
 |---|---|---|---|---|---|---|
-| 0 | 11 | 322.7 mV | 288.8 mV | −10.5% | 5.9169 GHz | −0.11% |
-| 7 | 40 | 288.4 mV | 281.9 mV | −2.2% | 5.3092 GHz | −0.06% |
+| 7 | 9 | 318.1 mV | 285.5 mV | −10.3% | 5.9185 GHz | −0.11% |
+| 0 | 27 | 300.4 mV | 287.1 mV | −4.4% | 5.3856 GHz | −0.11% |
 
-The describing function therefore underestimates the top band's swing. With the ratio that band 0's transient shows, its curve would reach the trip at code 8 (a scratch run of band 0 at codes 5 to 9, 2026-12-26), so the model's codes in the top bands are likely a few codes high. The frequencies carry the transient's step error of about 0.3% (see above), which reads the transient low.
+The describing function therefore underestimates the top band's swing, so the model's codes in the top bands are likely a few codes high: calibrate on transistors in band 7 at slow took code 14 where the model took 16 (signoff sim on 485f894). The frequencies carry the transient's step error of about 0.3% (see above), which reads the transient low.
 
 At the fast corner there is no transient, and each band does what the run's band does there. Its code is the search on its describing-function swing against the trip, its swing is the trip level (or the swing at code 63 where that falls short), and its tuning curve and noise come from one macro run at VTUNE = 0 V with the varactor block's admittance swapped in at every VTUNE point (see the fast corner below).
 
@@ -145,89 +145,87 @@ Every figure is printed as `name = value`. Names with one value per VTUNE point 
 
 ## Results
 
-The figures below come from the CI run on commit c334260 (2026-12-26, `signoff/vco.toml`, extracted core, every other block as its schematic), which ran tt, slow and fast once and slow again for the 16 fixed-seed mismatch samples, one thread a run with the other benches on the 8 cores. Where a figure has three values they are at VTUNE = 0.15 V, VDDA/2 and VDDA − 0.15 V.
+The figures below come from the CI run on commit ad3b37d (2026-12-26, `signoff/vco.toml`, extracted core, every other block as its schematic, the default band 1), which ran tt, slow and fast once and slow again for the 16 fixed-seed mismatch samples, one thread a run with the other benches on the 8 cores. Where a figure has three values they are at VTUNE = 0.15 V, VDDA/2 and VDDA − 0.15 V.
 
 | figure | tt | slow | fast (85 C) |
 |---|---|---|---|
-| code (calibrate, no mismatch) | 28 (26) | 37 (36) | no transient |
-| code, 16 mismatch samples | | 34 to 43, highest in sample 3 | |
-| balance_code | 23 | 31 | 18 |
-| trip_error_pct | −6.77 | −6.81, samples −9.59 to −4.70 | −5.90 |
-| frequency_error_pct (window code) | +0.59 (26) | +0.36 (34), samples +0.09 to +0.38 | no transient |
-| model_f_ghz | 5.257, 5.388, 5.703 | 5.146, 5.262, 5.540 | 5.377, 5.525, 5.879 |
-| loaded_q | 7.78, 7.82, 7.90 | 7.64, 7.67, 7.76 | 7.97, 8.00, 8.08 |
-| swing_mv | 245, 297, 377 | 254, 292, 357 | 187, 282, 401 |
-| tank_power_mw | 0.41, 0.57, 0.86 | 0.45, 0.58, 0.81 | 0.23, 0.50, 0.92 |
-| noise_factor_db | 8.84, 9.00, 9.35 | 9.43, 9.59, 9.94 | 8.02, 8.18, 8.56 |
-| flicker_corner_hz | 344 k | 350 k | 294 k |
-| phase_noise_dbc | −122.8, −124.0, −125.0 | −123.4, −124.2, −124.9, samples −122.9 at worst (sample 3) | −120.3, −123.4, −125.3 |
-| flicker_corner_open_hz | 17.7 M | 8.3 M | 29.9 M |
-| phase_noise_open_dbc | −117.1, −118.2, −119.3 | −119.9, −120.7, −121.4 | −112.8, −115.8, −117.7 |
-| minutes a run, one thread | 1.85 | 2.0, samples 1.85 to 2.1 | 1.0 |
+| code (calibrate, no mismatch) | 23 (22) | 38 (37) | no transient |
+| code, 16 mismatch samples | | 35 to 42, highest in sample 12 | |
+| balance_code | 19 | 31 | 13 |
+| trip_error_pct | −6.44 | −6.49, samples −9.21 to −4.35 | −5.53 |
+| frequency_error_pct (window code) | +0.21 (26) | −0.03 (42), samples −0.05 to +0.13 | no transient |
+| model_f_ghz | 5.373, 5.438, 5.573 | 5.215, 5.268, 5.380 | 5.560, 5.639, 5.802 |
+| loaded_q | 7.16, 7.16, 7.16 | 6.89, 6.88, 6.87 | 7.38, 7.38, 7.38 |
+| swing_mv | 275, 292, 321 | 283, 296, 320 | 257, 283, 325 |
+| tank_power_mw | 0.48, 0.54, 0.63 | 0.55, 0.60, 0.68 | 0.40, 0.47, 0.60 |
+| noise_factor_db | 8.77, 8.84, 8.97 | 9.57, 9.63, 9.74 | 7.93, 8.01, 8.15 |
+| flicker_corner_hz | 344 k | 350 k | 293 k |
+| phase_noise_dbc | −122.7, −123.0, −123.4 | −123.2, −123.3, −123.6, samples −122.8 at worst | −121.9, −122.5, −123.2 |
+| flicker_corner_open_hz | 21.1 M | 8.1 M | 36.8 M |
+| phase_noise_open_dbc | −116.4, −116.7, −117.1 | −119.7, −119.9, −120.1 | −113.6, −114.2, −114.8 |
 
-Every row is met, the stretch row included. The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. At 6 MHz the CCNF loop gains 5.7 dB at tt, 3.5 dB at slow and 7.6 dB at fast at that end of VTUNE, all of it through the flicker corner.
-
-The table of an earlier run (model of commit d077090, 2026-12-25) had code 30 at tt against calibrate's 29, before the VCE margin and the centred swing moved the core and the detector. The tuning curve at tt runs from 5.262 to 5.707 GHz at code 30, where calibrate measured 5.278 and 5.677 GHz at code 29 (CI run on db143bf). Two kicked transients of the macro at code 30 with VTUNE at its ends (scratch runs, 2026-12-25) read 5.2625 and 5.7030 GHz and 272.8 and 422.2 mV a side, against the model's 5.2618 and 5.7074 GHz and 269.6 and 407.1 mV. The detector's trip error reads 0.4 to 0.6% higher than in doc/detector_trip.md at every corner (see the note on the trip reading).
+Every row of the run's band is met, the stretch row included. The worst phase noise is at fast and the low end of VTUNE, where the swing is smallest. With the smaller varactor the swing spreads less over VTUNE than before the bands (275 to 321 mV at tt against 245 to 377 mV), so the phase noise does too. At 6 MHz the CCNF loop gains 6.3 dB at tt, 3.5 dB at slow and 8.3 dB at fast at the low end of VTUNE, all of it through the flicker corner.
 
 ### The bands
 
-These come from `signoff sim signoff/vco.toml model --corner C --samples 0 -j 1` at each corner on 2026-12-26, with the band bank in the macro, one thread a run and two runs side by side (run folders build/h2_model_tt, build/h2_model_slow and build/h2_model_fast). In those runs the figures of the run's own band, which come first, were the same digit for digit as in runs of the model without the bands. Crest and phase noise are at the band's code, the crest at mid VTUNE.
+These come from the same CI run. Crest and phase noise are at the band's code, the crest at mid VTUNE.
 
 At tt:
 
 | band | code | f_low, f_high (GHz) | span (MHz) | Kvco, mean and peak (MHz/V) | crest (mV) | phase noise (dBc/Hz) |
 |---|---|---|---|---|---|---|
-| 0 | 11 | 5.821, 6.097 | 276 | 251, 383 | 289 | −122.8 |
-| 1 | 13 | 5.716, 5.973 | 257 | 234, 357 | 281 | −122.7 |
-| 2 | 16 | 5.616, 5.856 | 240 | 218, 333 | 280 | −122.7 |
-| 3 | 20 | 5.529, 5.753 | 224 | 204, 311 | 288 | −123.0 |
-| 4 | 23 | 5.442, 5.651 | 209 | 190, 290 | 280 | −122.8 |
-| 5 | 28 | 5.371, 5.566 | 195 | 178, 271 | 286 | −122.9 |
-| 6 | 33 | 5.303, 5.484 | 182 | 165, 252 | 284 | −122.8 |
-| 7 | 40 | 5.252, 5.420 | 168 | 153, 233 | 282 | −122.5 |
+| 0 | 27 | 5.319, 5.508 | 189 | 172, 263 | 287 | −122.9 |
+| 1 | 23 | 5.373, 5.573 | 200 | 181, 277 | 281 | −122.7 |
+| 2 | 21 | 5.438, 5.649 | 211 | 191, 292 | 289 | −122.9 |
+| 3 | 18 | 5.503, 5.725 | 222 | 202, 307 | 285 | −122.8 |
+| 4 | 15 | 5.579, 5.813 | 235 | 214, 326 | 281 | −122.6 |
+| 5 | 13 | 5.654, 5.902 | 248 | 225, 343 | 283 | −122.6 |
+| 6 | 11 | 5.738, 6.000 | 262 | 238, 364 | 285 | −122.6 |
+| 7 | 9 | 5.823, 6.100 | 277 | 252, 384 | 286 | −122.6 |
 
 At slow:
 
 | band | code | f_low, f_high (GHz) | span (MHz) | Kvco, mean and peak (MHz/V) | crest (mV) | phase noise (dBc/Hz) |
 |---|---|---|---|---|---|---|
-| 0 | 18 | 5.663, 5.895 | 232 | 232, 360 | 284 | −123.0 |
-| 1 | 22 | 5.558, 5.773 | 216 | 216, 334 | 284 | −123.1 |
-| 2 | 26 | 5.457, 5.658 | 200 | 200, 310 | 281 | −123.1 |
-| 3 | 31 | 5.370, 5.557 | 187 | 187, 289 | 283 | −123.2 |
-| 4 | 37 | 5.285, 5.458 | 173 | 173, 268 | 284 | −123.2 |
-| 5 | 43 | 5.215, 5.376 | 161 | 161, 250 | 280 | −123.1 |
-| 6 | 53 | 5.158, 5.307 | 148 | 148, 230 | 280 | −122.9 |
-| 7 | 63 | 5.117, 5.251 | 135 | 135, 210 | 255 | −121.6 |
+| 0 | 43 | 5.163, 5.318 | 156 | 156, 241 | 283 | −123.1 |
+| 1 | 38 | 5.215, 5.380 | 165 | 165, 255 | 285 | −123.2 |
+| 2 | 33 | 5.276, 5.450 | 174 | 174, 270 | 283 | −123.1 |
+| 3 | 29 | 5.341, 5.526 | 184 | 184, 286 | 282 | −123.0 |
+| 4 | 25 | 5.416, 5.612 | 196 | 196, 303 | 281 | −122.9 |
+| 5 | 22 | 5.492, 5.698 | 207 | 207, 320 | 283 | −122.9 |
+| 6 | 19 | 5.576, 5.795 | 219 | 219, 340 | 284 | −122.9 |
+| 7 | 16 | 5.662, 5.894 | 233 | 233, 360 | 283 | −122.8 |
 
 At fast (85 C, the code and the crest from the describing function):
 
 | band | code | f_low, f_high (GHz) | span (MHz) | Kvco, mean and peak (MHz/V) | crest (mV) | phase noise (dBc/Hz) |
 |---|---|---|---|---|---|---|
-| 0 | 4 | 5.995, 6.321 | 326 | 272, 420 | 282 | −121.9 |
-| 1 | 6 | 5.894, 6.200 | 306 | 255, 394 | 282 | −121.9 |
-| 2 | 8 | 5.797, 6.083 | 286 | 239, 368 | 282 | −122.0 |
-| 3 | 10 | 5.709, 5.978 | 269 | 224, 346 | 282 | −122.0 |
-| 4 | 13 | 5.625, 5.876 | 252 | 210, 324 | 282 | −121.9 |
-| 5 | 16 | 5.551, 5.788 | 236 | 197, 304 | 282 | −121.9 |
-| 6 | 19 | 5.482, 5.704 | 221 | 184, 285 | 282 | −121.7 |
-| 7 | 24 | 5.427, 5.634 | 207 | 172, 266 | 282 | −121.4 |
+| 0 | 15 | 5.502, 5.733 | 230 | 192, 297 | 283 | −121.9 |
+| 1 | 13 | 5.560, 5.802 | 242 | 201, 311 | 283 | −121.9 |
+| 2 | 11 | 5.623, 5.878 | 254 | 212, 327 | 283 | −121.9 |
+| 3 | 9 | 5.688, 5.955 | 267 | 222, 343 | 283 | −121.9 |
+| 4 | 7 | 5.763, 6.044 | 282 | 235, 362 | 283 | −121.9 |
+| 5 | 6 | 5.837, 6.133 | 296 | 247, 381 | 283 | −121.9 |
+| 6 | 4 | 5.918, 6.230 | 312 | 260, 402 | 283 | −121.9 |
+| 7 | 2 | 6.000, 6.329 | 329 | 274, 423 | 283 | −121.9 |
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| coverage_low_ghz (row coverage_low, ≤ 5.15) | 5.252 | 5.117 | 5.427 |
-| coverage_high_ghz (row coverage_high, ≥ 5.85) | 6.097 | 5.895 | 6.321 |
-| overlap_min_pct (row band_overlap, ≥ 30) | 58.3 | 49.9 | 66.0 |
+| coverage_low_ghz (row coverage_low, ≤ 5.15) | 5.319 | 5.163 | 5.502 |
+| coverage_high_ghz (row coverage_high, ≥ 5.85) | 6.100 | 5.894 | 6.329 |
+| overlap_min_pct (row band_overlap, ≥ 30) | 65.9 | 59.4 | 72.1 |
 | coverage_gap_mhz | 0 | 0 | 0 |
-| frequency_error_top_pct, frequency_error_bottom_pct (rows model_frequency_top and model_frequency_bottom, ±1) | −0.11, −0.06 | | |
+| frequency_error_top_pct, frequency_error_bottom_pct (rows model_frequency_top and model_frequency_bottom, ±1) | −0.11, −0.11 | | |
+| crest_error_top_pct, crest_error_bottom_pct | −10.3, −4.4 | | |
 
-band_span, band_overlap, coverage_high, band_phase_noise and the two frequency rows are met at every corner where they are judged. band_kvco is missed by band 0 at tt (250.6 MHz/V) and by bands 0 and 1 at fast (272.0 and 254.8 MHz/V). coverage_low is missed at tt (5.252 GHz) and at fast (5.427 GHz), and met only at slow. At slow band 7 reaches a crest of only 255 mV at code 63, below the trip level of 279.6 mV, so its search would end on code 63 with MISS.
+band_span, band_overlap, coverage_high, band_phase_noise and the two frequency rows are met at every corner where they are judged. band_kvco is missed by band 7 at tt (251.9 MHz/V) and by bands 6 and 7 at fast (260.1 and 274.1 MHz/V). coverage_low is missed at every corner, by 13 MHz at slow. Both stand in signoff/pending with three recorded attempts (doc/attempts). calibrate on transistors in the lowest band at slow took code 42 where the model took 43, and in the highest band code 14 where the model took 16 (signoff sim on 485f894).
 
 ## What the model leaves out
 
-The comparator's offset is not in the trip level, and under mismatch the detector is another draw than the macro's own. The varactor's and Q1's capacitances are taken at their small-signal values, which the ends of VTUNE above show to be good to 0.1%. The flicker corner is that of the emitter node, as in `ccnf_noise`, so noise in the DAC's own conductance, which the loop does not see, is not in it. Leeson's form treats the noise of the operating point as stationary, and the noise of a clocked search is not in it either. In the other bands the trip level is that of the run's band, and the swing is the band's describing function scaled by the ratio of the run's band, which came out 10.5% below the transient of band 0 at tt.
+The comparator's offset is not in the trip level, and under mismatch the detector is another draw than the macro's own. The varactor's and Q1's capacitances are taken at their small-signal values, which the ends of VTUNE above show to be good to 0.1%. The flicker corner is that of the emitter node, as in `ccnf_noise`, so noise in the DAC's own conductance, which the loop does not see, is not in it. Leeson's form treats the noise of the operating point as stationary, and the noise of a clocked search is not in it either. In the other bands the trip level is that of the run's band, and the swing is the band's describing function scaled by the ratio of the run's band, which came out 10.3% below the transient of the top band 7 at tt.
 
 ## Tests and the planted fault
 
 `tests/test_model.py` runs with `make unit`. Its known-answer tank (`tests/cases/model_tank.sp`, each side L ∥ Ct ∥ Rp with C1, C2 and RE to an ideal transconductance) checks the frequency, g*, k, loss and loaded Q against a hand solution and its stored energy to 0.1%, and a noise factor of 1 for a noiseless core. It also checks Leeson against a hand value, the search against a brute-force answer on random curves, the fit, the trip and lag of a detector with a known delay, the flicker corner of W·(1 + fc/f), and each choice of root, side and window in both orders. A NaN file from an 85 C run, a cut file, a failed operating point and a run without its corner must all fail. For the bands it checks the ends, span and Kvco of a known tuning curve, and the coverage of bands with known ends, with a gap, given out of order and with unequal spans in both orders, while a garbled or empty input must fail. The S-parameter run of the test tank must give the two-port of its two .ac runs, and the decks must alter the band bits, take the nodesets and keep their ports out of every analysis but the two-port.
 
-The planted fault `dac_msb_width` (tests/faults/dac_msb_width.patch) writes the MSB leg of the tail DAC 3.2 µm wide instead of 32 µm, so it carries about a ninth of its share. Its [[fault]] entry fails model_code_tt, which costs one model run at tt, about 3.4 min. On a copy with the patch applied, `signoff sim signoff/vco.toml model --corner tt --samples 0` gave code 51 against that row's 24 to 28 (2026-12-26). An earlier run on 2026-12-25 gave code 56 at tt, and `--corner slow --samples 2 -j 3` gave code 63 without mismatch and 61 and 63 in the two samples, past calibrated_code's 61 as well. The phase noise moved by less than 1 dB under it. With the band bank and the bands it gave code 52 at tt, and the run took 3.4 min on one thread beside two other runs (2026-12-26). The tank inductor with its Q halved, the first candidate, stops the oscillation at every corner instead (see the note on the model's planted fault).
+The planted fault `dac_msb_width` (tests/faults/dac_msb_width.patch) writes the MSB leg of the tail DAC 3.2 µm wide instead of 32 µm, so it carries about a ninth of its share. Its [[fault]] entry fails model_code_tt, which costs one model run at tt. On a copy with the patch applied, before the band bank, `signoff sim signoff/vco.toml model --corner tt --samples 0` gave code 51 against that row's window of the time, 24 to 28 (2026-12-26). An earlier run on 2026-12-25 gave code 56 at tt, and `--corner slow --samples 2 -j 3` gave code 63 without mismatch and 61 and 63 in the two samples, past calibrated_code's 61 as well. The phase noise moved by less than 1 dB under it. With the band bank and the bands, in the default band 1, it gave code 49 at tt against model_code_tt's 20 to 24, and the fault's model run took 1.9 min (CI run on ad3b37d). The tank inductor with its Q halved, the first candidate, stops the oscillation at every corner instead (see the note on the model's planted fault).

@@ -167,3 +167,16 @@ The trip settles near 280.87 mV at 5 ps, so the run as it is reads it 0.46% low,
 
 CI on c334260 (2026-12-26, a clean clone, 8 cores, nothing else running) took 18.5 min of wall time and 129.9 CPU-min (user 128.8, sys 1.2), against 42.9 min and 294.6 CPU-min on c1ea5c8, which meets the budget of 140 CPU-min and 20 min on 8 cores, and the specification's 30 min. Core-minutes by bench: calibrate 49.5 (four runs of 11.2 to 13.5 min), the model 36.0 (20 runs, about 1.4 min of each in its detector run), startup 20.6, ccnf_loop 7.0, swing_code 6.6, detector_off 6.6, the rest 2.7. vco.toml's runs took 16.3 min on six cores and vco_fast.toml's 15.7 min on two, so the wall time has about 2 min to spare, and calibrate, 38% of the CPU time, now sets both. In calibrate the comparator, strobed once a trial, is still 45 of the 81 kit transistors, and the kit's R3 resistors weigh on every bench: the 40 ns probe of swing_code's deck above, with the fingers merged and the comparator held, ran in 6.0 s with every rppd and rhigh as an ideal resistor against 8.5 s with the kit's (plain ngspice, 2026-12-26). Neither is a setting of a bench.
 
+
+## The coarse bands
+
+The band bank adds nine kit transistors, six rhigh and fourteen MIM to every bench of the whole macro, and the varactor lost four of its seven devices. In a 130 ns transient of the held top level at tt (the model's transient deck, plain ngspice, one thread, 2026-12-26) the Newton iterations rose by 3% (108 421 against 104 851) and the CPU time of each iteration by about 28%. The first bank drove each switch from a four-transistor level shifter. An inverter on VDDA a bit does the same with two, and with the machine shared the two versions could not be told apart in time.
+
+Two changes pay for it:
+
+- The model's detector run now uses the trapezoidal rule with 100 ns ramps and 40 ns of settling, where it used gear with 150 ns ramps and 60 ns. Its own deck at slow went from 98 to 33 s of CPU (three runs side by side, 2026-12-26), and its trip from 279.46 to 280.41 mV, against 280.70 mV at 5 ps. The model's codes stayed at 23 at tt and 38 at slow.
+- The small-signal decks of the model drop their plots after each point, and the band runs start from node sets and read their two-ports from one S-parameter run (doc/model.md).
+
+The model's bands add about a minute a nominal corner, and nothing in the mismatch samples. ccnf_loop now runs the core with the band bank in the default band. Without it the core oscillated at 6.35 GHz at tt in that bench (5.47 GHz with it), above every band, and at fast and 50 C the collector current still wobbled by 1.1% of the code step before it, which the settling reading rejects.
+
+CI on f31f8f6, before the bank went into ccnf_loop, took 18.4 min of wall time and 133.5 CPU-min (user 132.4, sys 1.1), with calibrate at 56.2 core-minutes, the model at 26.8, startup 22.3, swing_code 8.2, ccnf_loop 8.0 and detector_off 7.8. CI on ad3b37d took 21.6 min and 156.6 CPU-min (user 155.2, sys 1.4) with every bench 11 to 27% slower than on f31f8f6, and sar_flow, whose inputs did not change, took 1.5 min against 0.9. A fixed deck (the model's detector run at slow, alone) took 36.9 s of CPU right after that run, against 32.7 s with two other runs beside it an hour before. The machine was therefore slower during that run, and the bank in ccnf_loop accounts for about 2.6 CPU-min of the difference.
