@@ -211,7 +211,9 @@ test or run that covers it now. Runs named here are listed with their figures in
        must not move; the drawn core's fingers are merged and the benches that never strobe the
        comparator hold it as its load (the two rows below); the Makefile runs the two
        configurations one after the other below four cores. CI on c334260 took 129.9 CPU-min and
-       18.5 min on 8 cores.
+       18.5 min on 8 cores, and CI on f31f8f6, with the band bank, 133.5 CPU-min and 18.4 min.
+       Later runs on a slower machine took up to 164.8 CPU-min, so the budget stands in
+       signoff/pending until a run at the usual speed measures it.
      - ``time`` of ``.ci/run`` in the README's run-time table, the note on run time
    * - Magic wrote each finger of the drawn core's pMOS feeds as its own transistor, 22 PSP
        evaluations at every Newton iteration where the schematic has 4, about a third of the time

@@ -175,24 +175,25 @@ The bands' own runs outside CI are in the datasheet: calibrate in the lowest and
 
 ### Run times
 
-Minutes a run on one thread, from the CI run on commit c334260 (2026-12-26, `time bash .ci/run` with CI=true and no HOME on a clean clone, nothing else running), read from the oldest and newest file of each run's folder by `doc/run_times.py`, with the runs sharing the 8 cores:
+Minutes a run on one thread, from the CI run on commit dea803b (2026-12-26, `time bash .ci/run` with CI=true and no HOME on a clean clone, nothing else running), read from the oldest and newest file of each run's folder by `doc/run_times.py`, with the runs sharing the 8 cores. That run printed the same figures as the run on ad3b37d that the results above name, to the last digit.
 
 | bench | runs in CI | minutes a run | core-minutes |
 |---|---|---|---|
-| calibrate | tt, slow (vco.toml); fast at 50 C and at −20 C (vco_fast.toml); fast at 85 C stops at once | 11.2, 13.5; 11.4, 13.3 | 49.5 |
-| model | tt, slow, fast, 16 mismatch samples at slow | 1.85, 2.0, 1.0, 1.85 to 2.1 | 36.0 |
-| startup | tt, slow, 16 mismatch samples at slow, fast at 85 C stops at once; fast at 50 C | 0.94, 0.96, 0.89 to 1.5; 1.1 | 20.6 |
-| ccnf_loop | tt, slow, fast at 85 C (its AC half); fast at 50 C | 2.3, 2.3; 2.4 | 7.0 |
-| swing_code | 16 mismatch samples at slow | 0.39 to 0.46 | 6.6 |
-| detector_off | tt, slow; fast at 50 C | 2.0, 2.2; 2.4 | 6.6 |
-| planted faults | the CCNF slip (ccnf_noise at three corners), the start-up slip (sar_bench), the DAC slip (model at tt) | seconds, seconds, 1.55 | 1.6 |
-| sar_flow | once, on two threads | 1.0 | 1.0 |
-| ccnf_noise, sar_bench | tt, slow, fast; once | seconds | 0.1 |
+| calibrate | tt, slow (vco.toml); fast at 50 C and at −20 C (vco_fast.toml); fast at 85 C stops at once | 14.8, 18.5; 16.5, 17.6 | 67.3 |
+| model | tt, slow, fast, 16 mismatch samples at slow | 2.5, 2.4, 1.1, 1.5 to 2.6 | 32.7 |
+| startup | tt, slow, 16 mismatch samples at slow, fast at 85 C stops at once; fast at 50 C | 1.1 to 1.7; 2.4 | 26.4 |
+| ccnf_loop | tt, slow, fast at 85 C (its AC half); fast at 50 C | 4.2, 4.0; 4.6 | 12.8 |
+| detector_off | tt, slow; fast at 50 C | 3.0, 3.2; 3.8 | 10.0 |
+| swing_code | 16 mismatch samples at slow | 0.54 to 0.74 | 9.9 |
+| planted faults | the CCNF slip (ccnf_noise at three corners), the start-up slip (sar_bench), the DAC slip (model at tt), the band bit swap (band_bank at three corners) | seconds, seconds, 2.7, seconds | 2.8 |
+| sar_flow | once, on two threads | 1.3 | 1.3 |
+| band_step | tt | 0.72 | 0.7 |
+| band_bank, ccnf_noise, sar_bench | three corners each; once | seconds | 0.2 |
 | signoff/core.toml, unit tests | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip; tests/ and the flow script's test | under a minute in all | |
 
-The runs add up to 128.9 core-minutes. `time` gave 18.5 min of wall time (1110 s), 128.8 min of user and 1.2 min of system time, so CI's CPU time is 129.9 min. vco.toml's runs took 16.3 min on six cores and its three planted faults 1.6 min after them, and vco_fast.toml's 15.7 min beside them on two cores. On a 2-core machine the Makefile runs the two configurations one after the other on both cores, which means about 65 min.
+The runs add up to 164.0 core-minutes. `time` gave 23.1 min of wall time, 163.3 min of user and 1.5 min of system time, so CI's CPU time was 164.8 min, over the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: architecture" (section "Cost of the sign-off") sets for CI. It meets the specification's 30 min. The machine was slow during that run. sar_flow, whose inputs did not change, took 1.3 min against 0.9 min on f31f8f6, and the model's detector deck at slow, run alone as a fixed reference, took 55.4 s of CPU just after the run against 31.9 s half an hour before it. CI on f31f8f6, which had every bench of dea803b except the band bank in ccnf_loop, took 18.4 min and 133.5 CPU-min with the machine at its usual speed, and the bank in ccnf_loop adds about 2.6 CPU-min to that, about 136 CPU-min in all. That is an estimate from two runs, not a measurement, so the budget stands in signoff/pending until a run at the usual speed shows it. On a 2-core machine the Makefile runs the two configurations one after the other on both cores, which means about 68 min at the usual speed.
 
-This meets the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: architecture" (section "Cost of the sign-off") sets for CI, the specification's 30 min, and calibrate's 22 min a corner. CI on c1ea5c8 took 42.9 min and 294.6 CPU-min on this machine, and 51.0 min and 348 CPU-min on 9c364dc on a machine of the same speed. The cut came in two steps. First the benches' settings: calibrate keeps ngspice's TRTOL at 7 with a 4 ps step, startup ends its noise source once the oscillation has grown out of it and runs at a 10 ps step and reltol 5e-4, swing_code at 5.8 ps and reltol 1e-3, and the model's small-signal runs no longer solve each operating point from scratch. Then fewer transistors to evaluate: the drawn core's fingers are merged in the netlist that every configuration simulates, and startup, swing_code and the model's transient hold the comparator, which they never strobe, as its gate load. The note on run time has the check of each change. search_ramp is not run in CI; it takes about as long as a calibrate run.
+The band bank adds nine kit transistors to every bench of the whole macro, about 28% more CPU per Newton iteration of the held top level. The model's detector run on the trapezoidal rule with shorter ramps paid for most of it (the note on run time). search_ramp is not run in CI; it takes about as long as a calibrate run.
 
 ## Commands
 

@@ -180,3 +180,5 @@ Two changes pay for it:
 The model's bands add about a minute a nominal corner, and nothing in the mismatch samples. ccnf_loop now runs the core with the band bank in the default band. Without it the core oscillated at 6.35 GHz at tt in that bench (5.47 GHz with it), above every band, and at fast and 50 C the collector current still wobbled by 1.1% of the code step before it, which the settling reading rejects.
 
 CI on f31f8f6, before the bank went into ccnf_loop, took 18.4 min of wall time and 133.5 CPU-min (user 132.4, sys 1.1), with calibrate at 56.2 core-minutes, the model at 26.8, startup 22.3, swing_code 8.2, ccnf_loop 8.0 and detector_off 7.8. CI on ad3b37d took 21.6 min and 156.6 CPU-min (user 155.2, sys 1.4) with every bench 11 to 27% slower than on f31f8f6, and sar_flow, whose inputs did not change, took 1.5 min against 0.9. A fixed deck (the model's detector run at slow, alone) took 36.9 s of CPU right after that run, against 32.7 s with two other runs beside it an hour before. The machine was therefore slower during that run, and the bank in ccnf_loop accounts for about 2.6 CPU-min of the difference.
+
+CI on dea803b, the final commit of the step, took 23.1 min and 164.8 CPU-min (user 163.3, sys 1.5), with the same figures as ad3b37d to the last digit. sar_flow took 1.3 min, and the detector deck at slow took 55.4 s of CPU alone just after it, against 31.9 s half an hour before. Both CI runs on ad3b37d and dea803b therefore measure the machine as much as the benches, and the budget stays in signoff/pending until a run at the usual speed measures it.
