@@ -191,7 +191,7 @@ Minutes a run on one thread, from the CI run on commit dea803b (2026-12-26, `tim
 | band_bank, ccnf_noise, sar_bench | three corners each; once | seconds | 0.2 |
 | signoff/core.toml, unit tests | DRC, LVS, extraction, ccnf_noise, own rule checks, layout slip; tests/ and the flow script's test | under a minute in all | |
 
-The runs add up to 164.0 core-minutes. `time` gave 23.1 min of wall time, 163.3 min of user and 1.5 min of system time, so CI's CPU time was 164.8 min, over the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: architecture" (section "Cost of the sign-off") sets for CI. It meets the specification's 30 min. The machine was slow during that run. sar_flow, whose inputs did not change, took 1.3 min against 0.9 min on f31f8f6, and the model's detector deck at slow, run alone as a fixed reference, took 55.4 s of CPU just after the run against 31.9 s half an hour before it. CI on f31f8f6, which had every bench of dea803b except the band bank in ccnf_loop, took 18.4 min and 133.5 CPU-min with the machine at its usual speed, and the bank in ccnf_loop adds about 2.6 CPU-min to that, about 136 CPU-min in all. That is an estimate from two runs, not a measurement, so the budget stands in signoff/pending until a run at the usual speed shows it. On a 2-core machine the Makefile runs the two configurations one after the other on both cores, which means about 68 min at the usual speed.
+The runs add up to 164.0 core-minutes. `time` gave 23.1 min of wall time, 163.3 min of user and 1.5 min of system time, so CI's CPU time was 164.8 min, over the 140 CPU-min and 20 min on 8 cores that "CCNF LC VCO macro: architecture" (section "Cost of the sign-off") sets for CI. It meets the specification's 30 min. The machine was slow during that run. sar_flow, whose inputs did not change, took 1.3 min against 0.9 min on f31f8f6, and the model's detector deck at slow, run alone as a fixed reference, took 55.4 s of CPU just after the run against 31.9 s half an hour before it. CI on f31f8f6, which had every bench of dea803b except the band bank in ccnf_loop, took 18.4 min and 133.5 CPU-min with the machine at its usual speed, and the bank in ccnf_loop adds about 2.6 CPU-min to that, about 136 CPU-min in all. CI on 0a09f61, which changed only documents and signoff/pending, gave the same figures again in 24.0 min and 172.4 CPU-min on the still slow machine. That is an estimate from two runs, not a measurement, so the budget stands in signoff/pending until a run at the usual speed shows it. On a 2-core machine the Makefile runs the two configurations one after the other on both cores, which means about 68 min at the usual speed.
 
 The band bank adds nine kit transistors to every bench of the whole macro, about 28% more CPU per Newton iteration of the held top level. The model's detector run on the trapezoidal rule with shorter ramps paid for most of it (the note on run time). search_ramp is not run in CI; it takes about as long as a calibrate run.
 
