@@ -1,17 +1,17 @@
 # Types out doc/bands.md, the model's figures in every band at tt, slow and fast, from a model run
 import argparse
-import math
 import os
-import re
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet_plots  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 PER_BAND = ("band_index", "band_f_low_ghz", "band_f_high_ghz", "band_span_mhz", "band_kvco_mhz_per_v",
             "band_kvco_peak_mhz_per_v", "band_code", "band_phase_noise_dbc")
 PER_CORNER = ("coverage_low_ghz", "coverage_high_ghz", "overlap_min_pct", "coverage_gap_mhz")
 BANDS = 8
-FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 class TableError(Exception):
@@ -19,25 +19,11 @@ class TableError(Exception):
 
 
 def read_figures(path):
+    """The datasheet plots' reader of "name = value" lines, with its errors as TableError."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}")
-    figures = {}
-    for line in lines:
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{path}: {name} = {text} is not a number")
-        if not math.isfinite(value):
-            raise TableError(f"{path}: {name} = {text}")
-        figures.setdefault(name, []).append(value)
-    return figures
+        return datasheet_plots.read_figures(path)
+    except datasheet_plots.PlotError as error:
+        raise TableError(str(error))
 
 
 def corner_rows(figures, path):
