@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan of the macro was reviewed before any circuit existed, by readers who had only the
-specification and the plan and worked concrete cases through it by hand. A second review of the
-plan added three cases later, and the review of the coarse bands two more, which close the table.
-The table below keeps every finding in our own terms, with what was done about it and the bench,
-test or run that covers it now. Runs named here are listed with their figures in the README.
+specification and the plan and worked concrete cases through it by hand. A second review of the plan
+added three cases later, the review of the coarse bands two more, and a reading of the start-up
+conditions one, which closes the table. The table below keeps every finding in our own terms, with
+what was done about it and the bench, test or run that covers it now. Runs named here are listed
+with their figures in the README.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +266,8 @@ test or run that covers it now. Runs named here are listed with their figures in
        lowest band must oscillate at slow (see the note on the lowest bands).
      - ``band_bank`` at every corner (band_weight, band_q_on), the model's coverage_low at every
        corner (pending, with its best figure)
+   * - VTUNE's level during the search was stated nowhere; searched at either end, calibrated swing
+       fails at fast at the other.
+     - serious
+     - README and datasheet require VTUNE at VDDA/2 from the release of RST_N until DONE.
+     - ``calibrate`` (VDDA/2 through the search, then both ends)

@@ -77,7 +77,7 @@ benches/held_top.py).
 | VDDA | supply | 1.3 to 1.5 V | every analog block |
 | VDDD | supply | 1.08 to 1.32 V | comparator output and level shifter, the logic |
 | VSS | ground | 0 V | |
-| VTUNE | in | 0.15 V to VDDA − 0.15 V | tuning voltage |
+| VTUNE | in | 0.15 V to VDDA − 0.15 V, VDDA/2 while the search runs | tuning voltage |
 | IREF | in | 20 µA into the pin | bias reference |
 | VREF | in | 0.85 V | detector bias |
 | VTGT | in | VREF + 0.30 V | amplitude target |
@@ -108,7 +108,9 @@ edge after RST_N rises, the first STROBE on the 24th and DONE on the 66th, about
 RST_N. DETEN falls on the edge that raises DONE, so the detector and its replica draw no current
 once the code is final, and CODE and MISS hold until RST_N falls again. An RST_N edge that lands
 within a flop's setup time of a CLK edge can add one clock. Pulling RST_N low at any point
-restarts the search from the start-up delay.
+restarts the search from the start-up delay. VTUNE must be held at VDDA/2 from the release of
+RST_N until DONE. A search with VTUNE at either end of its range fails the calibrated-swing row at
+fast once VTUNE moves to the other end.
 
 ## Coarse bands
 

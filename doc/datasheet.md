@@ -33,7 +33,7 @@ The macro `ccnf_vco`:
 | VDDA | supply | 1.3 to 1.5 V | every analog block |
 | VDDD | supply | 1.08 to 1.32 V | comparator output and level shifter |
 | VSS | ground | 0 V | common ground |
-| VTUNE | in | 0.15 V to VDDA − 0.15 V | tuning voltage from the loop filter |
+| VTUNE | in | 0.15 V to VDDA − 0.15 V, VDDA/2 while the search runs | tuning voltage from the loop filter |
 | IREF | in | 20 µA into the pin | bias reference |
 | VREF | in | 0.85 V | detector bias |
 | VTGT | in | VREF + 0.30 V | amplitude target, VTGT − VREF is the wanted peak swing a side |
@@ -67,7 +67,7 @@ The search logic `sar_cal` runs on VDDD in the kit's logic cells:
 | IREF, from a high-impedance source | | 20 | | µA |
 | VREF | | 0.85 | | V |
 | VTGT | | 1.15 | | V |
-| VTUNE | 0.15 | | VDDA − 0.15 | V |
+| VTUNE | 0.15 | VDDA/2 while the search runs | VDDA − 0.15 | V |
 | CLK of `sar_cal` | | 50 | | MHz |
 | pull-up on OUTP and OUTN, to VDDA | | 50 | | Ω |
 | pad capacitance on OUTP and OUTN | | 300 | | fF |
@@ -88,14 +88,16 @@ The three corners of sign-off are:
 ## Start-up and calibration
 
 RST_N must be held low until VDDA, VDDD, IREF, VREF and VTGT are valid, and may rise as soon as they
-are. BAND must be set while RST_N is low, and the search then runs in that band. A band change asks
-for a new search (RST_N low, then high). The core starts on its own and oscillates at the reset code 32. After RST_N rises, `sar_cal`
-raises DETEN, holds code 32 for 15 more clocks (300 ns) while the bias tree and the swing settle,
-and then tries bits 5 down to 0. Each trial applies the code, waits 7 clocks for the swing and the
-detector to settle, raises STROBE for one clock and keeps the bit when CMP is 0. The kept bits are
-the largest code below the target, so the search finishes on that code plus one. The first STROBE
-rises on the 24th clock edge after RST_N and DONE on the 66th (1.31 µs). DETEN falls with DONE, and
-the code holds until the next reset.
+are. VTUNE must be held at VDDA/2 from the release of RST_N until DONE. A search with VTUNE at
+either end of its range fails the calibrated-swing row at fast once VTUNE moves to the other end.
+BAND must be set while RST_N is low, and the search then runs in that band. A band change asks for a
+new search (RST_N low, then high). The core starts on its own and oscillates at the reset code 32.
+After RST_N rises, `sar_cal` raises DETEN, holds code 32 for 15 more clocks (300 ns) while the bias
+tree and the swing settle, and then tries bits 5 down to 0. Each trial applies the code, waits 7
+clocks for the swing and the detector to settle, raises STROBE for one clock and keeps the bit when
+CMP is 0. The kept bits are the largest code below the target, so the search finishes on that code
+plus one. The first STROBE rises on the 24th clock edge after RST_N and DONE on the 66th (1.31 µs).
+DETEN falls with DONE, and the code holds until the next reset.
 
 ## Modes
 
@@ -104,8 +106,9 @@ the code holds until the next reset.
 | searching | from the release of RST_N until DONE, DETEN high | on, 0.48 to 0.57 mA from VDDA | the comparator's decision | 8.02 mA at code 32 |
 | calibrated | after DONE, DETEN low | off, under 1 µA | held low | 7.49 mA at code 32, 6.56 mA at the calibrated code 22 |
 
-After calibration STROBE stays low and the detector is off, and VTUNE is free to move over its whole
-range with the code held. Turning the detector off moves the swing by less than 0.1% (detector_off).
+After calibration STROBE stays low and the detector is off. After a search at VDDA/2, VTUNE is free
+to move over its whole range with the code held. Turning the detector off moves the swing by less
+than 0.1% (detector_off).
 
 ## Results
 
