@@ -266,8 +266,8 @@ with their figures in the README.
        lowest band must oscillate at slow (see the note on the lowest bands).
      - ``band_bank`` at every corner (band_weight, band_q_on), the model's coverage_low at every
        corner (pending, with its best figure)
-   * - VTUNE's level during the search was stated nowhere; searched at either end, calibrated swing
-       fails at fast at the other.
+   * - Nothing set VTUNE during the search; searched at either end, swing fails at fast at the
+       other.
      - serious
-     - README and datasheet require VTUNE at VDDA/2 from the release of RST_N until DONE.
-     - ``calibrate`` (VDDA/2 through the search, then both ends)
+     - README, datasheet: VTUNE at VDDA/2 from RST_N's release until DONE.
+     - ``calibrate`` searches at VDDA/2; no transistor bench judges swing at VTUNE's ends
